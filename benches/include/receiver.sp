@@ -1,0 +1,42 @@
+* RECEIVER BENCH
+* Conditions come in as parameters: vac_oc, the trim code, load1 and load2 (1 full, 5 light),
+* and load1_after and load2_after between t_step and t_back.
+.param t_rst=2u
+.param c_out=10n
+.param r_full1=20k r_full2=10k
+
+Xdut ac vdc1_pin vdc2_pin 0 vref_pin trim0 trim1 trim2 trim3 trim4 rst_n imon enkapo
+
+* pin ammeters
+Vpin1 vdc1_pin vdc1 0
+Vpin2 vdc2_pin vdc2 0
+
+* output capacitors, C_O1 from VDC1 to VDC2
+Co1 vdc1 vdc2 {c_out}
+Co2 vdc2 0 {c_out}
+
+* loads stepping with 1 ns edges
+Bload1 vdc1 0 I={v(vdc1)/r_full1*pwl(time, 0, 1/load1, t_step, 1/load1, t_step+1n, 1/load1_after, t_back, 1/load1_after, t_back+1n, 1/load1)}
+Bload2 vdc2 0 I={v(vdc2)/r_full2*pwl(time, 0, 1/load2, t_step, 1/load2, t_step+1n, 1/load2_after, t_back, 1/load2_after, t_back+1n, 1/load2)}
+
+* chip side: reference through its source impedance, trim pins, reset and the monitor pin
+Vref vref_src 0 0.6
+Rref vref_src vref_pin 10k
+Vtrim0 trim0_src 0 {1.2*(floor(code/1)-2*floor(code/2))}
+Vtrim1 trim1_src 0 {1.2*(floor(code/2)-2*floor(code/4))}
+Vtrim2 trim2_src 0 {1.2*(floor(code/4)-2*floor(code/8))}
+Vtrim3 trim3_src 0 {1.2*(floor(code/8)-2*floor(code/16))}
+Vtrim4 trim4_src 0 {1.2*(floor(code/16)-2*floor(code/32))}
+Rtrim0 trim0_src trim0 1k
+Rtrim1 trim1_src trim1 1k
+Rtrim2 trim2_src trim2 1k
+Rtrim3 trim3_src trim3 1k
+Rtrim4 trim4_src trim4 1k
+* RST_N is pulsed high for 1 ns at the start, because the controller's reset is edge-triggered in
+* simulation and its first edge would otherwise come from pol.
+Vrst rst_src 0 pwl(0 1.2 1n 1.2 2n 0 {t_rst} 0 {t_rst+1n} 1.2)
+Rrst rst_src rst_n 1k
+Vimon imon 0 1.0
+
+* rails precharged to their targets, tank at rest
+.ic v(vdc1)=3.0 v(vdc2)=1.2

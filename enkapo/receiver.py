@@ -1,0 +1,204 @@
+"""Whole-receiver benches: regulation after trim, load steps and efficiency."""
+
+import argparse
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from enkapo import measure, netlist, trim
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+START = 8e-6  # means count from here, after the ring-up that follows the reset release
+TRUNKS = {  # supply trunk resistor in the top netlist and the rail it carries
+    "rw_drv1": "vdc1",
+    "rw_ana1": "vdc1",
+    "rw_ana2": "vdc2",
+    "rw_vmax": "xdut.vmax",
+}
+
+
+class BenchError(Exception):
+    pass
+
+
+# DECKS
+
+def deck(header, cells, conditions, stop, saves, control):
+    params = " ".join(f"{name}={value}" for name, value in conditions.items())
+    lines = [
+        "Enkapo whole receiver",
+        f".include {header}",
+        f".include {cells}",
+        f".param {params}",
+        f".include {ROOT}/benches/include/coil.sp",
+        f".include {ROOT}/benches/include/receiver.sp",
+        f".include {ROOT}/netlist/enkapo.sp",
+        ".option method=gear reltol=1e-4",
+        f".tran 0.5n {stop}",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(saves),
+        "run",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    text = "\n".join(lines) + "\n"
+    return text.replace("$ROOT", ROOT)
+
+
+def run(text, folder, name):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or "Error" in log or "error:" in log:
+        raise BenchError(f"ngspice failed, see {os.path.join(folder, name + '.log')}")
+    return log
+
+
+def conditions(vac_oc, code, load1=1, load2=1, load1_after=None, load2_after=None,
+               t_step=1.0, t_back=2.0):
+    return {
+        "vac_oc": vac_oc,
+        "code": code,
+        "load1": load1,
+        "load2": load2,
+        "load1_after": load1 if load1_after is None else load1_after,
+        "load2_after": load2 if load2_after is None else load2_after,
+        "t_step": t_step,
+        "t_back": t_back,
+    }
+
+
+RAILS = ["v(vdc1)", "v(vdc2)", "v(xdut.reg1)", "v(xdut.reg2)"]
+
+
+def rails_table(folder):
+    return os.path.join(folder, "rails.txt")
+
+
+def write_rails(folder):
+    return [f"wrdata {rails_table(folder)} " + " ".join(RAILS)]
+
+
+# BENCHES
+
+def regulation(env, folder):
+    vac_oc = float(env["SIGNOFF_VAC_OC"])
+    load = float(env["SIGNOFF_LOAD"])
+    figures, _ = trim.trim(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder,
+                           float(env["SIGNOFF_VDD"]))
+    code = figures["trim_code"]
+    subcircuits = netlist.read_subcircuits(
+        [env["SIGNOFF_NETLIST"], os.path.join(ROOT, "netlist", "enkapo.sp")])
+    devices = netlist.hv_terminals(subcircuits, "enkapo", top_nets={
+        "ac": "ac", "vdc1": "vdc1_pin", "vdc2": "vdc2_pin", "gnd": "0"})
+    saves = sorted(set(RAILS) | {f"v({node})" for node in netlist.saved_nodes(devices)})
+    control = write_rails(folder) + netlist.stress_control(devices)
+    log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                   conditions(vac_oc, code, load, load), 30e-6, saves, control),
+              folder, "regulation")
+    time, vectors = measure.read_table(rails_table(folder), measure.RAIL_VECTORS)
+    out = measure.rail_means(time, vectors, START, 0.6)
+    stress = [line.split() for line in log.splitlines() if line.startswith("stress ")]
+    if len(stress) != len(devices):
+        raise BenchError(f"{len(stress)} stress readings for {len(devices)} devices")
+    worst = max(stress, key=lambda fields: float(fields[2]))
+    out["stress_v"] = float(worst[2])
+    out["trim_code"] = code
+    print(f"# worst stress on {worst[1]}")
+    return out
+
+
+def load_step_vdc2(env, folder):
+    vac_oc = float(env["SIGNOFF_VAC_OC"])
+    step, back = 14e-6, 22e-6
+    run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+             conditions(vac_oc, 15, 1, 5, load2_after=1, t_step=step, t_back=back),
+             30e-6, RAILS, write_rails(folder)), folder, "load_step_vdc2")
+    time, vectors = measure.read_table(rails_table(folder), measure.RAIL_VECTORS)
+    return {"vdc2_ripple_mv": measure.ripple(time, vectors["vdc2"], START, time[-1]) * 1e3}
+
+
+def load_step_vdc1(env, folder):
+    vac_oc = float(env["SIGNOFF_VAC_OC"])
+    step = 18e-6
+    run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+             conditions(vac_oc, 15, 1, 1, load1_after=5, t_step=step),
+             32e-6, RAILS, write_rails(folder)), folder, "load_step_vdc1")
+    time, vectors = measure.read_table(rails_table(folder), measure.RAIL_VECTORS)
+    edges = measure.crossings(time, vectors["reg2"], 0.6)
+    moved = measure.shift(time, vectors["vdc2"], edges, step, 2e-6, START)
+    return {"vdc2_shift_mv": abs(moved) * 1e3}
+
+
+def efficiency(env, folder):
+    vac_oc = float(env.get("SIGNOFF_VAC_OC", 3.6))
+    columns = ["v(vdc1)", "v(vdc2)", "v(xdut.reg1)", "v(xdut.reg2)", "v(ac)", "i(vtank)",
+               "i(vpin1)", "v(xdut.vmax)"] + [f"@{name}[i]" for name in TRUNKS]
+    trunk_saves = [f"@r.xdut.{name}[i]" for name in TRUNKS]
+    names = columns[:8] + trunk_saves
+    table = os.path.join(folder, "power.txt")
+    run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], conditions(vac_oc, 15),
+             30e-6, names, [f"wrdata {table} " + " ".join(names)]), folder, "efficiency")
+    labels = ["vdc1", "vdc2", "reg1", "reg2", "ac", "tank", "pin1", "vmax"] + list(TRUNKS)
+    time, vectors = measure.read_table(table, labels)
+    edges = measure.crossings(time, vectors["reg1"], 0.6)
+    first, last = measure.period_window(edges, START)
+    span = last - first
+
+    def mean(signal):
+        return measure.integral(time, signal, first, last) / span
+
+    # ngspice gives a source's current flowing from its + node through it, so the tank
+    # delivers -i(vtank) into AC
+    tank_power = mean((vectors["ac"] - vectors["vdc2"]) * vectors["tank"])
+    load_power = mean(vectors["vdc1"] ** 2 / 20e3 + vectors["vdc2"] ** 2 / 10e3)
+    stored = 0.5 * 10e-9 * ((np.interp(last, time, vectors["vdc1"] - vectors["vdc2"]) ** 2
+                             - np.interp(first, time, vectors["vdc1"] - vectors["vdc2"]) ** 2)
+                            + (np.interp(last, time, vectors["vdc2"]) ** 2
+                               - np.interp(first, time, vectors["vdc2"]) ** 2)) / span
+    rails = {"vdc1": vectors["vdc1"], "vdc2": vectors["vdc2"], "xdut.vmax": vectors["vmax"]}
+    overhead = sum(mean(rails[rail] * np.abs(vectors[name])) for name, rail in TRUNKS.items())
+    cycles = span * 6.78e6
+    reverse_p = measure.integral(time, np.maximum(vectors["pin1"], 0), first, last) / cycles
+    return {
+        "efficiency_pct": 100 * (load_power + stored) / abs(tank_power),
+        "overhead_uw": overhead * 1e6,
+        "tank_power_uw": abs(tank_power) * 1e6,
+        "load_power_uw": load_power * 1e6,
+        "reverse_charge_p_pc": reverse_p * 1e12,
+    }
+
+
+BENCHES = {
+    "regulation": regulation,
+    "load_step_vdc2": load_step_vdc2,
+    "load_step_vdc1": load_step_vdc1,
+    "efficiency": efficiency,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    try:
+        figures = BENCHES[args.bench](os.environ, os.environ["SIGNOFF_DIR"])
+    except (BenchError, measure.MeasureError, trim.TrimError, netlist.NetlistError,
+            KeyError, OSError, ValueError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

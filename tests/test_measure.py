@@ -1,0 +1,108 @@
+import math
+
+import numpy as np
+import pytest
+
+from enkapo import measure
+
+PERIOD = 1e-6
+
+
+def regulation_trace(duty=0.3, periods=6, points=6000):
+    """A rail that ramps slowly while its comparator toggles with a known period."""
+    time = np.linspace(0, (periods - 0.1) * PERIOD, points)
+    phase = (time / PERIOD) % 1.0
+    reg = np.where(phase < duty, 1.2, 0.0)
+    rail = 3.0 + 0.01 * time / PERIOD
+    return time, rail, reg
+
+
+def test_crossings_find_each_direction():
+    time, _, reg = regulation_trace()
+    rising = measure.crossings(time, reg, 0.6, rising=True)
+    falling = measure.crossings(time, reg, 0.6, rising=False)
+    assert np.allclose(np.diff(rising), PERIOD, rtol=1e-2)
+    assert np.allclose(falling[1:4] - rising[:3], 0.3 * PERIOD, rtol=1e-2)
+
+
+def test_period_mean_matches_the_ramp():
+    time, rail, reg = regulation_trace()
+    edges = measure.crossings(time, reg, 0.6)
+    first, last = measure.period_window(edges, 0.5 * PERIOD)
+    expected = 3.0 + 0.01 * (first + last) / (2 * PERIOD)
+    assert measure.period_mean(time, rail, edges, 0.5 * PERIOD) == pytest.approx(expected, abs=2e-5)
+
+
+def test_period_mean_tells_rising_from_falling_edges():
+    time, rail, reg = regulation_trace()
+    rising = measure.crossings(time, reg, 0.6, rising=True)
+    falling = measure.crossings(time, reg, 0.6, rising=False)
+    on_rising = measure.period_mean(time, rail, rising, 0.5 * PERIOD)
+    on_falling = measure.period_mean(time, rail, falling, 0.5 * PERIOD)
+    assert on_falling - on_rising == pytest.approx(0.003, abs=2e-4)
+
+
+def test_integral_is_not_off_by_two():
+    time = np.linspace(0, 1, 101)
+    assert measure.integral(time, 2 * time, 0.0, 1.0) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_ripple_is_peak_to_peak():
+    time = np.linspace(0, 1e-6, 1001)
+    signal = 1.2 + 0.02 * np.sin(2 * math.pi * 5e6 * time)
+    assert measure.ripple(time, signal, 0, 1e-6) == pytest.approx(0.04, rel=1e-3)
+
+
+@pytest.mark.parametrize("step_size", [0.005, -0.005])
+def test_shift_keeps_its_sign(step_size):
+    time = np.linspace(0, 10 * PERIOD, 10001)
+    reg = np.where((time / PERIOD) % 1.0 < 0.5, 1.2, 0.0)
+    rail = 1.2 + np.where(time > 5 * PERIOD, step_size, 0.0)
+    edges = measure.crossings(time, reg, 0.6)
+    moved = measure.shift(time, rail, edges, 5 * PERIOD, 0.2 * PERIOD)
+    assert moved == pytest.approx(step_size, abs=1e-5)
+
+
+def test_too_few_edges_fail():
+    time, rail, reg = regulation_trace(periods=6)
+    edges = measure.crossings(time, reg, 0.6)
+    with pytest.raises(measure.MeasureError, match="at least 2"):
+        measure.period_mean(time, rail, edges, 5.5 * PERIOD)
+
+
+def write_table(path, time, columns):
+    rows = []
+    for index, t in enumerate(time):
+        fields = []
+        for column in columns:
+            fields += [f"{t:.9e}", f"{column[index]:.9e}"]
+        rows.append(" ".join(fields))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_command_prints_means(tmp_path, capsys):
+    time, rail, reg = regulation_trace()
+    table = tmp_path / "rails.txt"
+    write_table(table, time, [rail, rail - 1.8, reg, reg])
+    assert measure.main([str(table), "--start", str(0.5 * PERIOD)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vdc1_mean_v"]) - float(printed["vdc2_mean_v"]) == pytest.approx(1.8, abs=1e-6)
+
+
+def test_missing_table_fails(tmp_path, capsys):
+    assert measure.main([str(tmp_path / "absent.txt"), "--start", "0"]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_garbled_table_fails(tmp_path, capsys):
+    table = tmp_path / "rails.txt"
+    table.write_text("0 3.0 0 1.2 0 0 0 0\n1e-9 3.0 1e-9 1.2 1e-9 nan? 1e-9 0\n")
+    assert measure.main([str(table), "--start", "0"]) == 1
+    assert "rails.txt:2" in capsys.readouterr().err
+
+
+def test_short_row_fails(tmp_path):
+    table = tmp_path / "rails.txt"
+    table.write_text("0 3.0 0 1.2\n")
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.read_table(table, measure.RAIL_VECTORS)
