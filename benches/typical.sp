@@ -4,8 +4,8 @@ Enkapo whole receiver at 27 C, 3.6 V coupling, full loads
 .include $ROOT/benches/include/coil.sp
 .include $ROOT/benches/include/receiver.sp
 .include $ROOT/netlist/enkapo.sp
-.option method=gear reltol=1e-4
-.tran 0.5n 30u
+.option method=gear reltol=1e-4 rshunt=1e12
+.tran 1n 30u 0 2n
 .control
 set num_threads=1
 save v(vdc1) v(vdc2) v(xdut.reg1) v(xdut.reg2) v(ac)

@@ -52,7 +52,6 @@ Actrl_out [d_arm_p d_arm_n d_arm_fw d_set_fw d_start] [arm_p arm_n arm_fw set_fw
 .model ctrl_output dac_bridge(out_low=0 out_high=1.2 out_undef=0 t_rise=200p t_fall=200p input_load=1f)
 
 * WIRE LOADS
-Cw_ac AC GND 2p ; AC bus to the three switches, wire estimate
 Cw_pol pol_hv GND 30f ; pol to driver_fw and shifter, wire estimate
 Cw_gfw gfw GND 0.5p ; FW gate bus, wire estimate
 Cw_gn gn GND 0.2p ; MN gate bus, wire estimate

@@ -16,8 +16,10 @@ Co1 vdc1 vdc2 {c_out}
 Co2 vdc2 0 {c_out}
 
 * loads stepping with 1 ns edges
-Bload1 vdc1 0 I={v(vdc1)/r_full1*pwl(time, 0, 1/load1, t_step, 1/load1, t_step+1n, 1/load1_after, t_back, 1/load1_after, t_back+1n, 1/load1)}
-Bload2 vdc2 0 I={v(vdc2)/r_full2*pwl(time, 0, 1/load2, t_step, 1/load2, t_step+1n, 1/load2_after, t_back, 1/load2_after, t_back+1n, 1/load2)}
+Vload1 load1_g 0 pwl(0 {1/load1} {t_step} {1/load1} {t_step+1n} {1/load1_after} {t_back} {1/load1_after} {t_back+1n} {1/load1})
+Vload2 load2_g 0 pwl(0 {1/load2} {t_step} {1/load2} {t_step+1n} {1/load2_after} {t_back} {1/load2_after} {t_back+1n} {1/load2})
+Bload1 vdc1 0 I={v(vdc1)/r_full1*v(load1_g)}
+Bload2 vdc2 0 I={v(vdc2)/r_full2*v(load2_g)}
 
 * chip side: reference through its source impedance, trim pins, reset and the monitor pin
 Vref vref_src 0 0.6
@@ -38,5 +40,9 @@ Vrst rst_src 0 pwl(0 1.2 1n 1.2 2n 0 {t_rst} 0 {t_rst+1n} 1.2)
 Rrst rst_src rst_n 1k
 Vimon imon 0 1.0
 
-* rails precharged to their targets, tank at rest
-.ic v(vdc1)=3.0 v(vdc2)=1.2
+* RAIL PRECHARGE
+* The rails are held at their targets through 0.1 Ohm for the operating point and let go within
+* 10 ps. A plain .ic on the rails made the operating point fail in gmin stepping.
+Vprecharge precharge_g 0 pwl(0 1 10p 0)
+Bprecharge1 vdc1 0 I={(v(vdc1)-3.0)*10*v(precharge_g)}
+Bprecharge2 vdc2 0 I={(v(vdc2)-1.2)*10*v(precharge_g)}

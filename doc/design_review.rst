@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reading the requirements and the plan only and working concrete cases through it. A second reading of the plan added cases S1 to S4. Each fault that held is kept below with its fix and the test or run that covers it. The "covered by" column names a bench or test of this repository. Where that bench has not yet run at the corner the case needs, the entry says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In S2, AC falls to 2 VDC2 - VDC1 - d (about -0.7 V). Every device between AC or VMIN and VDC1 or VMAX would see 3.7 to 3.8 V, not only MP.
+     - blocks device_stress
+     - MP is split into MPA and MPB with MPB's gate on VDC2, adiode_p senses X, and every other device that spans AC or VMIN to VDC1 or VMAX has a cascode gated by VDC2.
+     - ``regulation`` prints ``stress_v`` over every terminal pair of every sg13_hv device of the flattened macro.
+   * - R2
+     - Ending S2 through 0X reopened FW on the same request within a gate delay, so 0.75 nC (75 mV) went into VDC2. A dwell cannot be counted in pol edges while FW is closed.
+     - blocks vdc2_ripple
+     - A dwell of one carrier period at S2 exit, timed by ``dwell_timer`` from the trimmed bias, with requests ignored until it expires.
+     - ``ctrl_bench`` (not built yet) and ``load_step_vdc2``.
+   * - R3
+     - At 3.0 V with both loads full, the ring-up from zero at every S2 episode left MN idle for 17 cycles, so VDC2 fell 70 mV or VDC1 starved.
+     - blocks vdc2_ripple at 3.0 V
+     - The dwell removes the ring-up from zero, S2 bursts are short and start when reg2 releases, and the VDC1 hysteresis is about 30 mV.
+     - ``load_step_vdc2`` and ``load_step_vdc1`` at 3.0 V with VDC1 at full load, and ``regulation`` at 3.0 V.
+   * - R4
+     - A freewheel event costs more than first estimated, and a FW closing edge taken through the controller leaves tank energy to burn in FW.
+     - blocks efficiency at the worst corner
+     - pol_comp closes FW through ``driver_fw`` once the controller has armed it half a period earlier. FW's gate charge is counted in the overhead.
+     - ``efficiency`` at both temperature ends, and ``overhead_power``.
+   * - R5
+     - A single-threshold active diode releases after the current zero and returns 10 to 35% of the forward charge.
+     - loses margin
+     - ``adiode_p`` and ``adiode_n`` have an on threshold and a separate, larger off threshold set by R_on, the current slope and the loop delay.
+     - ``efficiency`` prints the reverse charge per cycle through MP.
+   * - R6
+     - Means over a fixed window of a short run see part of a VDC1 period, so light-load means read up to 50 mV high and the VDC2 shift is unresolved.
+     - blocks vdc2_cross
+     - Means are taken over whole regulation periods between comparator edges by ``enkapo.measure``, and the rails start at their targets.
+     - ``tests/test_measure.py`` and ``load_step_vdc1``.
+   * - R7
+     - With k from the resonant formula, the "3.0 V" point ran at 2.37 V, because the bare tank is off resonance at 6.78 MHz.
+     - blocks the 3.0 V rows
+     - k is solved from the complex receiver tank impedance at 6.78 MHz with the macro's AC capacitance.
+     - ``tests/test_coil.py`` holds the idle amplitude within 2% of vac_oc at 3.0, 3.6 and 4.5 V.
+   * - R8
+     - Two swapped trim legs only reorder the reachable currents, so that planted fault could never fail a row.
+     - the fault check would fail
+     - The planted faults are an unconnected 16-step trim leg and one rppd segment too many inside ``divider_vdc2``.
+     - The two ``[[fault]]`` entries (not built yet).
+   * - R9
+     - rhigh's corner spread needs more trim range than five bits give.
+     - loses margin on bias_error
+     - The reference resistor is rppd.
+     - ``bias_trim`` at every corner, with the chosen code printed.
+   * - S1
+     - Reset released before the bias has settled can let an unbiased comparator open FW with the active diodes dead, and the tank then drives AC past 3.6 V. Benches that start from a settled operating point never show this.
+     - blocks device_stress
+     - Hold the internal reset, with FW forced on, until ``bias_core`` reports its currents up, and start the stress runs with the bias nodes discharged.
+     - Not built yet, listed in the pending list.
+   * - S2
+     - At 3.0 V and full loads neither reg1 nor reg2 ends an S2 burst well. reg1 keeps S2 for 15 to 28 cycles while VDC2 falls, and reg2 ends it before MP has conducted.
+     - blocks vdc2_ripple at 3.0 V
+     - S2 ends when reg1 releases or after four MP conduction windows, whichever comes first, and reg2 is ignored until then.
+     - ``ppfm_ctrl`` counts MP windows from ``adiode_p``. ``load_step_vdc2`` at 3.0 V.
+   * - S3
+     - Leaving 0X straight into S2, or forcing S3 after a dwell with both rails satisfied, breaks the VDC2 ripple limit at 4.5 V.
+     - blocks vdc2_ripple at 4.5 V
+     - 0X is always left through S3, and S2 follows only after at least one MN conduction window. A dwell that ends with both rails satisfied keeps FW closed until a request.
+     - ``ppfm_ctrl`` sequence. ``load_step_vdc2`` at 4.5 V.
+   * - S4
+     - Once FW is closed pol_comp's input collapses, so a plain gated driver lets FW open again on a few mV of offset, and in reset with pol low FW would be off.
+     - loses efficiency
+     - ``driver_fw`` is a latch, set by pol while armed or directly by reset, and cleared only when ARM falls.
+     - ``driver_fw`` block bench. Mismatch samples of the efficiency row are not run.

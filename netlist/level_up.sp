@@ -1,0 +1,18 @@
+.subckt level_up IN OUT VDC1 VDC2 GND
+
+* INPUT INVERTER
+XMPI in_b IN VDC2 VDC2 sg13_lv_pmos w=0.6u l=0.13u ; 2x nmos width for equal edges
+XMNI in_b IN GND GND sg13_lv_nmos w=0.3u l=0.13u ; minimum, drives one hv gate
+
+* CROSS-COUPLED SHIFTER
+XMN1 set_b IN GND GND sg13_hv_nmos w=2u l=0.45u ; 1.2 V gate drive must overpower the pmos
+XMN2 set in_b GND GND sg13_hv_nmos w=2u l=0.45u ; same as XMN1
+XMP1 set_b set VDC1 VDC1 sg13_hv_pmos w=0.3u l=0.8u ; weak, keeps the latch ratio above 4
+XMP2 set set_b VDC1 VDC1 sg13_hv_pmos w=0.3u l=0.8u ; same as XMP1
+
+* OUTPUT BUFFER
+XMPO OUT set_b VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; 1 ns edge into 20 fF
+XMNO OUT set_b GND GND sg13_hv_nmos w=1u l=0.45u ; 1 ns edge into 20 fF
+Cw_out OUT GND 5f ; wire estimate
+
+.ends

@@ -1,0 +1,31 @@
+.subckt ppfm_comp INP INN VDC1 GND IB OUT
+
+* INPUT PAIR
+* The bias current enters IB straight into the common source, so the pair needs no tail mirror of its own.
+XMINP left INP IB IB sg13_hv_pmos w=10u l=1u ; weak inversion at 0.25 uA for the most gm
+XMINN right INN IB IB sg13_hv_pmos w=10u l=1u ; matched to XMINP
+Cw_ib IB GND 10f ; wire estimate
+
+* HYSTERESIS
+* A slice of the INP device is steered to the side that holds the present decision.
+XMHYS steer INP IB IB sg13_hv_pmos w=0.65u l=1u ; 6.5% of XMINP gives about 5.5 mV of hysteresis
+XMSL left inverted steer GND sg13_hv_nmos w=0.5u l=0.45u
+XMSR right OUT steer GND sg13_hv_nmos w=0.5u l=0.45u
+
+* LOAD
+XMDL left left GND GND sg13_hv_nmos w=1u l=3u
+XMDR right right GND GND sg13_hv_nmos w=1u l=3u ; matched to XMDL
+
+* SECOND STAGE
+XMOL stage left GND GND sg13_hv_nmos w=2u l=3u ; twice the left load current, for slew
+XMOR mirror right GND GND sg13_hv_nmos w=2u l=3u ; twice the right load current
+XMPD mirror mirror VDC1 VDC1 sg13_hv_pmos w=1u l=2u
+XMPO stage mirror VDC1 VDC1 sg13_hv_pmos w=1u l=2u
+Cw_stage stage GND 5f ; wire estimate
+
+* OUTPUT BUFFER
+XMI1N inverted stage GND GND sg13_hv_nmos w=0.3u l=1u ; small gate keeps the stage node fast
+XMI1P inverted stage VDC1 VDC1 sg13_hv_pmos w=0.5u l=1u
+XMI2N OUT inverted GND GND sg13_hv_nmos w=1u l=0.45u ; drives 20 fF plus the next input in a few ns
+XMI2P OUT inverted VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u
+.ends
