@@ -6,7 +6,7 @@
 .param w0={2*pi_val*f0}
 .param l_rx=540n q_rx=40 c_rx=1n
 .param r_rx={w0*l_rx/q_rx}
-.param c_ac=20p
+.param c_ac=7.4p ; macro's AC capacitance at 6.78 MHz from the power_stage testbench
 .param l_tx=100n q_tx=100 r_src=1 v_drv=2.5
 .param r_tx={w0*l_tx/q_tx}
 .param c_tx={1/(w0*w0*l_tx)}

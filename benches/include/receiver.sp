@@ -34,9 +34,9 @@ Rtrim1 trim1_src trim1 1k
 Rtrim2 trim2_src trim2 1k
 Rtrim3 trim3_src trim3 1k
 Rtrim4 trim4_src trim4 1k
-* RST_N is pulsed high for 1 ns at the start, because the controller's reset is edge-triggered in
+* RST_N starts high and falls at 20 ns, because the controller's reset is edge-triggered in
 * simulation and its first edge would otherwise come from pol.
-Vrst rst_src 0 pwl(0 1.2 1n 1.2 2n 0 {t_rst} 0 {t_rst+1n} 1.2)
+Vrst rst_src 0 pwl(0 1.2 20n 1.2 21n 0 {t_rst} 0 {t_rst+1n} 1.2)
 Rrst rst_src rst_n 1k
 Vimon imon 0 1.0
 

@@ -1,0 +1,60 @@
+# Enkapo
+
+Enkapo is a hard macro for IHP SG13G2. It is a single-stage, dual-output regulating voltage doubler that receives 6.78 MHz inductive power for a battery-free implanted sensor chip and regulates its 3.0 V (VDC1) and 1.2 V (VDC2) rails. The bias current has a 5-bit production trim.
+
+The technique is parallel pulse-frequency modulation. A parallel L_RX C_RX tank sits between the pad AC and VDC2. MP charges VDC1 from AC, MN clamps AC to GND and charges VDC2, and the freewheel switch FW shorts the tank when both rails are satisfied. Two hysteresis comparators tell a small controller on VDC2 which rail needs charge, and the controller arms one switch at a time. Every switch edge comes from a comparator through a gated driver, so the controller only arms and never times a switch.
+
+```
+            TX coil --k-- L_RX 540 nH (Q 40) || C_RX 1 nF
+                          |                        |
+   VDC1 --C_O1 10n--+     AC                       VDC2 --C_O2 10n-- GND
+                    |     |
+                    +-----+-- MP: MPA (switch) + MPB (gate on VDC2) --> VDC1
+                          +-- MN (isolated p-well) --> GND
+                          +-- FW (isolated p-well) --> VDC2
+   adiode_p: X vs VDC1    adiode_n: AC vs GND    pol_comp: AC vs VDC2
+   reg1: VDC1/5 vs VREF   reg2: VDC2/2 vs VREF   bias_core on VDC1 -> comparator bias, IMON
+   ppfm_ctrl on VDC2: pol clock, reg1/reg2 in, arm_p/arm_n/arm_fw out, dwell timer
+```
+
+## Pins
+
+| pin | function |
+|---|---|
+| AC | tank connection, swings from about -0.7 V to 3.1 V |
+| VDC1 | 3.0 V rail, 10 nF to VDC2 off chip |
+| VDC2 | 1.2 V rail and the tank's other end, 10 nF to GND off chip |
+| GND | ground |
+| VREF | 0.6 V reference from the chip |
+| TRIM0 to TRIM4 | bias trim code, VDC2 logic levels, 15 is nominal |
+| RST_N | reset, VDC2 logic level, active low (FW on, MP and MN off) |
+| IMON | bias monitor current (1 uA at the trimmed point) to a test pin |
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine. The first runs the whole receiver at 27 C with the coupled coil model, both loads and the controller in the loop. The second installs the Python packages, builds everything from source, runs the tests and signs off every configuration.
+
+```
+make typical
+bash .ci/run
+```
+
+Other targets are `make trim SEED=3` (one mismatch die trimmed at 27 C), `make test` and `make signoff`. The targets `make layout`, `make model` and `make datasheet` exist but stop with an error, because those parts are not built yet (see `signoff/pending`).
+
+The project needs these tools on the machine: ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` means that everything is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `netlist/` | one hand-written subcircuit a block, and the top `enkapo` |
+| `rtl/` | the controller `ppfm_ctrl`, run in ngspice through d_cosim |
+| `benches/` | testbenches of the specification rows, `blocks/` for each block's own testbench, `include/` for the coil model and the receiver bench |
+| `enkapo/` | product code: trim procedure, rail measurements, whole-receiver benches |
+| `tests/` | unit tests of the product code and the coil model |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review and design failure notes |
