@@ -19,8 +19,13 @@ RT2 trim2_drive trim2 1k
 RT3 trim3_drive trim3 1k
 RT4 trim4_drive trim4 1k
 
-X1 vdc1 vdc2 0 trim0 trim1 trim2 trim3 trim4 adp adn pol reg1 reg2 tmr mon bias_core
+X1 vdc1 vdc2 0 trim0 trim1 trim2 trim3 trim4 adp adn pol reg1 reg2 tmr mon ok bias_core
 VMON mon 0 1.0
+
+* IB_OK LOAD
+CLOK ok 0 20f
+XLOKN ok_next ok 0 0 sg13_hv_nmos w=1u l=0.45u
+XLOKP ok_next ok vdc1 vdc1 sg13_hv_pmos w=2u l=0.4u
 VMADP adp adp_load 0
 XLADP adp_load adp_load 0 0 sg13_hv_nmos w=4u l=1u
 XLADN adn adn 0 0 sg13_hv_nmos w=4u l=1u

@@ -21,7 +21,7 @@ RT2 trim2_drive trim2 1k
 RT3 trim3_drive trim3 1k
 RT4 trim4_drive trim4 1k
 
-X1 vdc1 vdc2 0 trim0 trim1 trim2 trim3 trim4 adp adn pol reg1 reg2 tmr mon bias_core
+X1 vdc1 vdc2 0 trim0 trim1 trim2 trim3 trim4 adp adn pol reg1 reg2 tmr mon ok bias_core
 
 * CONSUMER LOADS
 VMADP adp adp_load 0
@@ -38,10 +38,15 @@ XLREG2 reg2_load reg2_load 0 0 sg13_hv_nmos w=0.5u l=1u
 XLTMR tmr_load tmr_load 0 0 sg13_hv_nmos w=1u l=1u
 VMON mon 0 1.0
 
+* IB_OK LOAD
+CLOK ok 0 20f
+XLOKN ok_next ok 0 0 sg13_hv_nmos w=1u l=0.45u
+XLOKP ok_next ok vdc1 vdc1 sg13_hv_pmos w=2u l=0.4u
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdc1) i(vmadp) i(vmadn) i(vmpol) i(vmreg1) i(vmreg2) i(vmtmr) i(vmon)
+save v(vdc1) v(ok) i(vmadp) i(vmadn) i(vmpol) i(vmreg1) i(vmreg2) i(vmtmr) i(vmon)
 tran 10n 40u uic
 meas tran t_supply when v(vdc1)=2.7 rise=1
 meas tran final_adp avg i(vmadp) from=35u to=40u
@@ -74,7 +79,13 @@ let settled = max(settled, last_mon)
 let settle_us = (settled - t_supply) * 1e6
 let settle_us = max(settle_us, 0)
 let imon_final_ua = final_mon * 1e6
+let half_vdc1 = 0.5 * v(vdc1)
+meas tran t_ok when v(ok)=half_vdc1 rise=last
+meas tran ib_ok_v avg v(ok) from=35u to=40u
+let ib_ok_us = (t_ok - t_supply) * 1e6
 echo "settle_us = $&settle_us"
 echo "imon_final_ua = $&imon_final_ua"
+echo "ib_ok_us = $&ib_ok_us"
+echo "ib_ok_v = $&ib_ok_v"
 .endc
 .end

@@ -60,8 +60,8 @@ The plan was reviewed before design work began, by reading the requirements and 
    * - S1
      - Reset released before the bias has settled can let an unbiased comparator open FW with the active diodes dead, and the tank then drives AC past 3.6 V. Benches that start from a settled operating point never show this.
      - blocks device_stress
-     - Hold the internal reset, with FW forced on, until ``bias_core`` reports its currents up, and start the stress runs with the bias nodes discharged.
-     - Not built yet, listed in the pending list.
+     - ``bias_core`` drives IB_OK once its master current flows, and ``ppfm_ctrl`` holds its reset, with FW forced on, until IB_OK and RST_N are both high. The stress runs must also start with the bias nodes discharged.
+     - The hold is in the netlist and the RTL. No run starts with the bias discharged yet (listed in the pending list), because the whole-receiver runs start from an operating point.
    * - S2
      - At 3.0 V and full loads neither reg1 nor reg2 ends an S2 burst well. reg1 keeps S2 for 15 to 28 cycles while VDC2 falls, and reg2 ends it before MP has conducted.
      - blocks vdc2_ripple at 3.0 V

@@ -36,7 +36,7 @@ def deck(header, cells, conditions, stop, saves, control):
         f".include {ROOT}/benches/include/receiver.sp",
         f".include {ROOT}/netlist/enkapo.sp",
         ".option rshunt=1e12 xtrtol=7",
-        f".tran 1n {stop} 0 2n",
+        f".tran 1n {stop} 0 0.2n",
         ".control",
         "set num_threads=1",
         "save " + " ".join(saves),
@@ -141,13 +141,12 @@ def load_step_vdc1(env, folder):
 def efficiency(env, folder):
     vac_oc = float(env.get("SIGNOFF_VAC_OC", 3.6))
     columns = ["v(vdc1)", "v(vdc2)", "v(xdut.reg1)", "v(xdut.reg2)", "v(ac)", "i(vtank)",
-               "i(vpin1)", "v(xdut.vmax)"] + [f"@{name}[i]" for name in TRUNKS]
-    trunk_saves = [f"@r.xdut.{name}[i]" for name in TRUNKS]
-    names = columns[:8] + trunk_saves
+               "i(vpin1)", "i(vpin0)", "v(xdut.vmax)"]
+    names = columns + [f"@r.xdut.{name}[i]" for name in TRUNKS]
     table = os.path.join(folder, "power.txt")
     run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], conditions(vac_oc, 15),
              30e-6, names, [f"wrdata {table} " + " ".join(names)]), folder, "efficiency")
-    labels = ["vdc1", "vdc2", "reg1", "reg2", "ac", "tank", "pin1", "vmax"] + list(TRUNKS)
+    labels = ["vdc1", "vdc2", "reg1", "reg2", "ac", "tank", "pin1", "pin0", "vmax"] + list(TRUNKS)
     time, vectors = measure.read_table(table, labels)
     edges = measure.crossings(time, vectors["reg1"], 0.6)
     first, last = measure.period_window(edges, START)
@@ -156,24 +155,35 @@ def efficiency(env, folder):
     def mean(signal):
         return measure.integral(time, signal, first, last) / span
 
-    # ngspice gives a source's current flowing from its + node through it, so the tank
-    # delivers -i(vtank) into AC
+    # Vtank passes the tank current from the tank into AC, so positive power leaves the tank
     tank_power = mean((vectors["ac"] - vectors["vdc2"]) * vectors["tank"])
+    if not tank_power > 0:
+        raise BenchError(f"tank power {tank_power:g} W is not positive")
     load_power = mean(vectors["vdc1"] ** 2 / 20e3 + vectors["vdc2"] ** 2 / 10e3)
     stored = 0.5 * 10e-9 * ((np.interp(last, time, vectors["vdc1"] - vectors["vdc2"]) ** 2
                              - np.interp(first, time, vectors["vdc1"] - vectors["vdc2"]) ** 2)
                             + (np.interp(last, time, vectors["vdc2"]) ** 2
                                - np.interp(first, time, vectors["vdc2"]) ** 2)) / span
     rails = {"vdc1": vectors["vdc1"], "vdc2": vectors["vdc2"], "xdut.vmax": vectors["vmax"]}
-    overhead = sum(mean(rails[rail] * np.abs(vectors[name])) for name, rail in TRUNKS.items())
+    overhead = sum(mean(rails[rail] * vectors[name]) for name, rail in TRUNKS.items())
     cycles = span * 6.78e6
-    reverse_p = measure.integral(time, np.maximum(vectors["pin1"], 0), first, last) / cycles
+    charges = {}
+    for switch, pin in (("p", "pin1"), ("n", "pin0")):
+        # the pins also carry the small steady draw of the other blocks, taken as the median
+        pulse = vectors[pin] - np.median(vectors[pin])
+        charges[switch] = [
+            measure.integral(time, np.maximum(pulse, 0), first, last) / cycles,
+            measure.integral(time, np.maximum(-pulse, 0), first, last) / cycles,
+        ]
     return {
-        "efficiency_pct": 100 * (load_power + stored) / abs(tank_power),
+        "efficiency_pct": 100 * (load_power + stored) / tank_power,
         "overhead_uw": overhead * 1e6,
-        "tank_power_uw": abs(tank_power) * 1e6,
+        "tank_power_uw": tank_power * 1e6,
         "load_power_uw": load_power * 1e6,
-        "reverse_charge_p_pc": reverse_p * 1e12,
+        "forward_charge_p_pc": charges["p"][0] * 1e12,
+        "reverse_charge_p_pc": charges["p"][1] * 1e12,
+        "forward_charge_n_pc": charges["n"][0] * 1e12,
+        "reverse_charge_n_pc": charges["n"][1] * 1e12,
     }
 
 

@@ -93,7 +93,8 @@ def bias_deck(header, netlist, vdc1, codes):
         lines.append(f"Vload_{name} {name} 0 {LOAD_VOLTAGE}")
     lines.append(f"Vload_imon imon 0 {IMON_PIN_VOLTAGE}")
     lines.append("Xbias vdc1 vdc2 0 trim0 trim1 trim2 trim3 trim4 "
-                 + " ".join(outputs) + " imon bias_core")
+                 + " ".join(outputs) + " imon bias_ok bias_core")
+    lines.append("Cbias_ok bias_ok 0 20f")
     lines += [".control", "set num_threads=1"]
     for code in codes:
         lines += [f"alterparam code={code}", "reset", "op"]
@@ -152,7 +153,12 @@ def trim(header, netlist, folder, vdc1_check):
 
 def own_header(folder, seed, vdd2):
     """Typical models with mismatch, for a die picked by seed outside signoff."""
-    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
+    models = os.path.join(kit, "models")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+        for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
+            handle.write(f"osdi {kit}/osdi/{model}.osdi\n")
     lines = [
         f".lib {models}/cornerMOSlv.lib mos_tt_mismatch",
         f".lib {models}/cornerMOShv.lib mos_tt_mismatch",
@@ -182,7 +188,8 @@ def main(argv=None):
             netlist = os.environ["SIGNOFF_NETLIST"]
             vdc1_check = float(os.environ["SIGNOFF_VDD"])
         else:
-            folder = tempfile.mkdtemp(prefix="trim_", dir=os.environ.get("TRIM_DIR", "build"))
+            folder = os.path.abspath(
+                tempfile.mkdtemp(prefix="trim_", dir=os.environ.get("TRIM_DIR", "build")))
             header = own_header(folder, args.seed, 1.2)
             netlist = os.path.abspath(args.netlist)
             vdc1_check = TRIM_VDC1

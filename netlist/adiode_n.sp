@@ -1,78 +1,60 @@
 .subckt adiode_n AC GND VDC1 VDC2 VMIN IB ARM OUT
 
-* BIAS
-XMB IB IB GND GND sg13_hv_nmos w=4u l=1u ; IB near 0.8 V at 4 uA
-XMM pgate IB GND GND sg13_hv_nmos w=1u l=1u ; 1 uA into the pmos mirror
-XMPD pgate pgate VDC1 VDC1 sg13_hv_pmos w=2u l=1u ; pmos mirror reference
-XMPR gate pgate VDC1 VDC1 sg13_hv_pmos w=2u l=1u ; 1 uA into the replica
-XMLA sense_on pgate VDC1 VDC1 sg13_hv_pmos w=3.7u l=1u ; wider than the replica, whose mirror runs at a larger Vds, sets the on threshold
-XMLB sense_off pgate VDC1 VDC1 sg13_hv_pmos w=5.2u l=1u ; sets the off threshold, as for XMLA
+* BIAS AND REPLICA
+* The bias diode is also the replica of the input, so the gate needs no leg of its own.
+XMB IB IB GND GND sg13_hv_nmos w=4u l=0.45u ; replica of XM1, IB near 0.6 V at 4 uA
+XCG IB GND cap_cmim w=8u l=8u ; holds the gate against coupling from AC
 
-* REPLICA AND COMMON-GATE INPUTS
-XM2 gate gate GND GND sg13_hv_nmos w=2u l=0.45u ; replica of XM1A and XM1B
-XCG gate GND cap_cmim w=8u l=8u ; holds the gate against coupling from AC
-XM1A drain_on gate AC VMIN sg13_hv_nmos w=2u l=0.45u ; subthreshold at 1 uA for gain
-XM1B drain_off gate AC VMIN sg13_hv_nmos w=2u l=0.45u ; separate from XM1A for its own mismatch
+* COMMON-GATE INPUT
+* The cascode gate sits on GND, not VDC2, because sense must stay above 1.5 V. Its n-well is
+* on its source, so no device of the input path spans AC at -0.8 V to VDC1.
+XM1 drain IB AC VMIN sg13_hv_nmos w=4u l=0.45u ; weak inversion for gain
 XISO VMIN VDC1 GND isolbox w=6u l=3u
+XMC drain GND cascode cascode sg13_hv_pmos w=1u l=0.4u
+XSW cascode arm_b sense VDC1 sg13_hv_pmos w=2u l=0.4u ; opens the input path while disarmed
+XK cascode IB GND GND sg13_hv_nmos w=0.5u l=0.45u ; 1 uA keeps sense near its trip level
+XS sense sense VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; current input
+Cw_sense sense GND 3f ; wire estimate
+Cw_cascode cascode GND 2f ; wire estimate
 
-* CASCODES
-* The cascode gates sit on GND and their n-wells on their sources, so the loads never see
-* AC at -0.8 V and sense stays above about 0.9 V.
-XMCA sense_on GND drain_on sense_on sg13_hv_pmos w=0.5u l=0.4u ; small, light sense node
-XMCB sense_off GND drain_off sense_off sg13_hv_pmos w=0.5u l=0.4u ; small, light sense node
-Cw_on sense_on GND 2f ; wire estimate
-Cw_off sense_off GND 2f ; wire estimate
+* ARM
+XIA arm_b ARM VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u
+XIB arm_b ARM GND GND sg13_hv_nmos w=0.5u l=0.45u
 
-* THRESHOLD BUFFERS
-* The first inverters pull down to VDC2 and a cross-coupled stage restores the GND to VDC1
-* swing, because sense does not fall below 0.9 V.
-XMPA on_a sense_on VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; small, sense is weak
-XMNA on_a sense_on VDC2 VDC2 sg13_hv_nmos w=0.5u l=0.45u ; in the VDC2 well
-XMPB on_c on_a VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; minimum inverter
-XMNB on_c on_a VDC2 VDC2 sg13_hv_nmos w=0.5u l=0.45u ; in the VDC2 well
-XMPC on_b on_a VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; must overpower XMNC
-XMPD2 on on_c VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; must overpower XMND
-XMNC on_b on GND GND sg13_hv_nmos w=0.3u l=1u ; weak latch
-XMND on on_b GND GND sg13_hv_nmos w=0.3u l=1u ; weak latch
-XMPE off_a sense_off VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; small, sense is weak
-XMNE off_a sense_off VDC2 VDC2 sg13_hv_nmos w=0.5u l=0.45u ; in the VDC2 well
-XMPF off_c off_a VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; minimum inverter
-XMNF off_c off_a VDC2 VDC2 sg13_hv_nmos w=0.5u l=0.45u ; in the VDC2 well
-XMPG off_b off_a VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; must overpower XMNG
-XMPH off off_c VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; must overpower XMNH
-XMNG off_b off GND GND sg13_hv_nmos w=0.3u l=1u ; weak latch
-XMNH off off_b GND GND sg13_hv_nmos w=0.3u l=1u ; weak latch
-XISO2 VDC2 VDC1 GND isolbox w=3u l=3u
+* CURRENT COMPARISON
+* The on comparison carries a second load that its own output removes, so it snaps over.
+* The off load sets the release level, below the trip level to cover the release delay.
+XPA on_raw sense VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; copy of the input current
+XNA on_raw IB GND GND sg13_hv_nmos w=6.6u l=0.45u ; release level
+XNA2 hold IB GND GND sg13_hv_nmos w=0.85u l=0.45u ; trips 5 mV below GND
+XHA on_raw on_b hold GND sg13_hv_nmos w=1u l=0.45u ; hysteresis switch
+XPB off_raw sense VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; copy of the input current
+XNB off_raw IB GND GND sg13_hv_nmos w=9.15u l=0.45u ; off threshold near GND - 20 mV
+Cw_on_raw on_raw GND 3f ; wire estimate
+Cw_off_raw off_raw GND 3f ; wire estimate
 
-* OFF THRESHOLD ENABLE
-* passed is set once AC has crossed the off threshold and cleared when the on comparator
-* falls or ARM is low. OUT = on & ARM & !(passed & !off).
-XMP5 clear on VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; nand of on and ARM
-XMP6 clear ARM VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; nand of on and ARM
-XMN5 clear on n5 GND sg13_hv_nmos w=1u l=0.45u ; nand of on and ARM
-XMN6 n5 ARM GND GND sg13_hv_nmos w=1u l=0.45u ; nand of on and ARM
-XMP7 n7 clear VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; nor for passed
-XMP8 passed passed_b n7 VDC1 sg13_hv_pmos w=2u l=0.4u ; nor for passed
-XMN7 passed clear GND GND sg13_hv_nmos w=0.5u l=0.45u ; nor for passed
-XMN8 passed passed_b GND GND sg13_hv_nmos w=0.5u l=0.45u ; nor for passed
-XMP9 n9 off VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; nor for passed_b
-XMP10 passed_b passed n9 VDC1 sg13_hv_pmos w=2u l=0.4u ; nor for passed_b
-XMN9 passed_b off GND GND sg13_hv_nmos w=0.5u l=0.45u ; nor for passed_b
-XMN10 passed_b passed GND GND sg13_hv_nmos w=0.5u l=0.45u ; nor for passed_b
-XMP11 keep passed VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; nand of passed and off_b
-XMP12 keep off_b VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; nand of passed and off_b
-XMN11 keep passed n11 GND sg13_hv_nmos w=1u l=0.45u ; nand of passed and off_b
-XMN12 n11 off_b GND GND sg13_hv_nmos w=1u l=0.45u ; nand of passed and off_b
+* THRESHOLD INVERTERS
+XI1P on_b on_raw VDC1 VDC1 sg13_hv_pmos w=0.5u l=1u ; trips low, on_raw rises on the fast edge
+XI1N on_b on_raw GND GND sg13_hv_nmos w=2u l=0.45u ; trips low, on_raw rises on the fast edge
+XI2P off_b off_raw VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; trips high, off_raw falls on the release
+XI2N off_b off_raw GND GND sg13_hv_nmos w=0.3u l=1u ; trips high, off_raw falls on the release
+Cw_on_b on_b GND 2f ; wire estimate
+
+* PASSED LATCH
+* passed is set once AC has gone below the off threshold and cleared when on falls. It
+* holds its state without a driver during a window, so it carries a wire load to stay defined.
+XPS passed off_b VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u
+XNC passed on_b GND GND sg13_hv_nmos w=1u l=0.45u
+Cw_passed passed GND 5f ; wire estimate
 
 * OUTPUT
-XMP13 out_b on VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; nand3 of on, ARM and keep
-XMP14 out_b ARM VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; nand3 of on, ARM and keep
-XMP15 out_b keep VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; nand3 of on, ARM and keep
-XMN13 out_b on n13 GND sg13_hv_nmos w=1.5u l=0.45u ; nand3 of on, ARM and keep
-XMN14 n13 ARM n14 GND sg13_hv_nmos w=1.5u l=0.45u ; nand3 of on, ARM and keep
-XMN15 n14 keep GND GND sg13_hv_nmos w=1.5u l=0.45u ; nand3 of on, ARM and keep
-XMP16 OUT out_b VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; 1 ns edge into 20 fF
-XMN16 OUT out_b GND GND sg13_hv_nmos w=1u l=0.45u ; 1 ns edge into 20 fF
+* OUT = on and (off or not passed)
+XN1 OUT on_b GND GND sg13_hv_nmos w=1u l=0.45u
+XN2 OUT off_b n2 GND sg13_hv_nmos w=2u l=0.45u ; fast release
+XN3 n2 passed GND GND sg13_hv_nmos w=2u l=0.45u ; fast release
+XP1 p1 on_b VDC1 VDC1 sg13_hv_pmos w=4u l=0.4u ; two in series, 0.5 ns edge into 25 fF
+XP2 OUT off_b p1 VDC1 sg13_hv_pmos w=2u l=0.4u
+XP3 OUT passed p1 VDC1 sg13_hv_pmos w=4u l=0.4u ; two in series, 0.5 ns edge into 25 fF
 Cw_out OUT GND 5f ; wire estimate
 
 .ends

@@ -1,60 +1,59 @@
 .subckt adiode_p X VDC1 VDC2 GND IB ARM OUT
 
-* BIAS
+* BIAS AND REPLICA
 XMB IB IB GND GND sg13_hv_nmos w=4u l=1u ; IB near 0.8 V at 4 uA
-XMR gate IB GND GND sg13_hv_nmos w=1u l=1u ; 1 uA replica leg
-XMLA sense_on IB GND GND sg13_hv_nmos w=1.3u l=1u ; 1.3x the replica current sets the on threshold
-XMLB sense_off IB GND GND sg13_hv_nmos w=2u l=1u ; 2x the replica current sets the off threshold
-
-* REPLICA AND COMMON-GATE INPUTS
-* The input devices sit in n-wells tied to X, the replica in one tied to VDC1, so all three
-* see the same body bias when X is at VDC1.
-XM2 gate gate VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; replica of XM1A and XM1B
+XMR gate IB GND GND sg13_hv_nmos w=1u l=1u ; 1 uA replica leg, kept on so the gate needs no settling
+XML load IB arm_source GND sg13_hv_nmos w=2u l=1u ; 2 uA load reference
+XSW arm_source ARM GND GND sg13_hv_nmos w=8u l=0.45u ; cuts every leg but the replica while disarmed
+XM2 gate gate VDC1 VDC1 sg13_hv_pmos w=8u l=0.4u ; weak inversion, matches the input density
+XM3 load load VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; 2 uA per um for compact loads
 XCG gate VDC1 cap_cmim w=8u l=8u ; holds the gate against coupling from X
-XM1A sense_on gate X X sg13_hv_pmos w=2u l=0.4u ; subthreshold at 1 uA for gain
-XM1B sense_off gate X X sg13_hv_pmos w=2u l=0.4u ; separate from XM1A for its own mismatch
-Cw_on sense_on GND 2f ; wire estimate
-Cw_off sense_off GND 2f ; wire estimate
 
-* THRESHOLD BUFFERS
-XMP1 on_b sense_on VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; small, sense is weak
-XMN1 on_b sense_on GND GND sg13_hv_nmos w=0.3u l=0.45u ; small, sense is weak
-XMP2 on on_b VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; minimum inverter
-XMN2 on on_b GND GND sg13_hv_nmos w=0.5u l=0.45u ; minimum inverter
-XMP3 off_b sense_off VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; small, sense is weak
-XMN3 off_b sense_off GND GND sg13_hv_nmos w=0.3u l=0.45u ; small, sense is weak
-XMP4 off off_b VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; minimum inverter
-XMN4 off off_b GND GND sg13_hv_nmos w=0.5u l=0.45u ; minimum inverter
+* COMMON-GATE INPUT
+* The input n-well sits on VDC1, not on X, so the well capacitance does not couple X into the
+* gate. At X = VDC1 the input and the replica see no body bias, and below it the input is off.
+XM1 sense gate X VDC1 sg13_hv_pmos w=40u l=0.4u ng=4 ; 5x the replica density match, about 9 uA at X = VDC1
+XD sense sense arm_source GND sg13_hv_nmos w=2u l=0.45u ; low-swing current input
+XPB sense load VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; 1 uA keeps sense near its trip level
+Cw_sense sense GND 5f ; wire estimate
 
-* OFF THRESHOLD ENABLE
-* passed is set once X has crossed the off threshold and cleared when the on comparator
-* falls or ARM is low. OUT = on & ARM & !(passed & !off).
-XMP5 clear on VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; nand of on and ARM
-XMP6 clear ARM VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; nand of on and ARM
-XMN5 clear on n5 GND sg13_hv_nmos w=1u l=0.45u ; nand of on and ARM
-XMN6 n5 ARM GND GND sg13_hv_nmos w=1u l=0.45u ; nand of on and ARM
-XMP7 n7 clear VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; nor for passed
-XMP8 passed passed_b n7 VDC1 sg13_hv_pmos w=2u l=0.4u ; nor for passed
-XMN7 passed clear GND GND sg13_hv_nmos w=0.5u l=0.45u ; nor for passed
-XMN8 passed passed_b GND GND sg13_hv_nmos w=0.5u l=0.45u ; nor for passed
-XMP9 n9 off VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; nor for passed_b
-XMP10 passed_b passed n9 VDC1 sg13_hv_pmos w=2u l=0.4u ; nor for passed_b
-XMN9 passed_b off GND GND sg13_hv_nmos w=0.5u l=0.45u ; nor for passed_b
-XMN10 passed_b passed GND GND sg13_hv_nmos w=0.5u l=0.45u ; nor for passed_b
-XMP11 keep passed VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; nand of passed and off_b
-XMP12 keep off_b VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; nand of passed and off_b
-XMN11 keep passed n11 GND sg13_hv_nmos w=1u l=0.45u ; nand of passed and off_b
-XMN12 n11 off_b GND GND sg13_hv_nmos w=1u l=0.45u ; nand of passed and off_b
+* CURRENT COMPARISON
+* Each comparison has a second load that its own output switches off, so it snaps over and
+* releases at a lower input current than it trips at.
+XNA on_raw sense arm_source GND sg13_hv_nmos w=4u l=0.45u ; twice the input current
+XLA on_raw load VDC1 VDC1 sg13_hv_pmos w=8.6u l=0.4u ; release level a few mV below VDC1
+XLA2 on_hold load VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; 4 uA more to trip just above VDC1
+XHA on_raw on on_hold VDC1 sg13_hv_pmos w=1u l=0.4u ; hysteresis switch
+XNB off_raw sense arm_source GND sg13_hv_nmos w=2u l=0.45u ; full input current
+XLB off_raw load VDC1 VDC1 sg13_hv_pmos w=9u l=0.4u ; 18 uA release level sets the off threshold
+XLB2 off_hold load VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; 2 uA more to trip
+XHB off_raw off off_hold VDC1 sg13_hv_pmos w=1u l=0.4u ; hysteresis switch
+XPU on_raw ARM VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; holds OUT low while disarmed
+Cw_on_raw on_raw GND 3f ; wire estimate
+Cw_off_raw off_raw GND 3f ; wire estimate
+
+* LOGIC
+* passed_b falls when X passes the off threshold and is restored when on falls. It holds its
+* state without a driver during a window, so it carries a wire load to stay defined.
+XPI1 on on_raw VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; trips high, on_raw falls on the fast edge
+XNI1 on on_raw GND GND sg13_hv_nmos w=0.3u l=0.45u ; trips high, on_raw falls on the fast edge
+XPI2 off off_raw VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; minimum inverter
+XNI2 off off_raw GND GND sg13_hv_nmos w=1u l=0.45u ; minimum inverter
+XPL passed_b on VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; clears passed
+XNL passed_b off GND GND sg13_hv_nmos w=1u l=0.45u ; sets passed
+Cw_on on GND 2f ; wire estimate
+Cw_passed passed_b GND 5f ; wire estimate
+
+XN1 out_b on n1 GND sg13_hv_nmos w=2u l=0.45u ; out_b = not (on and (off or passed_b))
+XN2 n1 off GND GND sg13_hv_nmos w=2u l=0.45u
+XN3 n1 passed_b GND GND sg13_hv_nmos w=2u l=0.45u
+XP1 out_b on VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u
+XP2 p1 off VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u
+XP3 out_b passed_b p1 VDC1 sg13_hv_pmos w=2u l=0.4u
 
 * OUTPUT
-XMP13 out_b on VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; nand3 of on, ARM and keep
-XMP14 out_b ARM VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; nand3 of on, ARM and keep
-XMP15 out_b keep VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; nand3 of on, ARM and keep
-XMN13 out_b on n13 GND sg13_hv_nmos w=1.5u l=0.45u ; nand3 of on, ARM and keep
-XMN14 n13 ARM n14 GND sg13_hv_nmos w=1.5u l=0.45u ; nand3 of on, ARM and keep
-XMN15 n14 keep GND GND sg13_hv_nmos w=1.5u l=0.45u ; nand3 of on, ARM and keep
-XMP16 OUT out_b VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; 1 ns edge into 20 fF
-XMN16 OUT out_b GND GND sg13_hv_nmos w=1u l=0.45u ; 1 ns edge into 20 fF
+XPO OUT out_b VDC1 VDC1 sg13_hv_pmos w=4u l=0.4u ; 0.5 ns edge into 25 fF
+XNO OUT out_b GND GND sg13_hv_nmos w=2u l=0.45u ; 0.5 ns edge into 25 fF
 Cw_out OUT GND 5f ; wire estimate
 
 .ends

@@ -22,7 +22,7 @@ Xreg1 VREF tap1 vdc1_ana GND ib_reg1 reg1_hv ppfm_comp
 Xreg2 VREF tap2 vdc1_ana GND ib_reg2 reg2_hv ppfm_comp
 
 * BIAS AND DWELL TIMER
-Xbias vdc1_ana vdc2_ana GND TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ib_adp ib_adn ib_pol ib_reg1 ib_reg2 ib_tmr IMON bias_core
+Xbias vdc1_ana vdc2_ana GND TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ib_adp ib_adn ib_pol ib_reg1 ib_reg2 ib_tmr IMON ib_ok_hv bias_core
 Xtimer start ib_tmr vdc2_ana GND done dwell_timer
 
 * GATE DRIVERS
@@ -40,12 +40,13 @@ Xdown_reg1 reg1_hv reg1 vdc1_ana vdc2_ana GND level_down
 Xdown_reg2 reg2_hv reg2 vdc1_ana vdc2_ana GND level_down
 Xdown_mp mp_on mp_win vdc1_ana vdc2_ana GND level_down
 Xdown_mn mn_on mn_win vdc1_ana vdc2_ana GND level_down
+Xdown_ok ib_ok_hv bias_ok vdc1_ana vdc2_ana GND level_down
 
 * CONTROLLER
 * The synthesised controller runs in Icarus through d_cosim. Its bridges stand for the
 * standard-cell input and output stages on VDC2, with thresholds at half of 1.2 V.
-Actrl_in [pol reg1 reg2 done mp_win mn_win RST_N] [d_pol d_reg1 d_reg2 d_done d_mp d_mn d_rst] ctrl_input
-Actrl [d_pol d_reg1 d_reg2 d_done d_mp d_mn d_rst] [d_arm_p d_arm_n d_arm_fw d_set_fw d_start] ctrl_logic
+Actrl_in [pol reg1 reg2 done mp_win mn_win bias_ok RST_N] [d_pol d_reg1 d_reg2 d_done d_mp d_mn d_ok d_rst] ctrl_input
+Actrl [d_pol d_reg1 d_reg2 d_done d_mp d_mn d_ok d_rst] [d_arm_p d_arm_n d_arm_fw d_set_fw d_start] ctrl_logic
 Actrl_out [d_arm_p d_arm_n d_arm_fw d_set_fw d_start] [arm_p arm_n arm_fw set_fw start] ctrl_output
 .model ctrl_input adc_bridge(in_low=0.55 in_high=0.65 rise_delay=80p fall_delay=80p)
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ppfm_ctrl.vvp"] delay=300p

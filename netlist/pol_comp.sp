@@ -2,10 +2,10 @@
 
 * BIAS
 XMB IB IB GND GND sg13_hv_nmos w=2u l=1u ; IB near 0.75 V at 2 uA
-XMM pgate IB GND GND sg13_hv_nmos w=1u l=1u ; half the bias into the pmos mirror
+XMM pgate IB GND GND sg13_hv_nmos w=2u l=1u ; full bias into the pmos mirror
 XMPD pgate pgate VDC1 VDC1 sg13_hv_pmos w=2u l=1u ; pmos mirror reference
-XMPR gate pgate VDC1 VDC1 sg13_hv_pmos w=4u l=1u ; 2 uA into the replica
-XMPL sense pgate VDC1 VDC1 sg13_hv_pmos w=4u l=1u ; 2 uA load, equal to the replica for zero offset
+XMPR gate pgate VDC1 VDC1 sg13_hv_pmos w=4u l=1u ; 4 uA into the replica
+XMPL sense pgate VDC1 VDC1 sg13_hv_pmos w=4u l=1u ; 4 uA load, equal to the replica for zero offset
 
 * REPLICA
 * Both common-gate devices sit in isolated p-wells tied to their own sources, so neither
@@ -31,6 +31,8 @@ XMPC o1 s1 VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; must overpower XMNC
 XMPE o2 s2 VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; must overpower XMNE
 XMNC o1 o2 GND GND sg13_hv_nmos w=0.3u l=1u ; weak latch
 XMNE o2 o1 GND GND sg13_hv_nmos w=0.3u l=1u ; weak latch
+Cw_o1 o1 GND 2f ; wire estimate
+Cw_o2 o2 GND 2f ; wire estimate
 XMP2 OUT o2 VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; 1 ns edge into 20 fF
 XMN2 OUT o2 GND GND sg13_hv_nmos w=1u l=0.45u ; 1 ns edge into 20 fF
 Cw_out OUT GND 5f ; wire estimate

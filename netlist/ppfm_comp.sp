@@ -8,24 +8,24 @@ Cw_ib IB GND 10f ; wire estimate
 
 * HYSTERESIS
 * A slice of the INP device is steered to the side that holds the present decision.
-XMHYS steer INP IB IB sg13_hv_pmos w=0.65u l=1u ; 6.5% of XMINP gives about 5.5 mV of hysteresis
-XMSL left inverted steer GND sg13_hv_nmos w=0.5u l=0.45u
-XMSR right OUT steer GND sg13_hv_nmos w=0.5u l=0.45u
+XMHYS steer INP IB IB sg13_hv_pmos w=0.73u l=1u ; 7.3% of XMINP gives about 5.5 mV of hysteresis
+XMSL left inverted steer GND sg13_hv_nmos w=0.5u l=0.45u ; minimum switch for the 35 nA slice
+XMSR right OUT steer GND sg13_hv_nmos w=0.5u l=0.45u ; matched to XMSL
 
 * LOAD
-XMDL left left GND GND sg13_hv_nmos w=1u l=3u
+XMDL left left GND GND sg13_hv_nmos w=1u l=3u ; long diode load, offset set by area
 XMDR right right GND GND sg13_hv_nmos w=1u l=3u ; matched to XMDL
 
 * SECOND STAGE
-XMOL stage left GND GND sg13_hv_nmos w=2u l=3u ; twice the left load current, for slew
-XMOR mirror right GND GND sg13_hv_nmos w=2u l=3u ; twice the right load current
-XMPD mirror mirror VDC1 VDC1 sg13_hv_pmos w=1u l=2u
-XMPO stage mirror VDC1 VDC1 sg13_hv_pmos w=1u l=2u
+XMOL stage left GND GND sg13_hv_nmos w=3u l=3u ; three times the left load current, so the stage node slews in under 200 ns
+XMOR mirror right GND GND sg13_hv_nmos w=3u l=3u ; three times the right load current
+XMPD mirror mirror VDC1 VDC1 sg13_hv_pmos w=1u l=2u ; second-stage mirror, matched to XMPO
+XMPO stage mirror VDC1 VDC1 sg13_hv_pmos w=1u l=2u ; same size as XMPD for a 1:1 copy
 Cw_stage stage GND 5f ; wire estimate
 
 * OUTPUT BUFFER
 XMI1N inverted stage GND GND sg13_hv_nmos w=0.3u l=1u ; small gate keeps the stage node fast
-XMI1P inverted stage VDC1 VDC1 sg13_hv_pmos w=0.5u l=1u
+XMI1P inverted stage VDC1 VDC1 sg13_hv_pmos w=0.5u l=1u ; with XMI1N sets the buffer threshold near 1.3 V
 XMI2N OUT inverted GND GND sg13_hv_nmos w=1u l=0.45u ; drives 20 fF plus the next input in a few ns
-XMI2P OUT inverted VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u
+XMI2P OUT inverted VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; twice XMI2N for equal edges
 .ends

@@ -10,6 +10,7 @@ module ppfm_ctrl #(
     input  logic done,    // dwell timer expired
     input  logic mp_win,  // MP conducting
     input  logic mn_win,  // MN conducting
+    input  logic bias_ok, // bias currents up
     input  logic rst_n,
     output logic arm_p,
     output logic arm_n,
@@ -27,12 +28,15 @@ module ppfm_ctrl #(
   } state_t;
 
   state_t state;
+  logic run_n;
   logic request;
   logic in_s2, in_s3, in_dwell;
   logic [2:0] mp_count;
   logic mn_seen;
   logic done_seen;
 
+  // An unbiased comparator could arm a switch, so reset holds until the bias is up.
+  assign run_n    = rst_n & bias_ok;
   assign request  = reg1 | reg2;
   assign in_s2    = (state == S2);
   assign in_s3    = (state == S3);
@@ -62,8 +66,8 @@ module ppfm_ctrl #(
   // STATE SEQUENCE
   // Decisions fall on the falling pol edge, between the MP and MN conduction windows and half
   // a period ahead of the rising edge on which driver_fw closes FW.
-  always_ff @(negedge pol or negedge rst_n)
-    if (!rst_n) state <= RESET;
+  always_ff @(negedge pol or negedge run_n)
+    if (!run_n) state <= RESET;
     else
       case (state)
         RESET: state <= S3;
@@ -87,10 +91,10 @@ module ppfm_ctrl #(
   // ARMS
   // FW opens on a request without waiting for pol, because pol is dead while FW is closed.
   always_comb begin
-    set_fw = (state == RESET) && !rst_n;
+    set_fw = (state == RESET) && !run_n;
     arm_p  = in_s2;
     arm_n  = in_s3
-          || (state == RESET && rst_n)
+          || (state == RESET && run_n)
           || (in_dwell && done_seen && request)
           || (state == ZX && request);
     arm_fw = set_fw

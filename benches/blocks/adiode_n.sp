@@ -1,73 +1,101 @@
 adiode_n block bench
 .lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt
 .include ../../netlist/adiode_n.sp
+.include ../../netlist/level_down.sp
+
+* ONE COMPARATOR WITH ITS STIMULUS
+* AC ramps down through GND at the given slope to a 100 mV dip. Once OUT is high, AC follows
+* MN's 2.4 Ohm on-resistance with a current that falls from 30 mA over 13 ns and goes on
+* below zero. Once OUT falls, AC rises away at 100 mV/ns. The timers and VMIN are bench-only
+* behavioural sources (1 V per ns) and stand in for the power stage.
+.subckt windown vdc1 vdc2 vbias arm x out slope=0.02
+Rref pref 0 500k
+XMPR pref pref vbias vbias sg13_hv_pmos w=4u l=2u
+XMPO ib pref vbias vbias sg13_hv_pmos w=4u l=2u
+Bon 0 ton i=time > 100n && ((v(out) > {vdd/2} && v(toff) < 1m) || (v(ton) > 1m && v(toff) < 1m)) ? 1 : 0
+Con ton 0 1n
+Ron ton 0 1g
+Boff 0 toff i=time > 100n && ((v(ton) > 0.5 && v(out) < {vdd/2}) || v(toff) > 1m) ? 1 : 0
+Coff toff 0 1n
+Roff toff 0 1g
+Bx src 0 v=-(v(toff) > 1m ? max(2.4 * (0.03 - 0.0023077 * v(ton)) - 0.1 * v(toff), -0.3) :
++ (v(ton) > 1m ? 2.4 * (0.03 - 0.0023077 * v(ton)) : min(-0.3 + {slope} * max(time - 150n, 0) * 1e9, 0.1)))
+Rsrc src x 1
+Cx x 0 2p
+Bvmin vmin_src 0 v=min(v(x), 0)
+Rvmin vmin_src vmin 10
+X1 x 0 vdc1 vdc2 vmin ib arm out adiode_n
+Xload out 0 cap_cmim w=3.65u l=3.65u ; driver_n input
+Xdown out win vdc1 vdc2 0 level_down
+.ends
 
 * SUPPLIES
 V1 vdc1 0 {vdd}
+V1s vdc1s 0 {vdd}
 V2 vdc2 0 {vdd2}
 Vbias vbias 0 {vdd}
 
-* BIAS THROUGH A PMOS MIRROR
-* The reference leg is set by a resistor, as a bench stand-in for bias_core on its own copy
-* of VDC1, so that the cell's supply current is measured alone.
+* ARM
+Varm arm_src 0 pwl(0 0 50n 0 51n {vdd} 300n {vdd} 301n 0)
+Rarm arm_src arm 1k
+
+* STATIC THRESHOLDS AND SUPPLY CURRENT
+* A 2 mV/ns triangle gives the static thresholds, then a step past the input while disarmed.
 Rref pref 0 500k
 XMPR pref pref vbias vbias sg13_hv_pmos w=4u l=2u
 XMPO ib pref vbias vbias sg13_hv_pmos w=4u l=2u
 Vib_meter ib ib_in 0
+Vxs srcs 0 pwl(0n 0.3 100n 0.3 110n 0.05 190n -0.1 270n 0.05 280n 0.3 330n 0.3 340n -0.1 380n -0.1)
+Bvmins vmins_src 0 v=min(v(xs), 0)
+Rvmins vmins_src vmins 10
+Rsrcs srcs xs 1
+X0 xs 0 vdc1s vdc2 vmins ib_in arm outs adiode_n
+Xloads outs 0 cap_cmim w=3.65u l=3.65u ; driver_n input
 
-* ARM
-Varm arm_src 0 pwl(0 0 50n 0 51n {vdd} 2400n {vdd} 2401n 0)
-Rarm arm_src arm 1k
-
-* AC AROUND GND
-* A slow triangle gives the static thresholds. Then AC falls through GND at 60 mV/ns, dips
-* 100 mV below it and returns over 10 ns, once armed and once disarmed. VMIN is made by a
-* bench-only source in place of the power stage selector.
-Vac src 0 pwl(0 0.05 100n 0.05 1100n -0.05 2100n 0.05 2200n 0.3 2300n 0.3
-+ 2306.67n -0.1 2316.67n 0 2321.67n 0.3 2450n 0.3 2456.67n -0.1 2466.67n 0 2471.67n 0.3)
-Rsrc src ac 1
-Bvmin vmin_src 0 v=min(v(ac), 0)
-Rvmin vmin_src vmin 10
-
-* DEVICE AND LOAD
-X1 ac 0 vdc1 vdc2 vmin ib_in arm out adiode_n
-Xload out 0 cap_cmim w=3.65u l=3.65u ; 20 fF driver input
+* DYNAMIC WINDOWS
+X10 vdc1 vdc2 vbias arm x10 out10 windown slope=0.01
+X80 vdc1 vdc2 vbias arm x80 out80 windown slope=0.08
 
 .option method=gear reltol=1e-4
-.tran 50p 2500n
+.tran 20p 380n
 .control
 set num_threads=1
-save v(ac) v(out) v(vdc1) i(V1) i(V2) i(Vib_meter)
+save v(xs) v(outs) v(vdc1) i(V1s) i(Vib_meter) v(x10) v(out10) v(x80) v(out80)
 run
-let half1 = mean(v(vdc1)) / 2
-let diff = v(ac)
-meas tran t_on when v(out)=$&half1 rise=1 td=100n
-meas tran t_off when v(out)=$&half1 fall=1 td=100n
-meas tran on_threshold find diff at=$&t_on
-meas tran off_threshold find diff at=$&t_off
-meas tran t_out_up when v(out)=$&half1 rise=1 td=2250n
-meas tran t_out_down when v(out)=$&half1 fall=1 td=2250n
-meas tran off_dynamic find diff at=$&t_out_down
-meas tran out_disarmed max v(out) from=2420n to=2500n
-meas tran i1_armed avg i(V1) from=200n to=500n
-meas tran i2_armed avg i(V2) from=200n to=500n
-meas tran i1_disarmed avg i(V1) from=2420n to=2450n
-meas tran ib avg i(Vib_meter) from=200n to=500n
-let on_threshold_mv = on_threshold * 1e3
-let off_threshold_mv = off_threshold * 1e3
-let off_dynamic_mv = off_dynamic * 1e3
-set on_level = $&on_threshold
-set off_level = $&off_threshold
-meas tran t_cross_on when diff=$on_level fall=1 td=2250n
-meas tran t_cross_off when diff=$off_level rise=1 td=2250n
-let delay_on_ns = (t_out_up - t_cross_on) * 1e9
-let delay_off_ns = (t_out_down - t_cross_off) * 1e9
-let supply_armed_ua = -i1_armed * 1e6
-let vdc2_armed_ua = -i2_armed * 1e6
-let supply_disarmed_ua = -i1_disarmed * 1e6
+let half = mean(v(vdc1)) / 2
+let ds = v(xs)
+meas tran t_on_s when v(outs)=half rise=1 td=100n
+meas tran t_off_s when v(outs)=half fall=1 td=100n
+meas tran on_static find ds at=t_on_s
+meas tran off_static find ds at=t_off_s
+meas tran i_armed avg i(V1s) from=70n to=100n
+meas tran i_disarmed avg i(V1s) from=310n to=380n
+meas tran out_disarmed max v(outs) from=310n to=380n
+meas tran ib avg i(Vib_meter) from=70n to=100n
+meas tran out_arming max v(out10) from=45n to=140n
+let on_static_mv = on_static * 1e3
+let off_static_mv = off_static * 1e3
+let supply_armed_ua = -i_armed * 1e6
+let supply_disarmed_ua = -i_disarmed * 1e6
 let ib_ua = ib * 1e6
-print on_threshold_mv off_threshold_mv off_dynamic_mv delay_on_ns delay_off_ns out_disarmed supply_armed_ua vdc2_armed_ua supply_disarmed_ua ib_ua
+print on_static_mv off_static_mv supply_armed_ua supply_disarmed_ua out_disarmed out_arming ib_ua
+
+* Each window: on delay from AC crossing -5 mV, AC when OUT falls, and the MN current when
+* the switch opens one driver delay (1.73 ns) later.
+foreach k 10 80
+  let d = v(x$k)
+  meas tran tc when d=-0.005 fall=1 td=100n
+  meas tran tr when v(out$k)=half rise=1 td=100n
+  meas tran tf when v(out$k)=half fall=1 td=100n
+  meas tran off_mv find d at=tf
+  let tau = (tf - tr) * 1e9
+  let delay_on_ns_$k = (tr - tc) * 1e9
+  let off_mv_$k = off_mv * 1e3
+  let i_open_ma_$k = 30 - 2.3077 * (tau + 1.73)
+  print delay_on_ns_$k off_mv_$k i_open_ma_$k
+end
 .endc
 .end

@@ -23,7 +23,7 @@ RT2 trim2_drive trim2 1k
 RT3 trim3_drive trim3 1k
 RT4 trim4_drive trim4 1k
 
-X1 vdc1 vdc2 0 trim0 trim1 trim2 trim3 trim4 adp adn pol reg1 reg2 tmr mon bias_core
+X1 vdc1 vdc2 0 trim0 trim1 trim2 trim3 trim4 adp adn pol reg1 reg2 tmr mon ok bias_core
 
 * CONSUMER LOADS
 VMADP adp adp_load 0
@@ -40,10 +40,15 @@ XLREG2 reg2_load reg2_load 0 0 sg13_hv_nmos w=0.5u l=1u
 XLTMR tmr_load tmr_load 0 0 sg13_hv_nmos w=1u l=1u
 VMON mon 0 1.0
 
+* IB_OK LOAD
+CLOK ok 0 20f
+XLOKN ok_next ok 0 0 sg13_hv_nmos w=1u l=0.45u
+XLOKP ok_next ok vdc1 vdc1 sg13_hv_pmos w=2u l=0.4u
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdc1) v(adp) v(reg1) i(v1) i(vmadp) i(vmadn) i(vmpol) i(vmreg1) i(vmreg2) i(vmtmr) i(vmon)
+save v(vdc1) v(adp) v(reg1) v(ok) i(v1) i(vmadp) i(vmadn) i(vmpol) i(vmreg1) i(vmreg2) i(vmtmr) i(vmon)
 
 * CODE 15, SETTLED TRANSIENT
 tran 10n 4u
@@ -58,6 +63,7 @@ meas tran supply avg i(v1) from=3u to=4u
 meas tran vdc1_v avg v(vdc1) from=3u to=4u
 meas tran v_adp avg v(adp) from=3u to=4u
 meas tran v_reg1 avg v(reg1) from=3u to=4u
+meas tran ib_ok_v avg v(ok) from=3u to=4u
 let outputs = ib_adp + ib_adn + ib_pol + ib_reg1 + ib_reg2 + ib_tmr + imon
 let ib_adp_ua = ib_adp * 1e6
 let ib_adn_ua = ib_adn * 1e6
@@ -79,6 +85,7 @@ echo "core_ua = $&core_ua"
 echo "core_uw = $&core_uw"
 echo "v_adp = $&v_adp"
 echo "v_reg1 = $&v_reg1"
+echo "ib_ok_v = $&ib_ok_v"
 set imon_code15 = $&imon
 
 * CODES 0 AND 31
