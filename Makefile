@@ -25,14 +25,16 @@ trim:
 # WHOLE-RECEIVER SWEEPS OUTSIDE CI
 # One run a bench at the typical corner, each in its own folder and all at once. The record in
 # runs/long.md is rewritten whole, failures included.
-LONG_POINTS := regulation/vac_oc=3.6/load=1 load_step_vdc2/vac_oc=3.0 \
-	load_step_vdc1/vac_oc=3.0 efficiency/vac_oc=3.6/load=1/temp=27
+# The regulation rows carry mismatch samples, and signoff sim takes two at the least.
+LONG_POINTS := regulation/samples=2/vac_oc=3.6/load=1 load_step_vdc2/samples=0/vac_oc=3.0 \
+	load_step_vdc1/samples=0/vac_oc=3.0 efficiency/samples=0/vac_oc=3.6/load=1/temp=27
 
 long: rtl
 	mkdir -p build/long
 	for point in $(LONG_POINTS); do \
-	  bench=$${point%%/*}; at=$$(echo $${point#*/} | sed 's#/# --at #g'); \
-	  ( signoff sim runs/long.toml $$bench --corner typical --samples 1 --at $$at \
+	  bench=$${point%%/*}; rest=$${point#*/}; samples=$${rest%%/*}; \
+	  at=$$(echo $${rest#*/} | sed 's#/# --at #g'); \
+	  ( signoff sim runs/long.toml $$bench --corner typical --$${samples%%=*} $${samples#*=} --at $$at \
 	      --out build/long/$$bench > build/long/$$bench.txt 2>&1; \
 	    echo "exit status $$?" >> build/long/$$bench.txt ) & \
 	done; wait

@@ -5,7 +5,7 @@ Enkapo whole receiver at 27 C, 3.6 V coupling, full loads
 .include $ROOT/benches/include/receiver.sp
 .include $ROOT/netlist/enkapo.sp
 .option rshunt=1e12 xtrtol=7
-.tran 1n 30u 0 0.2n
+.tran 1n 26u 0 0.2n
 .control
 set num_threads=1
 save v(vdc1) v(vdc2) v(xdut.reg1) v(xdut.reg2) v(ac)

@@ -20,11 +20,44 @@ Each failure met while building the macro is kept here with its cause and its fi
      - The operating point with ``.ic`` on the two rails failed in gmin stepping, with every node NaN.
      - The bench holds the rails through 0.1 Ohm for the operating point only and releases them within 10 ps.
    * - whole receiver
-     - Runs stopped with "timestep too small" in the isolbox diode of MN's well. The diode's internal node behind its 500 kOhm series resistance carries only picoamperes.
-     - abstol of 0.1 nA and vntol of 10 uV. The bias currents are 0.5 uA and more, so the looser current tolerance costs no accuracy that the rows can see.
+     - Runs stopped with "timestep too small" at switching events, always naming an isolbox diode on VMIN. The diodes themselves were quiet (gmin current only). The failure stayed with the controller replaced by fixed arms, with VMIN tied to GND, with only the well capacitance left in the isolbox, with truncation control switched off and with gmin, rshunt, cshunt, abstol and trapezoidal variants, so it is a Newton failure after a long step, not a truncation error of the well.
+     - The internal step is capped at 0.2 ns. Every run so capped has finished, at about 54 s of CPU per simulated microsecond, which is far over the 8 s budget. A cap of 0.5 ns or 2 ns failed between 2.3 and 6.1 us.
    * - whole receiver
-     - A whole-receiver run took about 50 s of CPU per simulated microsecond. The internal step was capped at the 0.5 ns print step, and ngspice cuts the truncation tolerance to 1 when XSPICE devices are present.
-     - The maximum step is set to 2 ns, xtrtol to 7, and reltol to 1e-3.
+     - With SG13G2's isolbox on a p-well that is driven through 10 Ohm, ngspice's operating point converges to a wrong solution between about 10 C and 45 C (the p-well sits at -0.15 V with 15 mA unaccounted for). It is correct at -20 C and 85 C, with .nodeset, or with noopiter. Removing the dinrevh diode of dpwdnw removes it, so it is an interaction inside the kit's model.
+     - The receiver's operating point is correct (VMIN is driven hard at rest). The kit model is not changed, and the finding is kept here for the model's owners.
+   * - whole receiver
+     - With KLU the receiver's operating point came out with VDC1 at 0.04 V.
+     - The default sparse solver is kept.
+   * - power_stage
+     - The operating point failed at slow_cold in the isolbox diodes, and VMIN reached only -0.52 V while AC was at -0.70 V, because the selector's drive is only -AC.
+     - ``rshunt`` in the benches, and selector devices widened from 40 um to 200 um.
+   * - driver_n
+     - The node between the pull-up and its VDC2-gated cascode floated and fell to -0.13 V at slow_cold, forward-biasing its n-well.
+     - A holder NMOS (gate on VDC2) keeps that node at or above 0.55 V.
+   * - adiode_p
+     - In the whole receiver, MP turned on 5.5 ns after X crossed VDC1, near the top of the swing, so it carried about 50 pC a cycle instead of 144 pC and VDC1 sagged to 2.90 V. The first cut ran its input in strong inversion at 2 uA with short loads.
+     - A wide input at low current density, compared in current against fixed loads, with switched hysteresis. The on delay is now 1.8 to 3.5 ns. The release is still late (MP opens at -8 mA).
+   * - adiode_p
+     - The threshold moved by 20 to 60 mV while X slewed, because X couples into the replica gate through the input's gate capacitance.
+     - The input n-well is on VDC1 and the replica runs at 1 uA. About 20 mV of movement remains.
+   * - adiode_n
+     - The first current-mode cut switched on 27 mV above GND, because the input at a higher drain voltage carried 50% more than its replica.
+     - Input and replica widened to 4 um, with loads sized from a DC sweep of the input current.
+   * - pol_comp
+     - It drew 28 uA and then 7 uA of static current. Its sense node never falls below AC, so a ground-referenced inverter stayed half on.
+     - The first two inverters pull down to VDC2, and a cross-coupled stage restores the full swing without static current.
+   * - bias_core
+     - The three-diode start-up never started the core at slow_cold and conducted at fast_hot, leaving the currents 9 to 17% high.
+     - A kick start-up, released by a copy of the reference sink, adds no current at the operating point at any corner. Start-up now settles in 1.1 to 1.9 us.
+   * - bias_core
+     - IMON was 1.47 times the reference current instead of 2, because 0.5 um units carry less current per width than one 12.5 um finger.
+     - The reference pair is built from 25 fingers of the unit width.
+   * - bias_core
+     - A 200 mV, 1 ns step on VDC1 moves the outputs by 23 to 43% during the edge, through the junction charge of the mirror drains. Cascode wells on VDC1 had added 2 uA for 1 ns on each output.
+     - Cascode wells on their sources. The stretch row stays missed, and the move 10 ns after the edge is 1.2 to 2.0%.
+   * - ppfm_comp
+     - Cross-coupled loads sized for 5 mV of hysteresis regenerated in microseconds, and the delay was 410 to 600 ns.
+     - Hysteresis by steering a slice of the input device, and a second stage mirrored at three times the load current (142 and 175 ns at typical).
    * - bias_core
      - Every unit device of the trim and mirror arrays was its own instance (156 devices), which made the bias core the costliest block of every whole-receiver step.
      - Each group of identical parallel units is one instance with the summed width and its finger count, so each leg and each output keeps its own area-scaled mismatch draw (46 devices).

@@ -106,12 +106,24 @@ def shift(time, signal, edges, step, settle, start=-math.inf):
 # FIGURES
 
 def rail_means(time, vectors, start, logic_level):
-    reg1_edges = crossings(time, vectors["reg1"], logic_level)
-    reg2_edges = crossings(time, vectors["reg2"], logic_level)
-    return {
-        "vdc1_mean_v": period_mean(time, vectors["vdc1"], reg1_edges, start),
-        "vdc2_mean_v": period_mean(time, vectors["vdc2"], reg2_edges, start),
-    }
+    """Mean of each rail over its own regulation periods; a rail without them raises."""
+    figures = {}
+    for rail, comparator in (("vdc1", "reg1"), ("vdc2", "reg2")):
+        edges = crossings(time, vectors[comparator], logic_level)
+        figures[f"{rail}_mean_v"] = period_mean(time, vectors[rail], edges, start)
+    return figures
+
+
+def each_rail_mean(time, vectors, start, logic_level):
+    """Like rail_means, but a rail that cannot be measured is reported and left out."""
+    figures, errors = {}, []
+    for rail, comparator in (("vdc1", "reg1"), ("vdc2", "reg2")):
+        edges = crossings(time, vectors[comparator], logic_level)
+        try:
+            figures[f"{rail}_mean_v"] = period_mean(time, vectors[rail], edges, start)
+        except MeasureError as error:
+            errors.append(f"{rail}: {error}")
+    return figures, errors
 
 
 RAIL_VECTORS = ["vdc1", "vdc2", "reg1", "reg2"]
@@ -132,9 +144,9 @@ def main(argv=None):
 
     try:
         time, vectors = read_table(args.table, RAIL_VECTORS)
-        figures = {}
+        figures, errors = {}, []
         if args.step is None:
-            figures.update(rail_means(time, vectors, args.start, args.logic_level))
+            figures, errors = each_rail_mean(time, vectors, args.start, args.logic_level)
         else:
             reg2_edges = crossings(time, vectors["reg2"], args.logic_level)
             moved = shift(time, vectors["vdc2"], reg2_edges, args.step, args.settle,
@@ -148,7 +160,10 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    # A rail that never crossed its threshold has no mean; its row then fails as not measured.
+    for error in errors:
+        print(f"measure: {error}", file=sys.stderr)
+    return 0 if figures else 1
 
 
 if __name__ == "__main__":

@@ -76,6 +76,9 @@ def conditions(vac_oc, code, load1=1, load2=1, load1_after=None, load2_after=Non
     }
 
 
+# the bench's nets on the macro's pins (benches/include/receiver.sp)
+TOP_NETS = {"ac": "ac", "vdc1": "vdc1_pin", "vdc2": "vdc2_pin", "gnd": "0", "vref": "vref_pin",
+            "rst_n": "rst_n", "imon": "imon", **{f"trim{bit}": f"trim{bit}" for bit in range(5)}}
 RAILS = ["v(vdc1)", "v(vdc2)", "v(xdut.reg1)", "v(xdut.reg2)"]
 
 
@@ -97,15 +100,16 @@ def regulation(env, folder):
     code = figures["trim_code"]
     subcircuits = netlist.read_subcircuits(
         [env["SIGNOFF_NETLIST"], os.path.join(ROOT, "netlist", "enkapo.sp")])
-    devices = netlist.hv_terminals(subcircuits, "enkapo", top_nets={
-        "ac": "ac", "vdc1": "vdc1_pin", "vdc2": "vdc2_pin", "gnd": "0"})
+    devices = netlist.hv_terminals(subcircuits, "enkapo", top_nets=TOP_NETS)
     saves = sorted(set(RAILS) | {f"v({node})" for node in netlist.saved_nodes(devices)})
     control = write_rails(folder) + netlist.stress_control(devices)
     log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                    conditions(vac_oc, code, load, load), 30e-6, saves, control),
               folder, "regulation")
     time, vectors = measure.read_table(rails_table(folder), measure.RAIL_VECTORS)
-    out = measure.rail_means(time, vectors, START, 0.6)
+    out, errors = measure.each_rail_mean(time, vectors, START, 0.6)
+    for error in errors:
+        print(f"# not measured: {error}")
     stress = [line.split() for line in log.splitlines() if line.startswith("stress ")]
     if len(stress) != len(devices):
         raise BenchError(f"{len(stress)} stress readings for {len(devices)} devices")

@@ -9,8 +9,8 @@ XCG IB GND cap_cmim w=8u l=8u ; holds the gate against coupling from AC
 * The cascode gate sits on GND, not VDC2, because sense must stay above 1.5 V. Its n-well is
 * on its source, so no device of the input path spans AC at -0.8 V to VDC1.
 XM1 drain IB AC VMIN sg13_hv_nmos w=4u l=0.45u ; weak inversion for gain
-XISO VMIN VDC1 GND isolbox w=6u l=3u
-XMC drain GND cascode cascode sg13_hv_pmos w=1u l=0.4u
+XISO VMIN VDC1 GND isolbox w=6u l=3u ; well of XM1 alone
+XMC drain GND cascode cascode sg13_hv_pmos w=1u l=0.4u ; small, it only has to block
 XSW cascode arm_b sense VDC1 sg13_hv_pmos w=2u l=0.4u ; opens the input path while disarmed
 XK cascode IB GND GND sg13_hv_nmos w=0.5u l=0.45u ; 1 uA keeps sense near its trip level
 XS sense sense VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; current input
@@ -18,8 +18,8 @@ Cw_sense sense GND 3f ; wire estimate
 Cw_cascode cascode GND 2f ; wire estimate
 
 * ARM
-XIA arm_b ARM VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u
-XIB arm_b ARM GND GND sg13_hv_nmos w=0.5u l=0.45u
+XIA arm_b ARM VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; minimum inverter, ARM is slow
+XIB arm_b ARM GND GND sg13_hv_nmos w=0.5u l=0.45u ; minimum inverter, ARM is slow
 
 * CURRENT COMPARISON
 * The on comparison carries a second load that its own output removes, so it snaps over.
@@ -43,17 +43,17 @@ Cw_on_b on_b GND 2f ; wire estimate
 * PASSED LATCH
 * passed is set once AC has gone below the off threshold and cleared when on falls. It
 * holds its state without a driver during a window, so it carries a wire load to stay defined.
-XPS passed off_b VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u
-XNC passed on_b GND GND sg13_hv_nmos w=1u l=0.45u
+XPS passed off_b VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; sets passed within 1 ns
+XNC passed on_b GND GND sg13_hv_nmos w=1u l=0.45u ; clears passed between windows
 Cw_passed passed GND 5f ; wire estimate
 
 * OUTPUT
 * OUT = on and (off or not passed)
-XN1 OUT on_b GND GND sg13_hv_nmos w=1u l=0.45u
+XN1 OUT on_b GND GND sg13_hv_nmos w=1u l=0.45u ; end of window, not timed
 XN2 OUT off_b n2 GND sg13_hv_nmos w=2u l=0.45u ; fast release
 XN3 n2 passed GND GND sg13_hv_nmos w=2u l=0.45u ; fast release
 XP1 p1 on_b VDC1 VDC1 sg13_hv_pmos w=4u l=0.4u ; two in series, 0.5 ns edge into 25 fF
-XP2 OUT off_b p1 VDC1 sg13_hv_pmos w=2u l=0.4u
+XP2 OUT off_b p1 VDC1 sg13_hv_pmos w=2u l=0.4u ; parallel to XP3, half width is enough
 XP3 OUT passed p1 VDC1 sg13_hv_pmos w=4u l=0.4u ; two in series, 0.5 ns edge into 25 fF
 Cw_out OUT GND 5f ; wire estimate
 

@@ -45,11 +45,11 @@ Cw_on on GND 2f ; wire estimate
 Cw_passed passed_b GND 5f ; wire estimate
 
 XN1 out_b on n1 GND sg13_hv_nmos w=2u l=0.45u ; out_b = not (on and (off or passed_b))
-XN2 n1 off GND GND sg13_hv_nmos w=2u l=0.45u
-XN3 n1 passed_b GND GND sg13_hv_nmos w=2u l=0.45u
-XP1 out_b on VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u
-XP2 p1 off VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u
-XP3 out_b passed_b p1 VDC1 sg13_hv_pmos w=2u l=0.4u
+XN2 n1 off GND GND sg13_hv_nmos w=2u l=0.45u ; release path, twice the minimum for speed
+XN3 n1 passed_b GND GND sg13_hv_nmos w=2u l=0.45u ; release path, twice the minimum for speed
+XP1 out_b on VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; end of window, not timed
+XP2 p1 off VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; series pair, twice the minimum
+XP3 out_b passed_b p1 VDC1 sg13_hv_pmos w=2u l=0.4u ; series pair, twice the minimum
 
 * OUTPUT
 XPO OUT out_b VDC1 VDC1 sg13_hv_pmos w=4u l=0.4u ; 0.5 ns edge into 25 fF

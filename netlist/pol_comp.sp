@@ -11,12 +11,12 @@ XMPL sense pgate VDC1 VDC1 sg13_hv_pmos w=4u l=1u ; 4 uA load, equal to the repl
 * Both common-gate devices sit in isolated p-wells tied to their own sources, so neither
 * sees body effect and the threshold lands on VDC2.
 XM2 gate gate VDC2 VDC2 sg13_hv_nmos w=2u l=0.45u ; replica of XM1
-XISO2 VDC2 VDC1 GND isolbox w=3u l=3u
+XISO2 VDC2 VDC1 GND isolbox w=3u l=3u ; minimum well for XM2 and the VDC2 inverters
 XCG gate VDC2 cap_cmim w=8u l=8u ; holds the gate against coupling from AC
 
 * COMMON-GATE INPUT
 XM1 drain gate AC AC sg13_hv_nmos w=2u l=0.45u ; subthreshold at 1 uA for gain
-XISO1 AC VDC1 GND isolbox w=3u l=3u
+XISO1 AC VDC1 GND isolbox w=3u l=3u ; minimum well for XM1
 XMC sense GND drain sense sg13_hv_pmos w=0.5u l=0.4u ; keeps sense above 0.9 V while AC is at -0.8 V
 Cw_sense sense GND 2f ; wire estimate
 

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module ppfm_ctrl #(
-    parameter int S2_WINDOWS = 4  // MP conduction windows that end an S2 burst
+    parameter int S2_WINDOWS = 6  // MP conduction windows that end an S2 burst
 ) (
     input  logic pol,     // AC above VDC2
     input  logic reg1,    // VDC1 below its threshold

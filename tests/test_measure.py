@@ -106,3 +106,22 @@ def test_short_row_fails(tmp_path):
     table.write_text("0 3.0 0 1.2\n")
     with pytest.raises(measure.MeasureError, match="columns"):
         measure.read_table(table, measure.RAIL_VECTORS)
+
+
+def test_rail_without_edges_is_left_out(tmp_path, capsys):
+    time, rail, reg = regulation_trace()
+    table = tmp_path / "rails.txt"
+    write_table(table, time, [rail, rail - 1.8, np.full_like(reg, 1.2), reg])
+    assert measure.main([str(table), "--start", str(0.5 * PERIOD)]) == 0
+    captured = capsys.readouterr()
+    assert "vdc1_mean_v" not in captured.out
+    assert "vdc2_mean_v" in captured.out
+    assert "vdc1: 0 regulation edges" in captured.err
+
+
+def test_no_rail_measured_fails(tmp_path):
+    time, rail, reg = regulation_trace()
+    table = tmp_path / "rails.txt"
+    flat = np.full_like(reg, 1.2)
+    write_table(table, time, [rail, rail - 1.8, flat, flat])
+    assert measure.main([str(table), "--start", str(0.5 * PERIOD)]) == 1
