@@ -34,7 +34,8 @@ def deck(header, cells, conditions, stop, saves, control):
         f".param {params}",
         f".include {ROOT}/benches/include/coil.sp",
         f".include {ROOT}/benches/include/receiver.sp",
-        f".include {ROOT}/netlist/enkapo.sp",
+        # inlined, because ngspice does not expand $ROOT in the controller's path
+        top_netlist(),
         ".option rshunt=1e12 xtrtol=7",
         f".tran 1n {stop} 0 0.2n",
         ".control",
@@ -49,6 +50,11 @@ def deck(header, cells, conditions, stop, saves, control):
     return text.replace("$ROOT", ROOT)
 
 
+def top_netlist():
+    with open(os.path.join(ROOT, "netlist", "enkapo.sp")) as handle:
+        return handle.read().replace("$ROOT", ROOT).rstrip("\n")
+
+
 def run(text, folder, name):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
@@ -57,7 +63,8 @@ def run(text, folder, name):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    if result.returncode != 0 or "Error" in log or "error:" in log:
+    # a controller that failed to load shows only as a warning on its port counts
+    if result.returncode != 0 or "Error" in log or "error:" in log or "mismatched" in log:
         raise BenchError(f"ngspice failed, see {os.path.join(folder, name + '.log')}")
     return log
 
