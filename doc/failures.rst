@@ -61,3 +61,12 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - bias_core
      - Every unit device of the trim and mirror arrays was its own instance (156 devices), which made the bias core the costliest block of every whole-receiver step.
      - Each group of identical parallel units is one instance with the summed width and its finger count, so each leg and each output keeps its own area-scaled mismatch draw (46 devices).
+   * - whole-receiver command benches
+     - The first sweeps showed AC swinging from -2.7 V to 3.8 V with nothing clamping it, and VDC2 falling at the full load rate. The benches included the top netlist by path, so ngspice never expanded $ROOT in the controller's path, d_cosim loaded nothing and only warned about its port counts.
+     - The benches inline the top netlist with the path filled in, and a port-count warning now fails the run.
+   * - typical testbench
+     - The 30 us typical run was stopped by its 20 minute limit.
+     - The run is 26 us with means from 7 us, and the limit is 50 minutes.
+   * - ppfm_ctrl
+     - With S2 bursts of four MP windows, VDC1 fell by about 5 mV/us at 3.6 V and full loads, because each window delivered less than planned.
+     - Six windows a burst. VDC1 then rises by about 4 mV/us but has not reached its threshold at the end of the 26 us typical run.
