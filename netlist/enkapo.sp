@@ -45,10 +45,12 @@ Xdown_ok ib_ok_hv bias_ok vdc1_ana vdc2_ana GND level_down
 * CONTROLLER
 * The synthesised controller runs in Icarus through d_cosim. Its bridges stand for the
 * standard-cell input and output stages on VDC2, with thresholds at half of 1.2 V.
+* The input bridge has one threshold, because adc_bridge reports an unknown state between two,
+* and Icarus takes 0 to X and X to 1 as two rising edges.
 Actrl_in [pol reg1 reg2 done mp_win mn_win bias_ok RST_N] [d_pol d_reg1 d_reg2 d_done d_mp d_mn d_ok d_rst] ctrl_input
 Actrl [d_pol d_reg1 d_reg2 d_done d_mp d_mn d_ok d_rst] [d_arm_p d_arm_n d_arm_fw d_set_fw d_start] ctrl_logic
 Actrl_out [d_arm_p d_arm_n d_arm_fw d_set_fw d_start] [arm_p arm_n arm_fw set_fw start] ctrl_output
-.model ctrl_input adc_bridge(in_low=0.55 in_high=0.65 rise_delay=80p fall_delay=80p)
+.model ctrl_input adc_bridge(in_low=0.6 in_high=0.6 rise_delay=80p fall_delay=80p)
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ppfm_ctrl.vvp"] delay=300p
 .model ctrl_output dac_bridge(out_low=0 out_high=1.2 out_undef=0 t_rise=200p t_fall=200p input_load=1f)
 
