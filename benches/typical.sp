@@ -1,6 +1,6 @@
 Enkapo whole receiver at 27 C, 3.6 V coupling, full loads
 .param vac_oc=3.6 code=15
-.param load1=1 load2=1 load1_after=1 load2_after=1 t_step=1 t_back=2
+.param load1=1 load2=1 load1_after=1 load2_after=1 t_step=1 t_back=2 t_rst=2u
 .include $ROOT/benches/include/coil.sp
 .include $ROOT/benches/include/receiver.sp
 .include $ROOT/netlist/enkapo.sp

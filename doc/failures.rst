@@ -68,5 +68,8 @@ Each failure met while building the macro is kept here with its cause and its fi
      - The 30 us typical run was stopped by its 20 minute limit.
      - The run is 26 us with means from 7 us, and the limit is 50 minutes.
    * - ppfm_ctrl
-     - With S2 bursts of four MP windows, VDC1 fell by about 5 mV/us at 3.6 V and full loads, because each window delivered less than planned.
-     - Six windows a burst. VDC1 then rises by about 4 mV/us but has not reached its threshold at the end of the 26 us typical run.
+     - With S2 bursts of four MP windows, VDC1 fell by about 5 mV/us at 3.6 V and full loads. The windows were blamed at first, but each carries about 155 pC. The bursts held half the windows that were set (next entry).
+     - Six windows a burst, and the bridge below.
+   * - controller bridges
+     - Every input edge reached the controller twice. adc_bridge reports an unknown state between its two thresholds, and Icarus takes 0 to X and X to 1 as two rising edges, so the window counter ended each S2 burst after three MP windows instead of six.
+     - The input bridges have one threshold at 0.6 V, as a CMOS input has.

@@ -25,7 +25,7 @@ class BenchError(Exception):
 
 # DECKS
 
-def deck(header, cells, conditions, stop, saves, control):
+def deck(header, cells, conditions, stop, saves, control, initial=()):
     params = " ".join(f"{name}={value}" for name, value in conditions.items())
     lines = [
         "Enkapo whole receiver",
@@ -36,6 +36,7 @@ def deck(header, cells, conditions, stop, saves, control):
         f".include {ROOT}/benches/include/receiver.sp",
         # inlined, because ngspice does not expand $ROOT in the controller's path
         top_netlist(),
+        *initial,
         ".option rshunt=1e12 xtrtol=7",
         f".tran 1n {stop} 0 0.2n",
         ".control",
@@ -70,7 +71,7 @@ def run(text, folder, name):
 
 
 def conditions(vac_oc, code, load1=1, load2=1, load1_after=None, load2_after=None,
-               t_step=1.0, t_back=2.0):
+               t_step=1.0, t_back=2.0, t_rst=2e-6):
     return {
         "vac_oc": vac_oc,
         "code": code,
@@ -80,6 +81,7 @@ def conditions(vac_oc, code, load1=1, load2=1, load1_after=None, load2_after=Non
         "load2_after": load2 if load2_after is None else load2_after,
         "t_step": t_step,
         "t_back": t_back,
+        "t_rst": t_rst,
     }
 
 
@@ -117,14 +119,49 @@ def regulation(env, folder):
     out, errors = measure.each_rail_mean(time, vectors, START, 0.6)
     for error in errors:
         print(f"# not measured: {error}")
+    out["stress_v"] = stress_reading(log, devices)
+    out["trim_code"] = code
+    return out
+
+
+def stress_reading(log, devices):
     stress = [line.split() for line in log.splitlines() if line.startswith("stress ")]
     if len(stress) != len(devices):
         raise BenchError(f"{len(stress)} stress readings for {len(devices)} devices")
     worst = max(stress, key=lambda fields: float(fields[2]))
-    out["stress_v"] = float(worst[2])
-    out["trim_code"] = code
     print(f"# worst stress on {worst[1]}")
-    return out
+    return float(worst[2])
+
+
+def start_discharged(env, folder):
+    """Start with the bias reference held off at time zero and RST_N released early."""
+    vac_oc = float(env["SIGNOFF_VAC_OC"])
+    release = 0.2e-6
+    subcircuits = netlist.read_subcircuits(
+        [env["SIGNOFF_NETLIST"], os.path.join(ROOT, "netlist", "enkapo.sp")])
+    devices = netlist.hv_terminals(subcircuits, "enkapo", top_nets=TOP_NETS)
+    logic = ["v(xdut.bias_ok)", "v(xdut.arm_p)", "v(xdut.arm_n)"]
+    saves = sorted(set(RAILS + logic) | {f"v({node})" for node in netlist.saved_nodes(devices)})
+    table = os.path.join(folder, "start.txt")
+    control = [f"wrdata {table} " + " ".join(logic)] + netlist.stress_control(devices)
+    # the beta multiplier's zero-current state, with VDC1 already up
+    initial = [".ic v(xdut.xbias.pgate)=3.0 v(xdut.xbias.ngate)=0"]
+    log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                   conditions(vac_oc, 15, t_rst=release), 8e-6, saves, control, initial),
+              folder, "start_discharged")
+    time, vectors = measure.read_table(table, ["bias_ok", "arm_p", "arm_n"])
+    ready = measure.crossings(time, vectors["bias_ok"], 0.6)
+    if len(ready) == 0:
+        raise BenchError("the bias never reported its currents up")
+    arms = np.sort(np.concatenate([measure.crossings(time, vectors["arm_p"], 0.6),
+                                   measure.crossings(time, vectors["arm_n"], 0.6)]))
+    if len(arms) == 0:
+        raise BenchError("no switch was armed after the reset release")
+    return {
+        "stress_v": stress_reading(log, devices),
+        "bias_ok_us": ready[0] * 1e6,
+        "first_arm_us": arms[0] * 1e6,
+    }
 
 
 def load_step_vdc2(env, folder):
@@ -159,7 +196,9 @@ def efficiency(env, folder):
              30e-6, names, [f"wrdata {table} " + " ".join(names)]), folder, "efficiency")
     labels = ["vdc1", "vdc2", "reg1", "reg2", "ac", "tank", "pin1", "pin0", "vmax"] + list(TRUNKS)
     time, vectors = measure.read_table(table, labels)
-    edges = measure.crossings(time, vectors["reg1"], 0.6)
+    # Every sequence ends its S3 stretch on a reg2 release, so whole reg2 periods are whole
+    # sequences. The change of stored energy covers any drift of VDC1 across them.
+    edges = measure.crossings(time, vectors["reg2"], 0.6)
     first, last = measure.period_window(edges, START)
     span = last - first
 
@@ -203,6 +242,7 @@ BENCHES = {
     "load_step_vdc2": load_step_vdc2,
     "load_step_vdc1": load_step_vdc1,
     "efficiency": efficiency,
+    "start_discharged": start_discharged,
 }
 
 

@@ -1,4 +1,4 @@
-driver_fw bench: set delay, hold, release and forced set into the FW gate
+driver_fw bench: set delay, hold, release, forced set and VDC1 charge into the FW gate
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt
@@ -85,6 +85,10 @@ echo "ignored_max_v = $&ignored_max"
 echo "armed_idle_max_v = $&armed_idle_max"
 echo "forced_min_v = $&forced_min"
 echo "energy_event_pj = $&energy_pj"
+let charge_pc = -1e12 * (e_on + e_off - e_idle)
+let charge_on_pc = -1e12 * (e_on - e_idle / 2)
+echo "charge_event_pc = $&charge_pc"
+echo "charge_close_pc = $&charge_on_pc"
 let idle_na = -1e9 * i_idle
 echo "idle_current_na = $&idle_na"
 let off_drive = v(gfww) - (v(acw) - abs(v(acw))) / 2

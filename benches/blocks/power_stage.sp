@@ -97,6 +97,13 @@ echo "c_gpa_pf = $&c_gpa_pf"
 echo "c_gn_pf = $&c_gn_pf"
 echo "c_gfw_pf = $&c_gfw_pf"
 
+* share of the FW gate charge taken below VDC2
+let gate_mid = vecmax(v(vdc2))
+meas tran t_gfw_mid when v(gfs)=$&gate_mid rise=1
+meas tran q_gfw_mid integ i(vgf) from=9n to=$&t_gfw_mid
+let q_gfw_vdc2_pct = 100 * q_gfw_mid / q_gfw
+echo "q_gfw_below_vdc2_pct = $&q_gfw_vdc2_pct"
+
 meas tran vmax_min min v(vmaxu) from=150n to=450n
 meas tran vmax_max max v(vmaxu) from=150n to=450n
 meas tran vmin_min min v(vminu) from=150n to=450n

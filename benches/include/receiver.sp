@@ -1,7 +1,6 @@
 * RECEIVER BENCH
 * Conditions come in as parameters: vac_oc, the trim code, load1 and load2 (1 full, 5 light),
-* and load1_after and load2_after between t_step and t_back.
-.param t_rst=2u
+* load1_after and load2_after between t_step and t_back, and t_rst, the release of RST_N.
 .param c_out=10n
 .param r_full1=20k r_full2=10k
 
