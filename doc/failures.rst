@@ -64,6 +64,21 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - whole-receiver command benches
      - The first sweeps showed AC swinging from -2.7 V to 3.8 V with nothing clamping it, and VDC2 falling at the full load rate. The benches included the top netlist by path, so ngspice never expanded $ROOT in the controller's path, d_cosim loaded nothing and only warned about its port counts.
      - The benches inline the top netlist with the path filled in, and a port-count warning now fails the run.
+   * - adiode_n
+     - In the whole receiver every S3 window was followed, about 4 ns after its release, by a second window that held AC at GND while the tank swung up, so MN carried up to 18 mA in reverse and returned most of the charge it had just delivered. In the block testbench the second window appears when VMIN is lifted by MN's gate charge after the release, which re-trips the off comparison and reopens OUT.
+     - A window latch, set on the release and cleared once AC is some 40 mV above GND, holds the on comparison low in between. passed is now set only while OUT is high, because the off comparison can trip before the on comparison.
+   * - adiode_n
+     - The first window latch was cleared by overpowering its own driver, and at fast_hot it oscillated and drew 17 uA while disarmed.
+     - Set and clear both act on the latch's inverted node, which only a weak back inverter holds.
+   * - adiode_p testbench
+     - The testbench modelled MP as 5.6 Ohm, the sum of MPA and MPB, but X sits between them and sees only MPA's 4.2 Ohm. At that resistance the off comparison never tripped in a 20 mA window at 80 mV/ns, and MP opened at -20 mA.
+     - The testbench uses 4.2 Ohm and integrates the forward and reverse charge of each window.
+   * - adiode_p
+     - A swing that peaked below the off trip level kept MP closed until X fell below VDC1, and such a window returned 40 to 116 pC to the tank. This was the first window of every S2 burst in the whole receiver.
+     - A blanking signal rises about 2 ns after OUT, and from then on only the off comparison holds OUT. The off comparison gets a third load once the blanking ends, which moves the release about 21 mV above VDC1.
+   * - adiode_p
+     - At fast_hot MP opens at +10 to +13.5 mA, so a window loses a third of its charge. The off threshold is a fixed bias current against the input current, and the input's current rises slowly with X in moderate inversion.
+     - Not fixed. A threshold that tracks the input's own current at X = VDC1 would remove the spread.
    * - typical testbench
      - The 30 us typical run was stopped by its 20 minute limit.
      - The run is 26 us with means from 7 us, and the limit is 50 minutes.

@@ -34,18 +34,51 @@ Cw_on_raw on_raw GND 3f ; wire estimate
 Cw_off_raw off_raw GND 3f ; wire estimate
 
 * THRESHOLD INVERTERS
-XI1P on_b on_raw VDC1 VDC1 sg13_hv_pmos w=0.5u l=1u ; trips low, on_raw rises on the fast edge
+XI1P on_b on_raw VDC1 VDC1 sg13_hv_pmos w=0.3u l=1u ; trips low, on_raw rises on the fast edge
 XI1N on_b on_raw GND GND sg13_hv_nmos w=2u l=0.45u ; trips low, on_raw rises on the fast edge
 XI2P off_b off_raw VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; trips high, off_raw falls on the release
 XI2N off_b off_raw GND GND sg13_hv_nmos w=0.3u l=1u ; trips high, off_raw falls on the release
 Cw_on_b on_b GND 2f ; wire estimate
 
 * PASSED LATCH
-* passed is set once AC has gone below the off threshold and cleared when on falls. It
-* holds its state without a driver during a window, so it carries a wire load to stay defined.
-XPS passed off_b VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; sets passed within 1 ns
+* passed is set once AC has gone below the off threshold while OUT is high, and cleared while
+* on is low. It holds its state without a driver during a window, so it carries a wire load to
+* stay defined.
+XPS passed off_b ps VDC1 sg13_hv_pmos w=1u l=0.4u ; sets passed within 1 ns
+XPS2 ps out_b VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; only inside a window, off may trip before on
 XNC passed on_b GND GND sg13_hv_nmos w=1u l=0.45u ; clears passed between windows
 Cw_passed passed GND 5f ; wire estimate
+
+* OUT INVERTED
+XOI out_b OUT VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u
+XON out_b OUT GND GND sg13_hv_nmos w=0.5u l=0.45u
+
+* WINDOW LATCH
+* done is set when OUT falls after passed, and holds on low until AC has risen well above GND.
+* Without it a trough that lingers below GND, or VMIN lifted by MN's gate charge, trips on or
+* off again and starts a second window in the same half-cycle. Set and clear both act on
+* done_b, which only the weak back inverter holds.
+XDS1 done_b passed ds1 GND sg13_hv_nmos w=1u l=0.45u ; set on the release
+XDS2 ds1 off_b ds2 GND sg13_hv_nmos w=1u l=0.45u ; set on the release
+XDS3 ds2 out_b GND GND sg13_hv_nmos w=1u l=0.45u ; blocks the set while OUT is high
+XKP done_b done VDC1 VDC1 sg13_hv_pmos w=0.3u l=2u ; weak back inverter
+XKN done_b done GND GND sg13_hv_nmos w=0.3u l=2u ; weak back inverter
+XDP done done_b VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u
+XDN done done_b GND GND sg13_hv_nmos w=0.5u l=0.45u
+XNF on_raw done GND GND sg13_hv_nmos w=1u l=0.45u ; holds on low against the copy current
+XOB on_b done_b VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; lifts on_b before XNC clears passed
+Cw_done done GND 2f ; wire estimate
+
+* REARM
+* Half a copy of the input current against twice XK, loaded only while done is set, so the
+* branch draws no current between windows. rearm_raw starts to fall once AC is some 40 mV
+* above GND and clears the latch through XRP. It recovers from the copy current alone, slowly
+* enough that the latch has flipped first.
+XPR rearm_raw sense VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; half copy of the input current
+XNR rearm_raw done nr GND sg13_hv_nmos w=0.5u l=0.45u ; load switch
+XNL nr IB GND GND sg13_hv_nmos w=1u l=0.45u ; twice XK
+XRP done_b rearm_raw VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; clears the latch
+Cw_rearm_raw rearm_raw GND 2f ; wire estimate
 
 * OUTPUT
 * OUT = on and (off or not passed)

@@ -19,30 +19,43 @@ Cw_sense sense GND 5f ; wire estimate
 
 * CURRENT COMPARISON
 * Each comparison has a second load that its own output switches off, so it snaps over and
-* releases at a lower input current than it trips at.
+* releases at a lower input current than it trips at. The off comparison trips close to VDC1 and
+* gets a third load once passed_b falls, which moves its release above VDC1 by about R_on dI/dt
+* times the release delay of this cell and driver_p together.
 XNA on_raw sense arm_source GND sg13_hv_nmos w=4u l=0.45u ; twice the input current
-XLA on_raw load VDC1 VDC1 sg13_hv_pmos w=8.6u l=0.4u ; release level a few mV below VDC1
+XLA on_raw load VDC1 VDC1 sg13_hv_pmos w=8.2u l=0.4u ; release level a few mV below VDC1
 XLA2 on_hold load VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; 4 uA more to trip just above VDC1
 XHA on_raw on on_hold VDC1 sg13_hv_pmos w=1u l=0.4u ; hysteresis switch
 XNB off_raw sense arm_source GND sg13_hv_nmos w=2u l=0.45u ; full input current
-XLB off_raw load VDC1 VDC1 sg13_hv_pmos w=9u l=0.4u ; 18 uA release level sets the off threshold
+XLB off_raw load VDC1 VDC1 sg13_hv_pmos w=5u l=0.4u ; 10 uA, so off is set well before blanking ends
+XLB3 off_extra load VDC1 VDC1 sg13_hv_pmos w=6u l=0.4u ; 12 uA more once passed sets the off threshold
 XLB2 off_hold load VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; 2 uA more to trip
 XHB off_raw off off_hold VDC1 sg13_hv_pmos w=1u l=0.4u ; hysteresis switch
+XHB3 off_raw passed_b off_extra VDC1 sg13_hv_pmos w=2u l=0.4u ; off threshold switch
 XPU on_raw ARM VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; holds OUT low while disarmed
 Cw_on_raw on_raw GND 3f ; wire estimate
 Cw_off_raw off_raw GND 3f ; wire estimate
 
 * LOGIC
-* passed_b falls when X passes the off threshold and is restored when on falls. It holds its
+* passed_b falls when the blanking time is over and is restored when on falls. It holds its
 * state without a driver during a window, so it carries a wire load to stay defined.
 XPI1 on on_raw VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; trips high, on_raw falls on the fast edge
 XNI1 on on_raw GND GND sg13_hv_nmos w=0.3u l=0.45u ; trips high, on_raw falls on the fast edge
-XPI2 off off_raw VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; minimum inverter
-XNI2 off off_raw GND GND sg13_hv_nmos w=1u l=0.45u ; minimum inverter
+XPI2 off off_raw VDC1 VDC1 sg13_hv_pmos w=1.5u l=0.4u ; trip point sets the release delay
+XNI2 off off_raw GND GND sg13_hv_nmos w=0.6u l=0.45u ; trip point sets the release delay
 XPL passed_b on VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; clears passed
-XNL passed_b off GND GND sg13_hv_nmos w=1u l=0.45u ; sets passed
+XNL passed_b late GND GND sg13_hv_nmos w=1u l=0.45u ; sets passed
 Cw_on on GND 2f ; wire estimate
 Cw_passed passed_b GND 5f ; wire estimate
+
+* BLANKING
+* late rises about 2 ns after OUT, once MP has closed and X shows its current. From then on
+* only the off comparison holds OUT, so a window that closes MP near a low peak of X ends as
+* soon as X is under the off threshold instead of when X falls below VDC1.
+XDS late_source load VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; 4 uA from the bias sets the blanking time
+XDP late out_b late_source VDC1 sg13_hv_pmos w=0.3u l=0.4u ; small, out_b is on the on path
+XDN late out_b GND GND sg13_hv_nmos w=0.3u l=0.45u ; fast reset
+XCD late GND cap_cmim w=2.5u l=2.5u ; 9 fF blanking capacitor
 
 XN1 out_b on n1 GND sg13_hv_nmos w=2u l=0.45u ; out_b = not (on and (off or passed_b))
 XN2 n1 off GND GND sg13_hv_nmos w=2u l=0.45u ; release path, twice the minimum for speed

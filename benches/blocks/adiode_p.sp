@@ -5,25 +5,74 @@ adiode_p block bench
 .include ../../netlist/adiode_p.sp
 .include ../../netlist/level_down.sp
 
-* ONE COMPARATOR WITH ITS STIMULUS
-* X ramps up through VDC1 at the given slope to a 100 mV peak. Once OUT is high, X follows
-* MP's 5.6 Ohm on-resistance with a current that falls from 20 mA at 2.5 mA/ns and goes on
-* below zero. Once OUT falls, X drops away at 100 mV/ns. The timers are bench-only
-* behavioural sources (1 V per ns) and stand in for the power stage.
-.subckt windowp vdc1 vdc2 vbias arm x out slope=0.02
+* BIAS CURRENT
+.subckt ibias vbias ib
 Rref pref 0 500k
 XMPR pref pref vbias vbias sg13_hv_pmos w=4u l=2u
 XMPO ib pref vbias vbias sg13_hv_pmos w=4u l=2u
+.ends
+
+* NORMAL WINDOW
+* X ramps up through VDC1 at the given slope to a 100 mV peak. Once OUT is high, X follows
+* the 4.2 Ohm of MPA with a current that falls from i0 at didt and goes on below zero. The
+* switch itself closes and opens one driver delay (0.95 ns) after the edges of OUT, which is
+* where the charge is counted. The timers are behavioural (1 V per ns) and stand in for the
+* driver and the power stage.
+.subckt windowp vdc1 vdc2 vbias arm x out qf qr imon slope=0.02 i0=0.02 didt=0.0025 ron=4.2
+Xbias vbias ib ibias
 Bon 0 ton i=time > 100n && ((v(out) > {vdd/2} && v(toff) < 1m) || (v(ton) > 1m && v(toff) < 1m)) ? 1 : 0
 Con ton 0 1n
 Ron ton 0 1g
 Boff 0 toff i=time > 100n && ((v(ton) > 0.5 && v(out) < {vdd/2}) || v(toff) > 1m) ? 1 : 0
 Coff toff 0 1n
 Roff toff 0 1g
-Bx src vdc1 v=v(toff) > 1m ? max(5.6 * (0.02 - 0.0025 * v(ton)) - 0.1 * v(toff), -0.3) :
-+ (v(ton) > 1m ? 5.6 * (0.02 - 0.0025 * v(ton)) : min(-0.3 + {slope} * max(time - 150n, 0) * 1e9, 0.1))
+Bi imon 0 v={i0} - {didt} * v(ton)
+Bx src vdc1 v=v(toff) > 0.95 ? max({ron} * v(imon) - 0.1 * (v(toff) - 0.95), -0.3) :
++ (v(ton) > 1m ? {ron} * v(imon) : min(-0.3 + {slope} * max(time - 150n, 0) * 1e9, 0.1))
 Rsrc src x 1
 Cx x 0 2p
+
+* forward and reverse charge, 1 V per nC
+Bqf 0 qf i=v(ton) > 0.95 && v(toff) < 0.95 ? max(v(imon), 0) : 0
+Cqf qf 0 1n
+Rqf qf 0 1g
+Bqr 0 qr i=v(ton) > 0.95 && v(toff) < 0.95 ? max(-v(imon), 0) : 0
+Cqr qr 0 1n
+Rqr qr 0 1g
+
+X1 x vdc1 vdc2 0 ib arm out adiode_p
+Xload out 0 cap_cmim w=3.65u l=3.65u ; driver_p input
+Xdown out win vdc1 vdc2 0 level_down
+.ends
+
+* SMALL SWING
+* The tank is a 1 nF capacitor whose open-circuit voltage rises and falls at 5 mV/ns around a
+* low peak. Once the switch closes, 4.2 Ohm loads it, so the current relaxes from
+* (X - VDC1) / 4.2 Ohm towards the reverse tank current of -5 mA.
+.subckt swingp vdc1 vdc2 vbias arm x out qf qr peak=0.025 tpeak=250n
+Xbias vbias ib ibias
+Bon 0 ton i=time > 100n && ((v(out) > {vdd/2} && v(toff) < 1m) || (v(ton) > 1m && v(toff) < 1m)) ? 1 : 0
+Con ton 0 1n
+Ron ton 0 1g
+Boff 0 toff i=time > 100n && ((v(ton) > 0.5 && v(out) < {vdd/2}) || v(toff) > 1m) ? 1 : 0
+Coff toff 0 1n
+Roff toff 0 1g
+Bu u 0 v=max({peak} - 5e6 * abs(time - {tpeak}), -0.3)
+Bsw 0 drop i=v(ton) > 0.95 && v(toff) < 0.95 ? (v(u) - v(drop)) / 4.2 : 0
+Cdrop drop 0 1n
+Rdrop drop 0 1g
+Bx src vdc1 v=v(u) - v(drop)
+Rsrc src x 1
+Cx x 0 2p
+
+* forward and reverse charge, 1 V per nC
+Bqf 0 qf i=v(ton) > 0.95 && v(toff) < 0.95 ? max(v(u) - v(drop), 0) / 4.2 : 0
+Cqf qf 0 1n
+Rqf qf 0 1g
+Bqr 0 qr i=v(ton) > 0.95 && v(toff) < 0.95 ? max(v(drop) - v(u), 0) / 4.2 : 0
+Cqr qr 0 1n
+Rqr qr 0 1g
+
 X1 x vdc1 vdc2 0 ib arm out adiode_p
 Xload out 0 cap_cmim w=3.65u l=3.65u ; driver_p input
 Xdown out win vdc1 vdc2 0 level_down
@@ -41,9 +90,7 @@ Rarm arm_src arm 1k
 
 * STATIC THRESHOLDS AND SUPPLY CURRENT
 * A 1 mV/ns triangle gives the static thresholds, then a step past the input while disarmed.
-Rref pref 0 500k
-XMPR pref pref vbias vbias sg13_hv_pmos w=4u l=2u
-XMPO ib pref vbias vbias sg13_hv_pmos w=4u l=2u
+Xbias vbias ib ibias
 Vib_meter ib ib_in 0
 Vxs srcs vdc1s pwl(0n -0.3 100n -0.3 110n -0.05 260n 0.1 410n -0.05 420n -0.3 480n -0.3 500n 0.1 600n 0.1)
 Rsrcs srcs xs 1
@@ -51,21 +98,34 @@ X0 xs vdc1s vdc2 0 ib_in arm outs adiode_p
 Xloads outs 0 cap_cmim w=3.65u l=3.65u ; driver_p input
 
 * DYNAMIC WINDOWS
-X10 vdc1 vdc2 vbias arm x10 out10 windowp slope=0.01
-X20 vdc1 vdc2 vbias arm x20 out20 windowp slope=0.02
-X40 vdc1 vdc2 vbias arm x40 out40 windowp slope=0.04
-X80 vdc1 vdc2 vbias arm x80 out80 windowp slope=0.08
+* The last window has the slowest current fall seen in the receiver.
+X10 vdc1 vdc2 vbias arm x10 out10 qf10 qr10 i10 windowp slope=0.01
+X20 vdc1 vdc2 vbias arm x20 out20 qf20 qr20 i20 windowp slope=0.02
+X40 vdc1 vdc2 vbias arm x40 out40 qf40 qr40 i40 windowp slope=0.04
+X80 vdc1 vdc2 vbias arm x80 out80 qf80 qr80 i80 windowp slope=0.08
+X13 vdc1 vdc2 vbias arm x13 out13 qf13 qr13 i13 windowp slope=0.02 didt=0.0013
 
-.option method=gear reltol=1e-4
+* SMALL SWINGS
+XP12 vdc1 vdc2 vbias arm xp12 outp12 qfp12 qrp12 swingp peak=0.012
+XP25 vdc1 vdc2 vbias arm xp25 outp25 qfp25 qrp25 swingp peak=0.025
+XP40 vdc1 vdc2 vbias arm xp40 outp40 qfp40 qrp40 swingp peak=0.04
+
+* The operating point does not converge at slow_cold without rshunt.
+.option method=gear reltol=1e-4 rshunt=1e12
 .tran 20p 600n
 .control
 set num_threads=1
-save v(xs) v(outs) v(vdc1) i(V1s) i(Vib_meter) v(x10) v(out10) v(x20) v(out20) v(x40) v(out40) v(x80) v(out80)
+save v(xs) v(outs) v(vdc1) i(V1s) i(Vib_meter)
+save v(x10) v(out10) v(qf10) v(qr10) v(i10) v(x20) v(out20) v(qf20) v(qr20) v(i20)
+save v(x40) v(out40) v(qf40) v(qr40) v(i40) v(x80) v(out80) v(qf80) v(qr80) v(i80)
+save v(x13) v(out13) v(qf13) v(qr13) v(i13)
+save v(xp12) v(outp12) v(qfp12) v(qrp12) v(xp25) v(outp25) v(qfp25) v(qrp25)
+save v(xp40) v(outp40) v(qfp40) v(qrp40)
 run
 let half = mean(v(vdc1)) / 2
 let ds = v(xs) - v(vdc1)
 meas tran t_on_s when v(outs)=half rise=1 td=100n
-meas tran t_off_s when v(outs)=half fall=1 td=100n
+meas tran t_off_s when v(outs)=half fall=last
 meas tran on_static find ds at=t_on_s
 meas tran off_static find ds at=t_off_s
 meas tran i_armed avg i(V1s) from=70n to=100n
@@ -79,19 +139,38 @@ let supply_disarmed_ua = -i_disarmed * 1e6
 let ib_ua = ib * 1e6
 print on_static_mv off_static_mv supply_armed_ua supply_disarmed_ua out_disarmed ib_ua
 
-* Each window: on delay from X crossing VDC1 + 5 mV, X - VDC1 when OUT falls, and the MP
-* current when the switch opens one driver delay (0.95 ns) later.
-foreach k 10 20 40 80
+* Each window: on delay from X crossing VDC1 + 5 mV, X - VDC1 when OUT falls, the MP current
+* when the switch opens one driver delay (0.95 ns) later, and the reverse share of the charge.
+foreach k 10 20 40 80 13
   let d = v(x$k) - v(vdc1)
+  let tr = 0
+  let tf = 0
   meas tran tc when d=0.005 rise=1 td=100n
   meas tran tr when v(out$k)=half rise=1 td=100n
   meas tran tf when v(out$k)=half fall=1 td=100n
   meas tran off_mv find d at=tf
-  let tau = (tf - tr) * 1e9
+  let t_open = tf + 0.95e-9
+  meas tran i_open find v(i$k) at=$&t_open
+  meas tran q_fwd find v(qf$k) at=590n
+  meas tran q_rev find v(qr$k) at=590n
   let delay_on_ns_$k = (tr - tc) * 1e9
   let off_mv_$k = off_mv * 1e3
-  let i_open_ma_$k = 20 - 2.5 * (tau + 0.95)
-  print delay_on_ns_$k off_mv_$k i_open_ma_$k
+  let i_open_ma_$k = i_open * 1e3
+  let q_fwd_pc_$k = q_fwd * 1e3
+  let q_rev_pct_$k = 100 * q_rev / (q_fwd + 1e-9)
+  print delay_on_ns_$k off_mv_$k i_open_ma_$k q_fwd_pc_$k q_rev_pct_$k
+end
+
+* Each small swing: the peak of X - VDC1 and the net charge of its window (zero if none).
+foreach k p12 p25 p40
+  let d = v(x$k) - v(vdc1)
+  meas tran x_peak max d from=100n to=450n
+  meas tran q_fwd find v(qf$k) at=590n
+  meas tran q_rev find v(qr$k) at=590n
+  let x_peak_mv_$k = x_peak * 1e3
+  let q_net_pc_$k = (q_fwd - q_rev) * 1e3
+  let q_rev_pc_$k = q_rev * 1e3
+  print x_peak_mv_$k q_net_pc_$k q_rev_pc_$k
 end
 .endc
 .end
