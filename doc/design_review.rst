@@ -36,7 +36,7 @@ The plan was reviewed before design work began, by reading the requirements and 
      - A single-threshold active diode releases after the current zero and returns 10 to 35% of the forward charge.
      - loses margin
      - ``adiode_p`` and ``adiode_n`` have an on threshold and a separate, larger off threshold set by R_on, the current slope and the loop delay.
-     - ``efficiency`` prints the forward and reverse charge per cycle through MP and MN. It has not yet printed them, for the reason above.
+     - The ``adiode_p`` and ``adiode_n`` testbenches print the current at which each switch opens and the forward and reverse charge of a window, and ``efficiency`` prints both per cycle through MP and MN.
    * - R6
      - Means over a fixed window of a short run see part of a VDC1 period, so light-load means read up to 50 mV high and the VDC2 shift is unresolved.
      - blocks vdc2_cross
@@ -61,11 +61,11 @@ The plan was reviewed before design work began, by reading the requirements and 
      - Reset released before the bias has settled can let an unbiased comparator open FW with the active diodes dead, and the tank then drives AC past 3.6 V. Benches that start from a settled operating point never show this.
      - blocks device_stress
      - ``bias_core`` drives IB_OK once its master current flows, and ``ppfm_ctrl`` holds its reset, with FW forced on, until IB_OK and RST_N are both high. The stress runs must also start with the bias nodes discharged.
-     - The hold is in the netlist and the RTL. No run starts with the bias discharged yet (listed in the pending list), because the whole-receiver runs start from an operating point.
+     - ``start_discharged`` holds the reference in its zero-current state at time zero and releases RST_N at 50 ns, before the bias is up, at 4.5 V. The rows ``start_hold`` (no arm before IB_OK) and ``start_stress`` judge it, at typical only.
    * - S2
      - At 3.0 V and full loads neither reg1 nor reg2 ends an S2 burst well. reg1 keeps S2 for 15 to 28 cycles while VDC2 falls, and reg2 ends it before MP has conducted.
      - blocks vdc2_ripple at 3.0 V
-     - S2 ends when reg1 releases or after six MP conduction windows, whichever comes first, and reg2 is ignored until then. Four windows left VDC1 short by about 5 mV/us at 3.6 V in the typical run, so six are used.
+     - S2 ends when reg1 releases or after six MP conduction windows, whichever comes first, and reg2 is ignored until then. Each window carries about 160 pC at 3.6 V, so a burst adds about 95 mV to VDC1 over VDC2.
      - ``ppfm_ctrl`` counts MP windows from ``adiode_p``. ``load_step_vdc2`` at 3.0 V.
    * - S3
      - Leaving 0X straight into S2, or forcing S3 after a dwell with both rails satisfied, breaks the VDC2 ripple limit at 4.5 V.

@@ -136,7 +136,7 @@ def stress_reading(log, devices):
 def start_discharged(env, folder):
     """Start with the bias reference held off at time zero and RST_N released early."""
     vac_oc = float(env["SIGNOFF_VAC_OC"])
-    release = 0.2e-6
+    release = 0.05e-6
     subcircuits = netlist.read_subcircuits(
         [env["SIGNOFF_NETLIST"], os.path.join(ROOT, "netlist", "enkapo.sp")])
     devices = netlist.hv_terminals(subcircuits, "enkapo", top_nets=TOP_NETS)
@@ -161,6 +161,7 @@ def start_discharged(env, folder):
         "stress_v": stress_reading(log, devices),
         "bias_ok_us": ready[0] * 1e6,
         "first_arm_us": arms[0] * 1e6,
+        "arm_after_bias_ns": (arms[0] - ready[0]) * 1e9,
     }
 
 
