@@ -16,7 +16,7 @@ The plan was reviewed before design work began, by reading the requirements and 
      - In S2, AC falls to 2 VDC2 - VDC1 - d (about -0.7 V). Every device between AC or VMIN and VDC1 or VMAX would see 3.7 to 3.8 V, not only MP.
      - blocks device_stress
      - MP is split into MPA and MPB with MPB's gate on VDC2, adiode_p senses X, and every other device that spans AC or VMIN to VDC1 or VMAX has a cascode gated by VDC2.
-     - ``regulation`` prints ``stress_v`` over every terminal pair of every sg13_hv device of the flattened macro. It has run at typical, 3.6 V and full loads only (``make long``), where MN reached 3.835 V, so the case is still open.
+     - ``regulation`` prints ``stress_v`` over every terminal pair of every sg13_hv device of the flattened macro. It has run at typical, 3.6 V and full loads only (``make long``), where the worst pair reached 3.50 and 3.57 V on two dies. ``start_discharged`` adds a start at 4.5 V (3.57 V).
    * - R2
      - Ending S2 through 0X reopened FW on the same request within a gate delay, so 0.75 nC (75 mV) went into VDC2. A dwell cannot be counted in pol edges while FW is closed.
      - blocks vdc2_ripple
@@ -26,12 +26,12 @@ The plan was reviewed before design work began, by reading the requirements and 
      - At 3.0 V with both loads full, the ring-up from zero at every S2 episode left MN idle for 17 cycles, so VDC2 fell 70 mV or VDC1 starved.
      - blocks vdc2_ripple at 3.0 V
      - The dwell removes the ring-up from zero, S2 bursts are short and start when reg2 releases, and the VDC1 hysteresis is about 30 mV.
-     - ``load_step_vdc2`` and ``load_step_vdc1`` at 3.0 V with VDC1 at full load, and ``regulation`` at 3.0 V. The load steps have run at typical only (82 mV and 12.9 mV, both missed), and ``regulation`` has not run at 3.0 V.
+     - ``load_step_vdc2`` and ``load_step_vdc1`` at 3.0 V with VDC1 at full load, and ``regulation`` at 3.0 V. The load steps have run at typical only (73.1 mV, missed, and 1.48 mV, met), and ``regulation`` has not run at 3.0 V.
    * - R4
      - A freewheel event costs more than first estimated, and a FW closing edge taken through the controller leaves tank energy to burn in FW.
      - blocks efficiency at the worst corner
      - pol_comp closes FW through ``driver_fw`` once the controller has armed it half a period earlier. FW's gate charge is counted in the overhead.
-     - ``efficiency`` at both temperature ends, and ``overhead_power``. Neither has run outside typical, and at typical the bench gave no figure because VDC1 never reached its threshold.
+     - ``efficiency`` at both temperature ends, and ``overhead_power``. Both have run at typical only (``make long``).
    * - R5
      - A single-threshold active diode releases after the current zero and returns 10 to 35% of the forward charge.
      - loses margin

@@ -79,6 +79,9 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - adiode_p
      - At fast_hot MP opens at +10 to +13.5 mA, so a window loses a third of its charge. The off threshold is a fixed bias current against the input current, and the input's current rises slowly with X in moderate inversion.
      - Not fixed. A threshold that tracks the input's own current at X = VDC1 would remove the spread.
+   * - efficiency testbench
+     - The GND pin ammeter read zero, so MN's forward and reverse charge came out as zero. ngspice takes a node named GND as ground, so the macro's GND port is node 0 inside every subcircuit. MP's charge, taken from the VDC1 pin less its median, also counted the drivers' supply pulses as reverse charge.
+     - Each switch's charge is the tank current while that switch's gate is on, split by sign. The GND ammeter is gone.
    * - typical testbench
      - The 30 us typical run was stopped by its 20 minute limit.
      - The run is 26 us with means from 7 us, and the limit is 50 minutes.

@@ -103,6 +103,20 @@ def shift(time, signal, edges, step, settle, start=-math.inf):
     return after - before
 
 
+def switch_charge(time, current, closed, start, stop):
+    """Forward and reverse charge through a switch while it is closed, from start to stop.
+
+    current is positive in the switch's forward direction, and closed is true where the
+    switch conducts.
+    """
+    if len(closed) != len(current):
+        raise MeasureError("the switch state and the current differ in length")
+    gated = np.where(closed, current, 0.0)
+    forward = integral(time, np.maximum(gated, 0.0), start, stop)
+    reverse = integral(time, np.maximum(-gated, 0.0), start, stop)
+    return forward, reverse
+
+
 # FIGURES
 
 def rail_means(time, vectors, start, logic_level):

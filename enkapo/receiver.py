@@ -190,12 +190,13 @@ def load_step_vdc1(env, folder):
 def efficiency(env, folder):
     vac_oc = float(env.get("SIGNOFF_VAC_OC", 3.6))
     columns = ["v(vdc1)", "v(vdc2)", "v(xdut.reg1)", "v(xdut.reg2)", "v(ac)", "i(vtank)",
-               "i(vpin1)", "i(vpin0)", "v(xdut.vmax)"]
+               "v(xdut.vmax)", "v(xdut.vmin)", "v(xdut.gpa)", "v(xdut.gn)"]
     names = columns + [f"@r.xdut.{name}[i]" for name in TRUNKS]
     table = os.path.join(folder, "power.txt")
     run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], conditions(vac_oc, 15),
              30e-6, names, [f"wrdata {table} " + " ".join(names)]), folder, "efficiency")
-    labels = ["vdc1", "vdc2", "reg1", "reg2", "ac", "tank", "pin1", "pin0", "vmax"] + list(TRUNKS)
+    labels = ["vdc1", "vdc2", "reg1", "reg2", "ac", "tank", "vmax", "vmin", "gpa", "gn"]
+    labels += list(TRUNKS)
     time, vectors = measure.read_table(table, labels)
     # Every sequence ends its S3 stretch on a reg2 release, so whole reg2 periods are whole
     # sequences. The change of stored energy covers any drift of VDC1 across them.
@@ -218,14 +219,15 @@ def efficiency(env, folder):
     rails = {"vdc1": vectors["vdc1"], "vdc2": vectors["vdc2"], "xdut.vmax": vectors["vmax"]}
     overhead = sum(mean(rails[rail] * vectors[name]) for name, rail in TRUNKS.items())
     cycles = span * 6.78e6
-    charges = {}
-    for switch, pin in (("p", "pin1"), ("n", "pin0")):
-        # the pins also carry the small steady draw of the other blocks, taken as the median
-        pulse = vectors[pin] - np.median(vectors[pin])
-        charges[switch] = [
-            measure.integral(time, np.maximum(pulse, 0), first, last) / cycles,
-            measure.integral(time, np.maximum(-pulse, 0), first, last) / cycles,
-        ]
+    # While MP or MN is closed the tank current flows through it. Into AC is MP's forward
+    # direction and out of AC is MN's.
+    mp_closed = vectors["vmax"] - vectors["gpa"] > 1.0
+    mn_closed = vectors["gn"] - vectors["vmin"] > 1.0
+    charges = {
+        "p": measure.switch_charge(time, vectors["tank"], mp_closed, first, last),
+        "n": measure.switch_charge(time, -vectors["tank"], mn_closed, first, last),
+    }
+    charges = {switch: [charge / cycles for charge in pair] for switch, pair in charges.items()}
     return {
         "efficiency_pct": 100 * (load_power + stored) / tank_power,
         "overhead_uw": overhead * 1e6,

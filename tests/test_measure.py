@@ -125,3 +125,28 @@ def test_no_rail_measured_fails(tmp_path):
     flat = np.full_like(reg, 1.2)
     write_table(table, time, [rail, rail - 1.8, flat, flat])
     assert measure.main([str(table), "--start", str(0.5 * PERIOD)]) == 1
+
+
+def test_switch_charge_splits_forward_and_reverse():
+    # a 10 ns window falling linearly from 20 mA to -5 mA, then an open switch
+    time = np.linspace(0, 20e-9, 2001)
+    current = np.where(time < 10e-9, 20e-3 - 2.5e-3 * time * 1e9, 30e-3)
+    closed = time < 10e-9
+    forward, reverse = measure.switch_charge(time, current, closed, 0, 20e-9)
+    # forward triangle 20 mA over 8 ns, reverse triangle 5 mA over 2 ns
+    assert forward == pytest.approx(80e-12, rel=1e-2)
+    assert reverse == pytest.approx(5e-12, rel=2e-2)
+
+
+def test_switch_charge_takes_the_sign_of_the_current():
+    time = np.linspace(0, 10e-9, 1001)
+    closed = np.ones_like(time, dtype=bool)
+    forward, reverse = measure.switch_charge(time, -np.full_like(time, 1e-3), closed, 0, 10e-9)
+    assert forward == 0
+    assert reverse == pytest.approx(10e-12, rel=1e-6)
+
+
+def test_switch_charge_rejects_a_short_state():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.switch_charge(time, np.zeros(11), np.ones(10, dtype=bool), 0, 1e-9)

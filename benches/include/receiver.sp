@@ -4,12 +4,12 @@
 .param c_out=10n
 .param r_full1=20k r_full2=10k
 
-Xdut ac vdc1_pin vdc2_pin gnd_pin vref_pin trim0 trim1 trim2 trim3 trim4 rst_n imon enkapo
+Xdut ac vdc1_pin vdc2_pin 0 vref_pin trim0 trim1 trim2 trim3 trim4 rst_n imon enkapo
 
 * pin ammeters
+* The macro's GND port needs none, because ngspice takes a node named GND as ground.
 Vpin1 vdc1_pin vdc1 0
 Vpin2 vdc2_pin vdc2 0
-Vpin0 0 gnd_pin 0
 
 * output capacitors, C_O1 from VDC1 to VDC2
 Co1 vdc1 vdc2 {c_out}
