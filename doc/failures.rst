@@ -82,6 +82,12 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - efficiency testbench
      - The GND pin ammeter read zero, so MN's forward and reverse charge came out as zero. ngspice takes a node named GND as ground, so the macro's GND port is node 0 inside every subcircuit. MP's charge, taken from the VDC1 pin less its median, also counted the drivers' supply pulses as reverse charge.
      - Each switch's charge is the tank current while that switch's gate is on, split by sign. The GND ammeter is gone.
+   * - adiode_p
+     - On one of two mismatch dies at typical and 3.6 V, OUT pulses high for about 4 ns about 1 ns after ARM rises at the start of every S2 burst, while X is still 1.3 V below VDC1. MPA then closes and VDC1 discharges through MP into the tank at up to 92 mA, about 345 pC a burst, so VDC1 never reaches its threshold on that die.
+     - Not fixed yet. OUT must be held low for a few nanoseconds after ARM rises, or the comparison nodes precharged to their idle state while disarmed, and the case needs a row of its own with mismatch samples.
+   * - whole-receiver command benches
+     - In a clone under a path with capital letters the controller did not load, because ngspice lowercases the netlist text and with it the controller's path in d_cosim's arguments.
+     - Each run folder holds a link to the controller, and the deck names the link.
    * - typical testbench
      - The 30 us typical run was stopped by its 20 minute limit.
      - The run is 26 us with means from 7 us, and the limit is 50 minutes.

@@ -51,12 +51,20 @@ def deck(header, cells, conditions, stop, saves, control, initial=()):
     return text.replace("$ROOT", ROOT)
 
 
+CONTROLLER = "build/rtl/ppfm_ctrl.vvp"
+
+
 def top_netlist():
+    # ngspice lowercases the controller's path, so the deck names a link in the run folder
     with open(os.path.join(ROOT, "netlist", "enkapo.sp")) as handle:
-        return handle.read().replace("$ROOT", ROOT).rstrip("\n")
+        text = handle.read().replace(f"$ROOT/{CONTROLLER}", os.path.basename(CONTROLLER))
+    return text.replace("$ROOT", ROOT).rstrip("\n")
 
 
 def run(text, folder, name):
+    link = os.path.join(folder, os.path.basename(CONTROLLER))
+    if not os.path.lexists(link):
+        os.symlink(os.path.join(ROOT, CONTROLLER), link)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)

@@ -44,7 +44,7 @@ The figures below come from two kinds of runs. CI runs `signoff run signoff/enka
 | bias_startup | 10 us | 1.90 us, met (1.14 to 1.90 us) | every corner | CI, bias_startup |
 | bias_loop | 0.8 | 0.378, met | every corner | CI, bias_loop |
 | bias_line_step (stretch) | 2 % | 43.5 %, missed (23 to 43.5 %) | every corner | CI, bias_step |
-| vdc1_mean | 2.88 to 3.12 V | 2.983 V on die 2; die 1 not measured, VDC1 never reaches its threshold and sits at 2.72 to 2.89 V | typical, 3.6 V, full loads, 2 dies | make long, regulation |
+| vdc1_mean | 2.88 to 3.12 V | 2.983 V on die 2; die 1 not measured, VDC1 never reaches its threshold and sits at 2.72 to 2.89 V, because adiode_p fires when it is armed | typical, 3.6 V, full loads, 2 dies | make long, regulation |
 | vdc2_mean | 1.152 to 1.248 V | 1.1979 and 1.1996 V, met | typical, 3.6 V, full loads, 2 dies | make long, regulation |
 | device_stress | 3.6 V | 3.501 and 3.568 V, met | typical, 3.6 V, full loads, 2 dies | make long, regulation |
 | vdc2_ripple | 60 mV | 73.1 mV, missed | typical, 3.0 V, VDC2 load stepping, VDC1 full | make long, load_step_vdc2 |
