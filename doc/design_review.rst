@@ -65,7 +65,7 @@ The plan was reviewed before design work began, by reading the requirements and 
    * - S2
      - At 3.0 V and full loads neither reg1 nor reg2 ends an S2 burst well. reg1 keeps S2 for 15 to 28 cycles while VDC2 falls, and reg2 ends it before MP has conducted.
      - blocks vdc2_ripple at 3.0 V
-     - S2 ends when reg1 releases or after six MP conduction windows, whichever comes first, and reg2 is ignored until then. Each window carries about 160 pC at 3.6 V, so a burst adds about 95 mV to VDC1 over VDC2.
+     - S2 ends when reg1 releases or after six MP conduction windows, whichever comes first, and reg2 is ignored until then. The window count is taken from MP's own conduction pulses, so a burst always delivers whole windows.
      - ``ppfm_ctrl`` counts MP windows from ``adiode_p``. ``load_step_vdc2`` at 3.0 V.
    * - S3
      - Leaving 0X straight into S2, or forcing S3 after a dwell with both rails satisfied, breaks the VDC2 ripple limit at 4.5 V.

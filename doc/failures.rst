@@ -21,7 +21,7 @@ Each failure met while building the macro is kept here with its cause and its fi
      - The bench holds the rails through 0.1 Ohm for the operating point only and releases them within 10 ps.
    * - whole receiver
      - Runs stopped with "timestep too small" at switching events, always naming an isolbox diode on VMIN. The diodes themselves were quiet (gmin current only). The failure stayed with the controller replaced by fixed arms, with VMIN tied to GND, with only the well capacitance left in the isolbox, with truncation control switched off and with gmin, rshunt, cshunt, abstol and trapezoidal variants, so it is a Newton failure after a long step, not a truncation error of the well.
-     - The internal step is capped at 0.2 ns. Every run so capped has finished, at about 54 s of CPU per simulated microsecond, which is far over the 8 s budget. A cap of 0.5 ns or 2 ns failed between 2.3 and 6.1 us.
+     - The internal step is capped at 0.2 ns. Every run so capped has finished, at about 54 s of CPU per simulated microsecond, which is far over the 8 s budget. A cap of 0.5 ns or 2 ns failed between 2.3 and 6.1 us. A 1 ns cap with the transient iteration limit raised to 40 (itl4) failed at 2.75 us, at the first MN window, in the isolbox of MN's well.
    * - whole receiver
      - With SG13G2's isolbox on a p-well that is driven through 10 Ohm, ngspice's operating point converges to a wrong solution between about 10 C and 45 C (the p-well sits at -0.15 V with 15 mA unaccounted for). It is correct at -20 C and 85 C, with .nodeset, or with noopiter. Removing the dinrevh diode of dpwdnw removes it, so it is an interaction inside the kit's model.
      - The receiver's operating point is correct (VMIN is driven hard at rest). The kit model is not changed, and the finding is kept here for the model's owners.
@@ -65,7 +65,7 @@ Each failure met while building the macro is kept here with its cause and its fi
      - The first sweeps showed AC swinging from -2.7 V to 3.8 V with nothing clamping it, and VDC2 falling at the full load rate. The benches included the top netlist by path, so ngspice never expanded $ROOT in the controller's path, d_cosim loaded nothing and only warned about its port counts.
      - The benches inline the top netlist with the path filled in, and a port-count warning now fails the run.
    * - adiode_n
-     - In the whole receiver every S3 window was followed, about 4 ns after its release, by a second window that held AC at GND while the tank swung up, so MN carried up to 18 mA in reverse and returned most of the charge it had just delivered. In the block testbench the second window appears when VMIN is lifted by MN's gate charge after the release, which re-trips the off comparison and reopens OUT.
+     - In a 12 us diagnostic run of the typical testbench every S3 window was followed, about 4 ns after its release, by a second window that held AC at GND while the tank swung up, so MN carried up to 18 mA in reverse and returned most of the charge it had just delivered. In the block testbench the second window appears when VMIN is lifted by MN's gate charge after the release, which re-trips the off comparison and reopens OUT.
      - A window latch, set on the release and cleared once AC is some 40 mV above GND, holds the on comparison low in between. passed is now set only while OUT is high, because the off comparison can trip before the on comparison.
    * - adiode_n
      - The first window latch was cleared by overpowering its own driver, and at fast_hot it oscillated and drew 17 uA while disarmed.
@@ -74,7 +74,7 @@ Each failure met while building the macro is kept here with its cause and its fi
      - The testbench modelled MP as 5.6 Ohm, the sum of MPA and MPB, but X sits between them and sees only MPA's 4.2 Ohm. At that resistance the off comparison never tripped in a 20 mA window at 80 mV/ns, and MP opened at -20 mA.
      - The testbench uses 4.2 Ohm and integrates the forward and reverse charge of each window.
    * - adiode_p
-     - A swing that peaked below the off trip level kept MP closed until X fell below VDC1, and such a window returned 40 to 116 pC to the tank. This was the first window of every S2 burst in the whole receiver.
+     - A swing that peaked below the off trip level kept MP closed until X fell below VDC1, and such a window returned 40 to 116 pC to the tank. This was the first window of every S2 burst in the 12 us diagnostic run of the typical testbench.
      - A blanking signal rises about 2 ns after OUT, and from then on only the off comparison holds OUT. The off comparison gets a third load once the blanking ends, which moves the release about 21 mV above VDC1.
    * - adiode_p
      - At fast_hot MP opens at +10 to +13.5 mA, so a window loses a third of its charge. The off threshold is a fixed bias current against the input current, and the input's current rises slowly with X in moderate inversion.
@@ -83,7 +83,7 @@ Each failure met while building the macro is kept here with its cause and its fi
      - The GND pin ammeter read zero, so MN's forward and reverse charge came out as zero. ngspice takes a node named GND as ground, so the macro's GND port is node 0 inside every subcircuit. MP's charge, taken from the VDC1 pin less its median, also counted the drivers' supply pulses as reverse charge.
      - Each switch's charge is the tank current while that switch's gate is on, split by sign. The GND ammeter is gone.
    * - adiode_p
-     - On one of two mismatch dies at typical and 3.6 V, OUT pulses high for about 4 ns about 1 ns after ARM rises at the start of every S2 burst, while X is still 1.3 V below VDC1. MPA then closes and VDC1 discharges through MP into the tank at up to 92 mA, about 345 pC a burst, so VDC1 never reaches its threshold on that die.
+     - In the regulation bench at typical, 3.6 V and full loads (the two mismatch dies of make long, rerun with the switch nodes saved), on die 1 OUT pulses high for about 4 ns about 1 ns after ARM rises at the start of every S2 burst, while X is still 1.3 V below VDC1. MPA then closes and VDC1 discharges through MP into the tank at up to 92 mA, about 345 pC a burst, so VDC1 never reaches its threshold on that die.
      - Not fixed yet. OUT must be held low for a few nanoseconds after ARM rises, or the comparison nodes precharged to their idle state while disarmed, and the case needs a row of its own with mismatch samples.
    * - whole-receiver command benches
      - In a clone under a path with capital letters the controller did not load, because ngspice lowercases the netlist text and with it the controller's path in d_cosim's arguments.
@@ -92,7 +92,7 @@ Each failure met while building the macro is kept here with its cause and its fi
      - The 30 us typical run was stopped by its 20 minute limit.
      - The run is 26 us with means from 7 us, and the limit is 50 minutes.
    * - ppfm_ctrl
-     - With S2 bursts of four MP windows, VDC1 fell by about 5 mV/us at 3.6 V and full loads. The windows were blamed at first, but each carries about 155 pC. The bursts held half the windows that were set (next entry).
+     - With S2 bursts of four MP windows, VDC1 fell by about 5 mV/us at 3.6 V and full loads. The windows were blamed at first, but each carried about 155 pC in a 12 us diagnostic run of the typical testbench. The bursts held half the windows that were set (next entry).
      - Six windows a burst, and the bridge below.
    * - controller bridges
      - Every input edge reached the controller twice. adc_bridge reports an unknown state between its two thresholds, and Icarus takes 0 to X and X to 1 as two rising edges, so the window counter ended each S2 burst after three MP windows instead of six.

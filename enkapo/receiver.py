@@ -115,9 +115,7 @@ def regulation(env, folder):
     figures, _ = trim.trim(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder,
                            float(env["SIGNOFF_VDD"]))
     code = figures["trim_code"]
-    subcircuits = netlist.read_subcircuits(
-        [env["SIGNOFF_NETLIST"], os.path.join(ROOT, "netlist", "enkapo.sp")])
-    devices = netlist.hv_terminals(subcircuits, "enkapo", top_nets=TOP_NETS)
+    devices = hv_devices(env)
     saves = sorted(set(RAILS) | {f"v({node})" for node in netlist.saved_nodes(devices)})
     control = write_rails(folder) + netlist.stress_control(devices)
     log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
@@ -130,6 +128,12 @@ def regulation(env, folder):
     out["stress_v"] = stress_reading(log, devices)
     out["trim_code"] = code
     return out
+
+
+def hv_devices(env):
+    subcircuits = netlist.read_subcircuits(
+        [env["SIGNOFF_NETLIST"], os.path.join(ROOT, "netlist", "enkapo.sp")])
+    return netlist.hv_terminals(subcircuits, "enkapo", top_nets=TOP_NETS)
 
 
 def stress_reading(log, devices):
@@ -145,9 +149,7 @@ def start_discharged(env, folder):
     """Start with the bias reference held off at time zero and RST_N released early."""
     vac_oc = float(env["SIGNOFF_VAC_OC"])
     release = 0.05e-6
-    subcircuits = netlist.read_subcircuits(
-        [env["SIGNOFF_NETLIST"], os.path.join(ROOT, "netlist", "enkapo.sp")])
-    devices = netlist.hv_terminals(subcircuits, "enkapo", top_nets=TOP_NETS)
+    devices = hv_devices(env)
     logic = ["v(xdut.bias_ok)", "v(xdut.arm_p)", "v(xdut.arm_n)"]
     saves = sorted(set(RAILS + logic) | {f"v({node})" for node in netlist.saved_nodes(devices)})
     table = os.path.join(folder, "start.txt")

@@ -50,8 +50,8 @@ XNC passed on_b GND GND sg13_hv_nmos w=1u l=0.45u ; clears passed between window
 Cw_passed passed GND 5f ; wire estimate
 
 * OUT INVERTED
-XOI out_b OUT VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u
-XON out_b OUT GND GND sg13_hv_nmos w=0.5u l=0.45u
+XOI out_b OUT VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; minimum, drives two latch gates
+XON out_b OUT GND GND sg13_hv_nmos w=0.5u l=0.45u ; minimum, drives two latch gates
 
 * WINDOW LATCH
 * done is set when OUT falls after passed, and holds on low until AC has risen well above GND.
@@ -63,8 +63,8 @@ XDS2 ds1 off_b ds2 GND sg13_hv_nmos w=1u l=0.45u ; set on the release
 XDS3 ds2 out_b GND GND sg13_hv_nmos w=1u l=0.45u ; blocks the set while OUT is high
 XKP done_b done VDC1 VDC1 sg13_hv_pmos w=0.3u l=2u ; weak back inverter
 XKN done_b done GND GND sg13_hv_nmos w=0.3u l=2u ; weak back inverter
-XDP done done_b VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u
-XDN done done_b GND GND sg13_hv_nmos w=0.5u l=0.45u
+XDP done done_b VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; twice XDN for equal edges
+XDN done done_b GND GND sg13_hv_nmos w=0.5u l=0.45u ; minimum, the clear is not timed
 XNF on_raw done GND GND sg13_hv_nmos w=1u l=0.45u ; holds on low against the copy current
 XOB on_b done_b VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; lifts on_b before XNC clears passed
 Cw_done done GND 2f ; wire estimate
