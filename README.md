@@ -32,7 +32,7 @@ The technique is parallel pulse-frequency modulation. A parallel L_RX C_RX tank 
 
 ## Results
 
-The figures below come from two kinds of runs. CI runs `signoff run signoff/enkapo.toml` (the CI run of commit 21aadce, 25 minutes of wall time on 8 cores). The whole-receiver sweeps cost about 59 s of CPU per simulated microsecond (the 26 us typical testbench took 25.5 minutes on one core in a `signoff sim` run of commit ce8182b), so they run outside CI through `make long`, and `runs/long.md` keeps that record, failures included. Every figure is from schematic netlists, and the bias core has no layout yet.
+The figures below come from two kinds of runs. CI runs `signoff run signoff/enkapo.toml` (the CI run of commit ff26d43, 24 minutes of wall time on 8 cores). The whole-receiver sweeps cost about 59 s of CPU per simulated microsecond (the 26 us typical testbench took 25.5 minutes on one core in a `signoff sim` run of commit ce8182b), so they run outside CI through `make long`, and `runs/long.md` keeps that record, failures included. Every figure is from schematic netlists, and the bias core has no layout yet.
 
 | row | limit | figure | corner and conditions | run |
 |---|---|---|---|---|
