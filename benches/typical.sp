@@ -10,6 +10,7 @@ Enkapo whole receiver at 27 C, 3.6 V coupling, full loads
 set num_threads=1
 save v(vdc1) v(vdc2) v(xdut.reg1) v(xdut.reg2) v(ac)
 run
+rusage all
 wrdata rails.txt v(vdc1) v(vdc2) v(xdut.reg1) v(xdut.reg2)
 .endc
 .end

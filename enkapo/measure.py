@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 
 import numpy as np
@@ -140,6 +141,39 @@ def each_rail_mean(time, vectors, start, logic_level):
     return figures, errors
 
 
+# RUN COST
+
+RUSAGE = {
+    "cpu": r"^Total analysis time \(seconds\) = (\S+)",
+    "points": r"^Transient timepoints = (\S+)",
+    "iterations": r"^Transient iterations = (\S+)",
+}
+
+
+def run_cost(log, simulated):
+    """CPU seconds, time points and Newton iterations a simulated microsecond, from the lines
+    that ngspice's 'rusage all' writes after a transient of simulated seconds."""
+    if not simulated > 0:
+        raise MeasureError(f"simulated time {simulated:g} s is not positive")
+    found = {}
+    for name, pattern in RUSAGE.items():
+        matches = re.findall(pattern, log, re.MULTILINE)
+        if not matches:
+            raise MeasureError(f"no '{pattern[1:].split(' =')[0]}' line in the log")
+        try:
+            found[name] = float(matches[-1])
+        except ValueError as error:
+            raise MeasureError(f"garbled rusage line: {error}") from error
+    if not found["points"] > 0:
+        raise MeasureError("the transient has no time points")
+    micro = simulated * 1e6
+    return {
+        "cpu_s_per_us": found["cpu"] / micro,
+        "timepoints_per_us": found["points"] / micro,
+        "iterations_per_point": found["iterations"] / found["points"],
+    }
+
+
 RAIL_VECTORS = ["vdc1", "vdc2", "reg1", "reg2"]
 
 
@@ -154,6 +188,7 @@ def main(argv=None):
     parser.add_argument("--settle", type=float, default=0.0,
                         help="recovery time after the step before periods count again, s")
     parser.add_argument("--ripple-from", type=float, help="start of the VDC2 ripple window, s")
+    parser.add_argument("--log", help="ngspice log with rusage lines (prints the run cost)")
     args = parser.parse_args(argv)
 
     try:
@@ -169,6 +204,13 @@ def main(argv=None):
         if args.ripple_from is not None:
             figures["vdc2_ripple_mv"] = ripple(
                 time, vectors["vdc2"], args.ripple_from, time[-1]) * 1e3
+        if args.log is not None:
+            try:
+                with open(args.log) as handle:
+                    log = handle.read()
+            except OSError as error:
+                raise MeasureError(f"cannot read {args.log}: {error}") from error
+            figures.update(run_cost(log, time[-1]))
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -43,6 +43,7 @@ def deck(header, cells, conditions, stop, saves, control, initial=()):
         "set num_threads=1",
         "save " + " ".join(saves),
         "run",
+        "rusage all",
         *control,
         ".endc",
         ".end",
@@ -118,8 +119,9 @@ def regulation(env, folder):
     devices = hv_devices(env)
     saves = sorted(set(RAILS) | {f"v({node})" for node in netlist.saved_nodes(devices)})
     control = write_rails(folder) + netlist.stress_control(devices)
+    stop = 30e-6
     log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                   conditions(vac_oc, code, load, load), 30e-6, saves, control),
+                   conditions(vac_oc, code, load, load), stop, saves, control),
               folder, "regulation")
     time, vectors = measure.read_table(rails_table(folder), measure.RAIL_VECTORS)
     out, errors = measure.each_rail_mean(time, vectors, START, 0.6)
@@ -127,6 +129,7 @@ def regulation(env, folder):
         print(f"# not measured: {error}")
     out["stress_v"] = stress_reading(log, devices)
     out["trim_code"] = code
+    out.update(measure.run_cost(log, stop))
     return out
 
 
@@ -156,8 +159,9 @@ def start_discharged(env, folder):
     control = [f"wrdata {table} " + " ".join(logic)] + netlist.stress_control(devices)
     # the beta multiplier's zero-current state, with VDC1 already up
     initial = [".ic v(xdut.xbias.pgate)=3.0 v(xdut.xbias.ngate)=0"]
+    stop = 8e-6
     log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                   conditions(vac_oc, 15, t_rst=release), 8e-6, saves, control, initial),
+                   conditions(vac_oc, 15, t_rst=release), stop, saves, control, initial),
               folder, "start_discharged")
     time, vectors = measure.read_table(table, ["bias_ok", "arm_p", "arm_n"])
     ready = measure.crossings(time, vectors["bias_ok"], 0.6)
@@ -172,40 +176,43 @@ def start_discharged(env, folder):
         "bias_ok_us": ready[0] * 1e6,
         "first_arm_us": arms[0] * 1e6,
         "arm_after_bias_ns": (arms[0] - ready[0]) * 1e9,
+        **measure.run_cost(log, stop),
     }
 
 
 def load_step_vdc2(env, folder):
     vac_oc = float(env["SIGNOFF_VAC_OC"])
-    step, back = 14e-6, 22e-6
-    run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-             conditions(vac_oc, 15, 1, 5, load2_after=1, t_step=step, t_back=back),
-             30e-6, RAILS, write_rails(folder)), folder, "load_step_vdc2")
+    step, back, stop = 14e-6, 22e-6, 30e-6
+    log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                   conditions(vac_oc, 15, 1, 5, load2_after=1, t_step=step, t_back=back),
+                   stop, RAILS, write_rails(folder)), folder, "load_step_vdc2")
     time, vectors = measure.read_table(rails_table(folder), measure.RAIL_VECTORS)
-    return {"vdc2_ripple_mv": measure.ripple(time, vectors["vdc2"], START, time[-1]) * 1e3}
+    return {"vdc2_ripple_mv": measure.ripple(time, vectors["vdc2"], START, time[-1]) * 1e3,
+            **measure.run_cost(log, stop)}
 
 
 def load_step_vdc1(env, folder):
     vac_oc = float(env["SIGNOFF_VAC_OC"])
-    step = 18e-6
-    run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-             conditions(vac_oc, 15, 1, 1, load1_after=5, t_step=step),
-             32e-6, RAILS, write_rails(folder)), folder, "load_step_vdc1")
+    step, stop = 18e-6, 32e-6
+    log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                   conditions(vac_oc, 15, 1, 1, load1_after=5, t_step=step),
+                   stop, RAILS, write_rails(folder)), folder, "load_step_vdc1")
     time, vectors = measure.read_table(rails_table(folder), measure.RAIL_VECTORS)
     edges = measure.crossings(time, vectors["reg2"], 0.6)
     moved = measure.shift(time, vectors["vdc2"], edges, step, 2e-6, START)
-    return {"vdc2_shift_mv": abs(moved) * 1e3}
+    return {"vdc2_shift_mv": abs(moved) * 1e3, **measure.run_cost(log, stop)}
 
 
 def efficiency(env, folder):
     vac_oc = float(env.get("SIGNOFF_VAC_OC", 3.6))
     columns = ["v(vdc1)", "v(vdc2)", "v(xdut.reg1)", "v(xdut.reg2)", "v(ac)", "i(vtank)",
-               "v(xdut.vmax)", "v(xdut.vmin)", "v(xdut.gpa)", "v(xdut.gn)"]
+               "v(xdut.vmax)", "v(xdut.vmin)", "v(xdut.gpa)", "v(xdut.gn)", "v(xdut.gfw)"]
     names = columns + [f"@r.xdut.{name}[i]" for name in TRUNKS]
     table = os.path.join(folder, "power.txt")
-    run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], conditions(vac_oc, 15),
-             30e-6, names, [f"wrdata {table} " + " ".join(names)]), folder, "efficiency")
-    labels = ["vdc1", "vdc2", "reg1", "reg2", "ac", "tank", "vmax", "vmin", "gpa", "gn"]
+    stop = 30e-6
+    log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], conditions(vac_oc, 15),
+                   stop, names, [f"wrdata {table} " + " ".join(names)]), folder, "efficiency")
+    labels = ["vdc1", "vdc2", "reg1", "reg2", "ac", "tank", "vmax", "vmin", "gpa", "gn", "gfw"]
     labels += list(TRUNKS)
     time, vectors = measure.read_table(table, labels)
     # Every sequence ends its S3 stretch on a reg2 release, so whole reg2 periods are whole
@@ -247,6 +254,7 @@ def efficiency(env, folder):
         "reverse_charge_p_pc": charges["p"][1] * 1e12,
         "forward_charge_n_pc": charges["n"][0] * 1e12,
         "reverse_charge_n_pc": charges["n"][1] * 1e12,
+        **measure.run_cost(log, stop),
     }
 
 

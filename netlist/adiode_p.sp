@@ -32,15 +32,30 @@ XLB3 off_extra load VDC1 VDC1 sg13_hv_pmos w=6u l=0.4u ; 12 uA more once passed 
 XLB2 off_hold load VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; 2 uA more to trip
 XHB off_raw off off_hold VDC1 sg13_hv_pmos w=1u l=0.4u ; hysteresis switch
 XHB3 off_raw passed_b off_extra VDC1 sg13_hv_pmos w=2u l=0.4u ; off threshold switch
-XPU on_raw ARM VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; holds OUT low while disarmed
+XPU on_raw armed VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; holds OUT low while disarmed
 Cw_on_raw on_raw GND 3f ; wire estimate
 Cw_off_raw off_raw GND 3f ; wire estimate
+
+* ARM DELAY
+* While disarmed, sense drifts up and the loads weaken, since their legs are cut. For about 30 ns
+* after ARM rises, until both have settled, on is held low and XPU holds on_raw high. Without the
+* delay OUT pulsed high at ARM and MP closed against the full rail.
+XAS arm_delay_b ARM arm_sink GND sg13_hv_nmos w=1u l=0.45u ; starts the delay
+XAI arm_sink IB GND GND sg13_hv_nmos w=0.5u l=1u ; 0.5 uA from the 4 uA bias sets the delay
+XAR arm_delay_b ARM VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; fast restore when disarmed
+XCA arm_delay_b GND cap_cmim w=2.5u l=2.5u ; 9 fF, about 30 ns with the device capacitance
+XAP armed arm_delay_b VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; inverter, minimum
+XAN armed arm_delay_b GND GND sg13_hv_nmos w=0.3u l=0.45u ; inverter, minimum
+XBP armed_b armed VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; inverter, minimum
+XBN armed_b armed GND GND sg13_hv_nmos w=0.3u l=0.45u ; inverter, minimum
 
 * LOGIC
 * passed_b falls when the blanking time is over and is restored when on falls. It holds its
 * state without a driver during a window, so it carries a wire load to stay defined.
-XPI1 on on_raw VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; trips high, on_raw falls on the fast edge
+XPI1 on on_raw on_supply VDC1 sg13_hv_pmos w=2u l=0.4u ; trips high, on_raw falls on the fast edge
 XNI1 on on_raw GND GND sg13_hv_nmos w=0.3u l=0.45u ; trips high, on_raw falls on the fast edge
+XPG on_supply armed_b VDC1 VDC1 sg13_hv_pmos w=4u l=0.4u ; twice XPI1, so the on edge slows little
+XNG on armed_b GND GND sg13_hv_nmos w=0.3u l=0.45u ; holds on low until the arm delay is over
 XPI2 off off_raw VDC1 VDC1 sg13_hv_pmos w=1.5u l=0.4u ; trip point sets the release delay
 XNI2 off off_raw GND GND sg13_hv_nmos w=0.6u l=0.45u ; trip point sets the release delay
 XPL passed_b on VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; clears passed

@@ -150,3 +150,33 @@ def test_switch_charge_rejects_a_short_state():
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(measure.MeasureError):
         measure.switch_charge(time, np.zeros(11), np.ones(10, dtype=bool), 0, 1e-9)
+
+
+RUSAGE_LOG = """\
+Total iterations = 130000
+Transient iterations = 120000
+Transient timepoints = 50000
+Total analysis time (seconds) = 90.0
+"""
+
+
+def test_run_cost_per_simulated_microsecond():
+    cost = measure.run_cost(RUSAGE_LOG, 10e-6)
+    assert cost["cpu_s_per_us"] == pytest.approx(9.0)
+    assert cost["timepoints_per_us"] == pytest.approx(5000)
+    assert cost["iterations_per_point"] == pytest.approx(2.4)
+
+
+def test_run_cost_without_rusage_fails():
+    with pytest.raises(measure.MeasureError, match="Total analysis time"):
+        measure.run_cost(RUSAGE_LOG.replace("Total analysis", "Analysis"), 10e-6)
+
+
+def test_run_cost_garbled_fails():
+    with pytest.raises(measure.MeasureError, match="garbled"):
+        measure.run_cost(RUSAGE_LOG.replace("= 90.0", "= ninety"), 10e-6)
+
+
+def test_run_cost_needs_a_simulated_time():
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        measure.run_cost(RUSAGE_LOG, 0.0)

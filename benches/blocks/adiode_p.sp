@@ -128,7 +128,7 @@ meas tran t_on_s when v(outs)=half rise=1 td=100n
 meas tran t_off_s when v(outs)=half fall=last
 meas tran on_static find ds at=t_on_s
 meas tran off_static find ds at=t_off_s
-meas tran i_armed avg i(V1s) from=70n to=100n
+meas tran i_armed avg i(V1s) from=88n to=100n
 meas tran i_disarmed avg i(V1s) from=470n to=600n
 meas tran out_disarmed max v(outs) from=460n to=600n
 meas tran ib avg i(Vib_meter) from=70n to=100n
