@@ -32,25 +32,26 @@ The technique is parallel pulse-frequency modulation. A parallel L_RX C_RX tank 
 
 ## Results
 
-The figures below come from two kinds of runs. CI runs `signoff run signoff/enkapo.toml` (the CI run of commit ff26d43, 24 minutes of wall time on 8 cores). The whole-receiver sweeps cost about 59 s of CPU per simulated microsecond (the 26 us typical testbench took 25.5 minutes on one core in a `signoff sim` run of commit ce8182b), so they run outside CI through `make long`, and `runs/long.md` keeps that record, failures included. Every figure is from schematic netlists, and the bias core has no layout yet.
+The figures below come from two kinds of runs. CI runs `signoff run signoff/enkapo.toml`. The whole-receiver sweeps cost 66 to 69 s of CPU per simulated microsecond (ngspice's own count, five runs at once on 8 cores), so they run outside CI through `make long`, and `runs/long.md` keeps that record, failures included. The `make long` figures below are from the netlists of commit 051a4f6. Every figure is from schematic netlists, and the bias core has no layout yet.
 
 | row | limit | figure | corner and conditions | run |
 |---|---|---|---|---|
-| typical_vdc1 | 2.88 to 3.12 V | 2.9957 V, met | typical, 3.6 V, full loads | CI, typical |
-| typical_vdc2 | 1.152 to 1.248 V | 1.2046 V, met | typical, 3.6 V, full loads | CI, typical |
-| start_stress (own row) | 3.6 V | 3.574 V, met | typical, 4.5 V, bias discharged, RST_N released at 50 ns | CI, start_discharged |
-| start_hold (own row) | 0 ns or more | 0.67 ns, met (IB_OK at 0.181 us) | the same start | CI, start_discharged |
-| bias_error | 5 % | 2.55 %, met (0.41 to 2.55 % over 60 dies) | every corner, 27 C, 20 samples each | CI, bias_trim |
-| bias_startup | 10 us | 1.90 us, met (1.14 to 1.90 us) | every corner | CI, bias_startup |
-| bias_loop | 0.8 | 0.378, met | every corner | CI, bias_loop |
-| bias_line_step (stretch) | 2 % | 43.5 %, missed (23 to 43.5 %) | every corner | CI, bias_step |
-| vdc1_mean | 2.88 to 3.12 V | 2.983 V on die 2; die 1 not measured, VDC1 never reaches its threshold and sits at 2.72 to 2.89 V, because adiode_p fires when it is armed | typical, 3.6 V, full loads, 2 dies | make long, regulation |
-| vdc2_mean | 1.152 to 1.248 V | 1.1979 and 1.1996 V, met | typical, 3.6 V, full loads, 2 dies | make long, regulation |
-| device_stress | 3.6 V | 3.501 and 3.568 V, met | typical, 3.6 V, full loads, 2 dies | make long, regulation |
-| vdc2_ripple | 60 mV | 73.1 mV, missed | typical, 3.0 V, VDC2 load stepping, VDC1 full | make long, load_step_vdc2 |
-| vdc2_cross | 10 mV | 1.48 mV, met | typical, 3.0 V, VDC1 full to light | make long, load_step_vdc1 |
-| efficiency | 60 % | 50.4 %, missed (tank 1213 uW, loads 592 uW) | typical, 3.6 V, full loads | make long, efficiency |
-| overhead_power | 200 uW | 287 uW, missed | typical, 3.6 V, full loads | make long, efficiency |
+| typical_vdc1 | 2.88 to 3.12 V | 2.9957 V, met | typical, 3.6 V, full loads | CI of ff26d43, typical |
+| typical_vdc2 | 1.152 to 1.248 V | 1.2046 V, met | typical, 3.6 V, full loads | CI of ff26d43, typical |
+| start_stress (own row) | 3.6 V | 3.574 V, met | typical, 4.5 V, bias discharged, RST_N released at 50 ns | CI of ff26d43, start_discharged |
+| start_hold (own row) | 0 ns or more | 0.67 ns, met (IB_OK at 0.181 us) | the same start | CI of ff26d43, start_discharged |
+| arm_charge (own row) | 1 pC | 0 pC, met (60 samples) | every corner, 20 mismatch samples each | `signoff sim` of commit 051a4f6, adiode_p_arm |
+| bias_error | 5 % | 2.55 %, met (0.41 to 2.55 % over 60 dies) | every corner, 27 C, 20 samples each | CI of ff26d43, bias_trim |
+| bias_startup | 10 us | 1.90 us, met (1.14 to 1.90 us) | every corner | CI of ff26d43, bias_startup |
+| bias_loop | 0.8 | 0.378, met | every corner | CI of ff26d43, bias_loop |
+| bias_line_step (stretch) | 2 % | 43.5 %, missed (23 to 43.5 %) | every corner | CI of ff26d43, bias_step |
+| vdc1_mean | 2.88 to 3.12 V | 3.0027 and 3.0051 V, met | typical, 3.6 V, full loads, 2 dies | make long, regulation |
+| vdc2_mean | 1.152 to 1.248 V | 1.2010 and 1.2256 V, met | typical, 3.6 V, full loads, 2 dies | make long, regulation |
+| device_stress | 3.6 V | 3.556 and 3.595 V, met | typical, 3.6 V, full loads, 2 dies | make long, regulation |
+| vdc2_ripple | 60 mV | 67.6 mV, missed | typical, 3.0 V, VDC2 load stepping, VDC1 full | make long, load_step_vdc2 |
+| vdc2_cross | 10 mV | 1.52 mV, met | typical, 3.0 V, VDC1 full to light | make long, load_step_vdc1 |
+| efficiency | 60 % | 50.2 %, missed (tank 1119 uW, loads 597 uW) | typical, 3.6 V, full loads | make long, efficiency |
+| overhead_power | 200 uW | 274 uW, missed | typical, 3.6 V, full loads | make long, efficiency |
 
 The regulation, load-step and efficiency rows are judged outside CI, and only at the typical corner so far. The model and controller rows have no bench yet. `signoff/pending` lists each of them with its reason.
 
