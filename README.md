@@ -32,19 +32,19 @@ The technique is parallel pulse-frequency modulation. A parallel L_RX C_RX tank 
 
 ## Results
 
-The figures below come from two kinds of runs. CI runs `signoff run signoff/enkapo.toml`. The whole-receiver sweeps cost 66 to 69 s of CPU per simulated microsecond (ngspice's own count, five runs at once on 8 cores), so they run outside CI through `make long`, and `runs/long.md` keeps that record, failures included. The `make long` figures below are from the netlists of commit 051a4f6. Every figure is from schematic netlists, and the bias core has no layout yet.
+The figures below come from two kinds of runs. CI runs `signoff run signoff/enkapo.toml` (the CI run of commit 2556ec3, 27 minutes of wall time on 8 cores). A whole-receiver run costs 60 to 69 s of CPU per simulated microsecond by ngspice's own count (62 s for the typical testbench in that CI run), so the sweeps run outside CI through `make long`. `runs/long.md` keeps that record, failures included, and its figures come from the netlists of commit 051a4f6. Every figure is from schematic netlists, and the bias core has no layout yet.
 
 | row | limit | figure | corner and conditions | run |
 |---|---|---|---|---|
-| typical_vdc1 | 2.88 to 3.12 V | 2.9957 V, met | typical, 3.6 V, full loads | CI of ff26d43, typical |
-| typical_vdc2 | 1.152 to 1.248 V | 1.2046 V, met | typical, 3.6 V, full loads | CI of ff26d43, typical |
-| start_stress (own row) | 3.6 V | 3.574 V, met | typical, 4.5 V, bias discharged, RST_N released at 50 ns | CI of ff26d43, start_discharged |
-| start_hold (own row) | 0 ns or more | 0.67 ns, met (IB_OK at 0.181 us) | the same start | CI of ff26d43, start_discharged |
-| arm_charge (own row) | 1 pC | 0 pC, met (60 samples) | every corner, 20 mismatch samples each | `signoff sim` of commit 051a4f6, adiode_p_arm |
-| bias_error | 5 % | 2.55 %, met (0.41 to 2.55 % over 60 dies) | every corner, 27 C, 20 samples each | CI of ff26d43, bias_trim |
-| bias_startup | 10 us | 1.90 us, met (1.14 to 1.90 us) | every corner | CI of ff26d43, bias_startup |
-| bias_loop | 0.8 | 0.378, met | every corner | CI of ff26d43, bias_loop |
-| bias_line_step (stretch) | 2 % | 43.5 %, missed (23 to 43.5 %) | every corner | CI of ff26d43, bias_step |
+| typical_vdc1 | 2.88 to 3.12 V | 3.0010 V, met | typical, 3.6 V, full loads | CI, typical |
+| typical_vdc2 | 1.152 to 1.248 V | 1.2024 V, met | typical, 3.6 V, full loads | CI, typical |
+| start_stress (own row) | 3.6 V | 3.582 V, met | typical, 4.5 V, bias discharged, RST_N released at 50 ns | CI, start_discharged |
+| start_hold (own row) | 0 ns or more | 0.67 ns, met (IB_OK at 0.181 us) | the same start | CI, start_discharged |
+| arm_charge (own row) | 1 pC | 0 pC, met (60 samples) | every corner, 20 mismatch samples each | CI, adiode_p_arm |
+| bias_error | 5 % | 2.55 %, met (0.41 to 2.55 % over 60 dies) | every corner, 27 C, 20 samples each | CI, bias_trim |
+| bias_startup | 10 us | 1.90 us, met (1.14 to 1.90 us) | every corner | CI, bias_startup |
+| bias_loop | 0.8 | 0.378, met | every corner | CI, bias_loop |
+| bias_line_step (stretch) | 2 % | 43.5 %, missed (23 to 43.5 %) | every corner | CI, bias_step |
 | vdc1_mean | 2.88 to 3.12 V | 3.0027 and 3.0051 V, met | typical, 3.6 V, full loads, 2 dies | make long, regulation |
 | vdc2_mean | 1.152 to 1.248 V | 1.2010 and 1.2256 V, met | typical, 3.6 V, full loads, 2 dies | make long, regulation |
 | device_stress | 3.6 V | 3.556 and 3.595 V, met | typical, 3.6 V, full loads, 2 dies | make long, regulation |
