@@ -85,7 +85,9 @@ V2 vdc2 0 {vdd2}
 Vbias vbias 0 {vdd}
 
 * ARM
-Varm arm_src 0 pwl(0 0 50n 0 51n {vdd} 450n {vdd} 451n 0)
+* ARM rises early, so that the arm delay and the tail of its ramp are over before the armed
+* supply is read from 80 ns.
+Varm arm_src 0 pwl(0 0 10n 0 11n {vdd} 450n {vdd} 451n 0)
 Rarm arm_src arm 1k
 
 * STATIC THRESHOLDS AND SUPPLY CURRENT
@@ -128,7 +130,7 @@ meas tran t_on_s when v(outs)=half rise=1 td=100n
 meas tran t_off_s when v(outs)=half fall=last
 meas tran on_static find ds at=t_on_s
 meas tran off_static find ds at=t_off_s
-meas tran i_armed avg i(V1s) from=88n to=100n
+meas tran i_armed avg i(V1s) from=80n to=100n
 meas tran i_disarmed avg i(V1s) from=470n to=600n
 meas tran out_disarmed max v(outs) from=460n to=600n
 meas tran ib avg i(Vib_meter) from=70n to=100n
