@@ -17,7 +17,8 @@ V2 vdc2 0 {vdd2}
 * ARM FROM THE CONTROLLER
 * The operating point is the disarmed state after any length of disarm. ARM then rises as the
 * controller's output bridge drives it, through its level shifter.
-Varm arm_low 0 pwl(0 0 20n 0 20.2n {vdd2})
+Varm arm_source 0 pwl(0 0 20n 0 20.2n {vdd2})
+Rarm arm_source arm_low 1k
 Xup arm_low arm vdc1 vdc2 0 level_up
 
 * X AND MPA

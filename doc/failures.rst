@@ -84,7 +84,7 @@ Each failure met while building the macro is kept here with its cause and its fi
      - Each switch's charge is the tank current while that switch's gate is on, split by sign. The GND ammeter is gone.
    * - adiode_p
      - In the regulation bench at typical, 3.6 V and full loads (the two mismatch dies of make long, rerun with the switch nodes saved), on die 1 OUT pulses high for about 4 ns about 1 ns after ARM rises at the start of every S2 burst, while X is still 1.3 V below VDC1. MPA then closes and VDC1 discharges through MP into the tank at up to 92 mA, about 345 pC a burst, so VDC1 never reaches its threshold on that die.
-     - The cause is the disarmed state. With its legs cut, sense drifts up towards VDC1 through XPB and the load mirror drifts off, so when ARM rises the comparison legs see the full sense voltage against weak loads. The nominal die does it too after a long enough disarm: armed from its settled disarmed state with X 1.3 V below VDC1, the block takes 1878 pC from VDC1 (``adiode_p_arm`` bench on the old netlist, typical, no mismatch). An arm delay from the bias current (about 30 ns at every corner) now holds ``on`` low and on_raw high until sense and the loads have settled. The ``arm_charge`` row runs that bench with 20 mismatch samples at each corner, and every sample gives 0 pC.
+     - The cause is the disarmed state. With its legs cut, sense drifts up towards VDC1 through XPB and the load mirror drifts off, so when ARM rises the comparison legs see the full sense voltage against weak loads. The nominal die does it too after a long enough disarm: armed from its settled disarmed state with X 1.3 V below VDC1, the block takes 1878 pC from VDC1 (``adiode_p_arm`` bench on the old netlist, typical, no mismatch). An arm delay from the bias current (about 30 ns at every corner, 26 to 40 ns over the mismatch samples of ``adiode_p_arm``) now holds ``on`` low and on_raw high until sense and the loads have settled. The ``arm_charge`` row runs that bench with 20 mismatch samples at each corner, and every sample gives 0 pC.
    * - adiode_p
      - The first repair of the arm pulse kept the sense diode and the load reference on while disarmed. It moved the on threshold from 1.4 to 11.5 mV and the off threshold from 21 to 35 mV, so MP opened at +11 to +13 mA, because the comparison legs' common source now carried the switch's drop and the sense diode's did not. It also drew 52 uA while disarmed with X 0.1 V above VDC1 (adiode_p testbench, typical).
      - Reverted in favour of the arm delay above, which leaves the legs and their thresholds as they were.

@@ -32,7 +32,7 @@ XLB3 off_extra load VDC1 VDC1 sg13_hv_pmos w=6u l=0.4u ; 12 uA more once passed 
 XLB2 off_hold load VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; 2 uA more to trip
 XHB off_raw off off_hold VDC1 sg13_hv_pmos w=1u l=0.4u ; hysteresis switch
 XHB3 off_raw passed_b off_extra VDC1 sg13_hv_pmos w=2u l=0.4u ; off threshold switch
-XPU on_raw armed VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; holds OUT low while disarmed
+XPU on_raw armed VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; holds OUT low while disarmed and in the arm delay
 Cw_on_raw on_raw GND 3f ; wire estimate
 Cw_off_raw off_raw GND 3f ; wire estimate
 

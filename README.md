@@ -32,7 +32,7 @@ The technique is parallel pulse-frequency modulation. A parallel L_RX C_RX tank 
 
 ## Results
 
-The figures below come from two kinds of runs. CI runs `signoff run signoff/enkapo.toml` (the CI run of commit 2556ec3, 27 minutes of wall time on 8 cores). A whole-receiver run costs 60 to 69 s of CPU per simulated microsecond by ngspice's own count (62 s for the typical testbench in that CI run), so the sweeps run outside CI through `make long`. `runs/long.md` keeps that record, failures included, and its figures come from the netlists of commit 051a4f6. Every figure is from schematic netlists, and the bias core has no layout yet.
+The figures below come from two kinds of runs. CI runs `signoff run signoff/enkapo.toml` (the CI run of commit 2556ec3, 27 minutes of wall time on 8 cores). A whole-receiver run costs 47 to 69 s of CPU per simulated microsecond by ngspice's own count, depending on what else runs on the machine (62 s for the typical testbench in that CI run, 49.5 s in the CI run of commit 8f9cdc9), so the sweeps run outside CI through `make long`. `runs/long.md` keeps that record, failures included, and its figures come from the netlists of commit 051a4f6. Every figure is from schematic netlists, and the bias core has no layout yet.
 
 | row | limit | figure | corner and conditions | run |
 |---|---|---|---|---|
