@@ -88,6 +88,9 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - adiode_p
      - The first repair of the arm pulse kept the sense diode and the load reference on while disarmed. It moved the on threshold from 1.4 to 11.5 mV and the off threshold from 21 to 35 mV, so MP opened at +11 to +13 mA, because the comparison legs' common source now carried the switch's drop and the sense diode's did not. It also drew 52 uA while disarmed with X 0.1 V above VDC1 (adiode_p testbench, typical).
      - Reverted in favour of the arm delay above, which leaves the legs and their thresholds as they were.
+   * - adiode_p
+     - The arm delay first acted only through XPU, which held on_raw high until the delay was over. OUT still pulsed to 2.9 V at ARM, because with sense near 2 V the comparison leg sinks far more than a 0.5 um pull-up can hold (a deck of the block alone with X 1.3 V below VDC1, typical).
+     - The delay also holds ``on`` low, through a series pull-up and a pull-down in the inverter after on_raw.
    * - whole-receiver command benches
      - In a clone under a path with capital letters the controller did not load, because ngspice lowercases the netlist text and with it the controller's path in d_cosim's arguments.
      - Each run folder holds a link to the controller, and the deck names the link.
