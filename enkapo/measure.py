@@ -79,6 +79,23 @@ def period_window(edges, start, stop=math.inf):
     return chosen[0], chosen[-1]
 
 
+def sequence_edges(time, signal, level, start):
+    """Edges of one direction from start on, the direction whose first whole period ends first.
+
+    A rail's regulation period runs from one edge of its comparator to the next edge of the same
+    direction, so a run that ends soon after its first whole period still has a mean.
+    """
+    best = None
+    for rising in (True, False):
+        edges = crossings(time, signal, level, rising)
+        chosen = edges[edges >= start]
+        if len(chosen) >= 2 and (best is None or chosen[1] < best[1]):
+            best = chosen
+    if best is None:
+        raise MeasureError(f"no whole regulation period after {start:g} s")
+    return best
+
+
 def period_mean(time, signal, edges, start, stop=math.inf):
     """Mean of signal over the whole regulation periods between start and stop."""
     first, last = period_window(edges, start, stop)
@@ -124,7 +141,7 @@ def rail_means(time, vectors, start, logic_level):
     """Mean of each rail over its own regulation periods; a rail without them raises."""
     figures = {}
     for rail, comparator in (("vdc1", "reg1"), ("vdc2", "reg2")):
-        edges = crossings(time, vectors[comparator], logic_level)
+        edges = sequence_edges(time, vectors[comparator], logic_level, start)
         figures[f"{rail}_mean_v"] = period_mean(time, vectors[rail], edges, start)
     return figures
 
@@ -133,8 +150,8 @@ def each_rail_mean(time, vectors, start, logic_level):
     """Like rail_means, but a rail that cannot be measured is reported and left out."""
     figures, errors = {}, []
     for rail, comparator in (("vdc1", "reg1"), ("vdc2", "reg2")):
-        edges = crossings(time, vectors[comparator], logic_level)
         try:
+            edges = sequence_edges(time, vectors[comparator], logic_level, start)
             figures[f"{rail}_mean_v"] = period_mean(time, vectors[rail], edges, start)
         except MeasureError as error:
             errors.append(f"{rail}: {error}")

@@ -10,12 +10,26 @@ import numpy as np
 from enkapo import measure, netlist, trim
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-START = 8e-6  # means count from here, after the ring-up that follows the reset release
-TRUNKS = {  # supply trunk resistor in the top netlist and the rail it carries
-    "rw_drv1": "vdc1",
-    "rw_ana1": "vdc1",
-    "rw_ana2": "vdc2",
-    "rw_vmax": "xdut.vmax",
+RELEASE = 0.1e-6  # RST_N rises here, once the controller has seen its reset edge
+START = 2e-6  # periods count from here, after the first ring-up
+TRUNKS = {  # supply trunk resistor in the top netlist, the rail it carries and its table label
+    "rw_drv_p": ("vdc1", "driver_p from VDC1"),
+    "rw_vmax": ("xdut.vmax", "driver_p from VMAX"),
+    "rw_drv_n": ("vdc1", "driver_n"),
+    "rw_drv_fw": ("vdc1", "driver_fw"),
+    "rw_bias": ("vdc1", "bias_core"),
+    "rw_ana1": ("vdc1", "comparators and shifters on VDC1"),
+    "rw_ana2": ("vdc2", "timer and shifters on VDC2"),
+}
+SWITCHES = {  # device in the power stage, its drain and source nets and its table label
+    "xmpa": ("xdut.x", "vdc1", "MPA conduction"),
+    "xmpb": ("ac", "xdut.x", "MPB conduction"),
+    "xmn": ("ac", "0", "MN conduction"),
+    "xfw": ("ac", "vdc2", "FW conduction"),
+    "xsa": ("xdut.vmax", "vdc1", "VMAX selector"),
+    "xsb": ("xdut.vmax", "xdut.x", "VMAX selector"),
+    "xsc": ("xdut.vmin", "ac", "VMIN selector"),
+    "xsd": ("xdut.vmin", "0", "VMIN selector"),
 }
 
 
@@ -80,7 +94,7 @@ def run(text, folder, name):
 
 
 def conditions(vac_oc, code, load1=1, load2=1, load1_after=None, load2_after=None,
-               t_step=1.0, t_back=2.0, t_rst=2e-6):
+               t_step=1.0, t_back=2.0, t_rst=RELEASE):
     return {
         "vac_oc": vac_oc,
         "code": code,
@@ -119,7 +133,7 @@ def regulation(env, folder):
     devices = hv_devices(env)
     saves = sorted(set(RAILS) | {f"v({node})" for node in netlist.saved_nodes(devices)})
     control = write_rails(folder) + netlist.stress_control(devices)
-    stop = 30e-6
+    stop = regulation_stop(load)
     log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                    conditions(vac_oc, code, load, load), stop, saves, control),
               folder, "regulation")
@@ -131,6 +145,11 @@ def regulation(env, folder):
     out["trim_code"] = code
     out.update(measure.run_cost(log, stop))
     return out
+
+
+def regulation_stop(load):
+    """Run length that holds a whole VDC1 period after START; light loads discharge VDC1 slower."""
+    return 13e-6 if load <= 1 else 20e-6
 
 
 def hv_devices(env):
@@ -182,7 +201,7 @@ def start_discharged(env, folder):
 
 def load_step_vdc2(env, folder):
     vac_oc = float(env["SIGNOFF_VAC_OC"])
-    step, back, stop = 14e-6, 22e-6, 30e-6
+    step, back, stop = 4e-6, 8e-6, 11e-6
     log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                    conditions(vac_oc, 15, 1, 5, load2_after=1, t_step=step, t_back=back),
                    stop, RAILS, write_rails(folder)), folder, "load_step_vdc2")
@@ -193,32 +212,37 @@ def load_step_vdc2(env, folder):
 
 def load_step_vdc1(env, folder):
     vac_oc = float(env["SIGNOFF_VAC_OC"])
-    step, stop = 18e-6, 32e-6
+    step, settle, stop = 7e-6, 2e-6, 14e-6
     log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                    conditions(vac_oc, 15, 1, 1, load1_after=5, t_step=step),
                    stop, RAILS, write_rails(folder)), folder, "load_step_vdc1")
     time, vectors = measure.read_table(rails_table(folder), measure.RAIL_VECTORS)
     edges = measure.crossings(time, vectors["reg2"], 0.6)
-    moved = measure.shift(time, vectors["vdc2"], edges, step, 2e-6, START)
+    moved = measure.shift(time, vectors["vdc2"], edges, step, settle, START)
     return {"vdc2_shift_mv": abs(moved) * 1e3, **measure.run_cost(log, stop)}
 
 
 def efficiency(env, folder):
     vac_oc = float(env.get("SIGNOFF_VAC_OC", 3.6))
     columns = ["v(vdc1)", "v(vdc2)", "v(xdut.reg1)", "v(xdut.reg2)", "v(ac)", "i(vtank)",
-               "v(xdut.vmax)", "v(xdut.vmin)", "v(xdut.gpa)", "v(xdut.gn)", "v(xdut.gfw)"]
-    names = columns + [f"@r.xdut.{name}[i]" for name in TRUNKS]
+               "v(xdut.vmax)", "v(xdut.vmin)", "v(xdut.x)", "v(xdut.gpa)", "v(xdut.gn)",
+               "v(xdut.gfw)"]
+    names = (columns + [f"@r.xdut.{name}[i]" for name in TRUNKS]
+             + [f"@{switch_device(name)}[ids]" for name in SWITCHES])
     table = os.path.join(folder, "power.txt")
-    stop = 30e-6
+    stop = 13e-6
     log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], conditions(vac_oc, 15),
                    stop, names, [f"wrdata {table} " + " ".join(names)]), folder, "efficiency")
-    labels = ["vdc1", "vdc2", "reg1", "reg2", "ac", "tank", "vmax", "vmin", "gpa", "gn", "gfw"]
-    labels += list(TRUNKS)
+    labels = ["vdc1", "vdc2", "reg1", "reg2", "ac", "tank", "xdut.vmax", "xdut.vmin", "xdut.x",
+              "gpa", "gn", "gfw"]
+    labels += list(TRUNKS) + list(SWITCHES)
     time, vectors = measure.read_table(table, labels)
-    # Every sequence ends its S3 stretch on a reg2 release, so whole reg2 periods are whole
-    # sequences. The change of stored energy covers any drift of VDC1 across them.
-    edges = measure.crossings(time, vectors["reg2"], 0.6)
-    first, last = measure.period_window(edges, START)
+    vectors["0"] = np.zeros_like(time)
+
+    # A whole VDC1 period holds whole sequences, bursts and ring-ups included. The change of
+    # stored energy covers the drift of either rail across it.
+    edges = measure.sequence_edges(time, vectors["reg1"], 0.6, START)
+    first, last = edges[0], edges[-1]
     span = last - first
 
     def mean(signal):
@@ -233,13 +257,28 @@ def efficiency(env, folder):
                              - np.interp(first, time, vectors["vdc1"] - vectors["vdc2"]) ** 2)
                             + (np.interp(last, time, vectors["vdc2"]) ** 2
                                - np.interp(first, time, vectors["vdc2"]) ** 2)) / span
-    rails = {"vdc1": vectors["vdc1"], "vdc2": vectors["vdc2"], "xdut.vmax": vectors["vmax"]}
-    overhead = sum(mean(rails[rail] * vectors[name]) for name, rail in TRUNKS.items())
+    losses = {}
+    # PSP reports ids in its own source-drain orientation, which swaps with the sign of vds. A
+    # channel only dissipates, so its power is the magnitude of the product.
+    for name, (drain, source, label) in SWITCHES.items():
+        power = mean(np.abs((vectors[drain] - vectors[source]) * vectors[name]))
+        losses[label] = losses.get(label, 0.0) + power
+    overhead = 0.0
+    for name, (rail, label) in TRUNKS.items():
+        power = mean(vectors[rail] * vectors[name])
+        losses[label] = losses.get(label, 0.0) + power
+        overhead += power
+    closes = measure.crossings(time, vectors["gfw"] - vectors["xdut.vmin"], 1.0)
+    events = np.count_nonzero((closes >= first) & (closes <= last))
+    lost = tank_power - load_power - stored
+    remainder = lost - sum(losses.values())
+    write_losses(folder, losses, tank_power, load_power, stored, remainder, events, span)
+
     cycles = span * 6.78e6
     # While MP or MN is closed the tank current flows through it. Into AC is MP's forward
     # direction and out of AC is MN's.
-    mp_closed = vectors["vmax"] - vectors["gpa"] > 1.0
-    mn_closed = vectors["gn"] - vectors["vmin"] > 1.0
+    mp_closed = vectors["xdut.vmax"] - vectors["gpa"] > 1.0
+    mn_closed = vectors["gn"] - vectors["xdut.vmin"] > 1.0
     charges = {
         "p": measure.switch_charge(time, vectors["tank"], mp_closed, first, last),
         "n": measure.switch_charge(time, -vectors["tank"], mn_closed, first, last),
@@ -250,12 +289,34 @@ def efficiency(env, folder):
         "overhead_uw": overhead * 1e6,
         "tank_power_uw": tank_power * 1e6,
         "load_power_uw": load_power * 1e6,
+        "unaccounted_pct": 100 * remainder / lost,
+        "freewheel_events_per_us": events / (span * 1e6),
+        "freewheel_energy_nj": losses["FW conduction"] * span / max(events, 1) * 1e9,
         "forward_charge_p_pc": charges["p"][0] * 1e12,
         "reverse_charge_p_pc": charges["p"][1] * 1e12,
         "forward_charge_n_pc": charges["n"][0] * 1e12,
         "reverse_charge_n_pc": charges["n"][1] * 1e12,
         **measure.run_cost(log, stop),
     }
+
+
+def switch_device(name):
+    """The PSP instance inside the kit's MOS subcircuit of a power-stage device."""
+    model = "sg13_hv_pmos" if name.startswith(("xmp", "xsa", "xsb")) else "sg13_hv_nmos"
+    return f"n.xdut.xpower.{name}.n{model}"
+
+
+def write_losses(folder, losses, tank, load, stored, remainder, events, span):
+    """Loss table of the efficiency run in losses.md, every part a mean over the same window."""
+    lines = ["| part | uW |", "|---|---|", f"| tank power | {tank * 1e6:.1f} |",
+             f"| load power | {load * 1e6:.1f} |", f"| energy stored in C_O1 and C_O2 | {stored * 1e6:.1f} |"]
+    lines += [f"| {label} | {power * 1e6:.1f} |" for label, power in losses.items()]
+    lines += [f"| not accounted for | {remainder * 1e6:.1f} |",
+              f"| freewheel closings | {events} in {span * 1e6:.2f} us |"]
+    with open(os.path.join(folder, "losses.md"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    for line in lines[2:]:
+        print("# " + line)
 
 
 BENCHES = {

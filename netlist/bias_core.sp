@@ -6,8 +6,6 @@ XMP2 ngate pgate rsource rsource sg13_hv_pmos w=80u l=1u ng=8 ; eight units of X
 XRREF VDC1 rsource GND rppd w=0.5u l=376u b=0 ; about 190 kOhm, sets 0.5 uA with K = 8
 XMN1 pgate ngate GND GND sg13_hv_nmos w=12.5u l=10u ng=25 ; 25 fingers of the trim unit width
 XMN2 ngate ngate GND GND sg13_hv_nmos w=12.5u l=10u ng=25 ; fingers match the 0.5 um trim units, so IMON is exactly twice its current at code 15
-Cw_pgate pgate VDC1 20f ; wire estimate
-Cw_ngate ngate GND 50f ; wire estimate
 
 * START-UP
 * XMSR, a copy of the reference sink, holds kick near GND once the loop runs. XMSK then has its
@@ -15,14 +13,12 @@ Cw_ngate ngate GND 50f ; wire estimate
 XMSU kick VDC2 VDC1 VDC1 sg13_hv_pmos w=0.4u l=40u ; long channel limits the pull-up to about 0.2 uA
 XMSR kick ngate GND GND sg13_hv_nmos w=4u l=2u ; sinks about twice the pull-up at the operating point
 XMSK pgate kick ngate GND sg13_hv_nmos w=2u l=1u ; pulls pgate down and lifts ngate within 100 ns
-Cw_kick kick GND 5f ; wire estimate
 
 * READY FLAG
 * The pull-up of IB_OK is starved by a small master leg, so IB_OK rises only once the master current flows.
 XOKM ok_supply master VDC1 VDC1 sg13_hv_pmos w=0.4u l=8u ; a fifth of a master unit, so IB_OK rises some 300 ns after the master current
 XOKP IB_OK kick ok_supply VDC1 sg13_hv_pmos w=1u l=0.4u ; short, so it adds little to the starved leg
 XOKN IB_OK kick GND GND sg13_hv_nmos w=0.5u l=2u ; weak, so a 10 ns kick glitch cannot pull IB_OK low
-Cw_ok IB_OK GND 10f ; wire estimate
 
 * TRIM UNITS
 XMU_fixed dac_fixed ngate GND GND sg13_hv_nmos w=17.5u l=10u ng=35 ; 35 units of 20 nA, always on
@@ -41,7 +37,6 @@ XMSW_trim4 master TRIM4 dac_trim4 GND sg13_hv_nmos w=8u l=0.5u ; 0.5u per unit k
 * CASCODE BIAS
 XMNB casc ngate GND GND sg13_hv_nmos w=6.25u l=10u ; 12.5 reference units, 0.25 uA
 XMPB casc casc VDC1 VDC1 sg13_hv_pmos w=0.4u l=10u ; weak diode sets the mirror drains about 0.6 V below VDC1
-Cw_casc casc VDC1 20f ; wire estimate
 XCC casc VDC1 cap_cmim w=10u l=10u ; 150 fF holds the cascode gates to VDC1 through a 1 ns edge
 
 * MASTER
@@ -49,7 +44,6 @@ XCC casc VDC1 cap_cmim w=10u l=10u ; 150 fF holds the cascode gates to VDC1 thro
 XRM VDC1 msource GND rsil w=2u l=10u b=0 ; two source legs of the matched array
 XPM mdrain master msource VDC1 sg13_hv_pmos w=4u l=8u ng=2 ; two 0.5 uA units, 1 mV sigma of threshold each
 XPMC master casc mdrain mdrain sg13_hv_pmos w=4u l=1u ; 2 um per unit, short for headroom
-Cw_master master VDC1 50f ; wire estimate
 
 * OUTPUTS
 XRadp VDC1 adp_source GND rsil w=8u l=10u b=0 ; 8 source legs

@@ -1,9 +1,12 @@
 .subckt enkapo AC VDC1 VDC2 GND VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RST_N IMON
 
 * SUPPLY TRUNKS
-* Separate trunks for the drivers and for the small-signal blocks, so their currents can be read.
-Rw_drv1 VDC1 vdc1_drv 0.05 ; driver trunk, wire estimate
-Rw_ana1 VDC1 vdc1_ana 1 ; bias and comparator trunk, wire estimate
+* Every driver, the bias and the comparators have a trunk of their own, so their currents can be read.
+Rw_drv_p VDC1 vdc1_drv_p 0.15 ; driver_p trunk, wire estimate
+Rw_drv_n VDC1 vdc1_drv_n 0.15 ; driver_n trunk, wire estimate
+Rw_drv_fw VDC1 vdc1_drv_fw 0.15 ; driver_fw trunk, wire estimate
+Rw_bias VDC1 vdc1_bias 1 ; bias trunk, wire estimate
+Rw_ana1 VDC1 vdc1_ana 1 ; comparator and shifter trunk, wire estimate
 Rw_ana2 VDC2 vdc2_ana 1 ; timer and shifter trunk, wire estimate
 Rw_vmax vmax vmax_drv 0.2 ; MPA driver supply, wire estimate
 
@@ -22,13 +25,13 @@ Xreg1 VREF tap1 vdc1_ana GND ib_reg1 reg1_hv ppfm_comp
 Xreg2 VREF tap2 vdc1_ana GND ib_reg2 reg2_hv ppfm_comp
 
 * BIAS AND DWELL TIMER
-Xbias vdc1_ana vdc2_ana GND TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ib_adp ib_adn ib_pol ib_reg1 ib_reg2 ib_tmr IMON ib_ok_hv bias_core
+Xbias vdc1_bias vdc2_ana GND TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ib_adp ib_adn ib_pol ib_reg1 ib_reg2 ib_tmr IMON ib_ok_hv bias_core
 Xtimer start ib_tmr vdc2_ana GND done dwell_timer
 
 * GATE DRIVERS
-Xdriver_p mp_on arm_p_hv gpa vmax_drv vdc1_drv GND driver_p
-Xdriver_n mn_on arm_n_hv gn vdc1_drv VDC2 vmin GND driver_n
-Xdriver_fw pol_hv arm_fw_hv set_fw_hv gfw vdc1_drv VDC2 vmin GND driver_fw
+Xdriver_p mp_on arm_p_hv gpa vmax_drv vdc1_drv_p GND driver_p
+Xdriver_n mn_on arm_n_hv gn vdc1_drv_n VDC2 vmin GND driver_n
+Xdriver_fw pol_hv arm_fw_hv set_fw_hv gfw vdc1_drv_fw VDC2 vmin GND driver_fw
 
 * LEVEL SHIFTERS
 Xup_p arm_p arm_p_hv vdc1_ana vdc2_ana GND level_up

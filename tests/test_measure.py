@@ -70,6 +70,23 @@ def test_too_few_edges_fail():
         measure.period_mean(time, rail, edges, 5.5 * PERIOD)
 
 
+def test_sequence_edges_take_the_first_whole_period():
+    time = np.linspace(0, 10, 10001)
+    # a falls at 1 and 6, rises at 3.5 and 8.5: the falling pair closes first
+    reg = np.where(((time > 1) & (time < 3.5)) | ((time > 6) & (time < 8.5)), 0.0, 1.2)
+    edges = measure.sequence_edges(time, reg, 0.6, 0.5)
+    assert edges == pytest.approx([1, 6], abs=2e-3)
+    edges = measure.sequence_edges(time, reg, 0.6, 2.0)
+    assert edges == pytest.approx([3.5, 8.5], abs=2e-3)
+
+
+def test_sequence_edges_need_a_whole_period():
+    time = np.linspace(0, 10, 10001)
+    reg = np.where(time > 5, 1.2, 0.0)
+    with pytest.raises(measure.MeasureError, match="no whole regulation period"):
+        measure.sequence_edges(time, reg, 0.6, 0.0)
+
+
 def write_table(path, time, columns):
     rows = []
     for index, t in enumerate(time):
@@ -116,7 +133,7 @@ def test_rail_without_edges_is_left_out(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "vdc1_mean_v" not in captured.out
     assert "vdc2_mean_v" in captured.out
-    assert "vdc1: 0 regulation edges" in captured.err
+    assert "vdc1: no whole regulation period" in captured.err
 
 
 def test_no_rail_measured_fails(tmp_path):

@@ -1,7 +1,8 @@
 * TRANSMITTER AND RECEIVER TANKS
-* The transmitter is a series tank driven by a square wave through 1 Ohm. The coupling k is solved
-* from the complex receiver tank impedance at f0 with the macro's own AC capacitance, so vac_oc is
-* the open-circuit amplitude across the receiver tank and not the resonant estimate.
+* The transmitter is a series tank driven through 1 Ohm by a square wave's fundamental. The
+* coupling k is solved from the complex receiver tank impedance at f0 with the macro's own AC
+* capacitance, so vac_oc is the open-circuit amplitude across the receiver tank and not the
+* resonant estimate.
 .param f0=6.78e6 pi_val=3.14159265358979
 .param w0={2*pi_val*f0}
 .param l_rx=540n q_rx=40 c_rx=1n
@@ -28,7 +29,10 @@
 .param k_link={sqrt(a_sq)/w0/sqrt(l_tx*l_rx)}
 
 * transmitter
-Vtx tx_drive 0 pulse({-v_drv} {v_drv} 0 1n 1n {0.5/f0-1n} {1/f0})
+* A sine of the fundamental stands in for the square wave, whose edges cost the simulator two
+* breakpoints a cycle. The series tank carries the third harmonic at 3 % of the fundamental's
+* current, and the receiver tank shunts it further.
+Vtx tx_drive 0 sin(0 {v_1} {f0} 0 0 -90)
 Rtx_src tx_drive tx_a {r_src}
 Ctx tx_a tx_b {c_tx}
 Rtx tx_b tx_c {r_tx}

@@ -64,18 +64,25 @@ make typical
 bash .ci/run
 ```
 
-Other targets are `make trim SEED=3` (one mismatch die trimmed at 27 C), `make test` and `make signoff`. The targets `make layout`, `make model` and `make datasheet` exist but stop with an error, because those parts are not built yet (see `signoff/pending`).
+Other targets are `make trim SEED=3` (one mismatch die trimmed at 27 C), `make layout` (the drawn bias core, its DRC, LVS and extraction), `make crossed` (every block testbench at the crossed corners, recorded in `runs/crossed.md`), `make test` and `make signoff`. The targets `make model` and `make datasheet` exist but stop with an error, because those parts are not built yet (see `signoff/pending`).
 
-The project needs these tools on the machine: ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` means that everything is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs these tools on the machine: ngspice 45 with the Icarus co-simulation library, Icarus Verilog, KLayout with its Python module, Magic, Netgen, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` means that everything is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit a block, and the top `enkapo` |
+| `layout/` | the script that draws the bias core with the PDK's PCells, and its PNG view |
 | `rtl/` | the controller `ppfm_ctrl`, run in ngspice through d_cosim |
 | `benches/` | testbenches of the specification rows, `blocks/` for each block's own testbench, `include/` for the coil model and the receiver bench |
 | `enkapo/` | product code: trim procedure, rail measurements, whole-receiver benches |
 | `tests/` | unit tests of the product code and the coil model |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design failure notes |
+| `doc/` | design review, design failure notes and the layout view |
+
+## Layout
+
+The bias core is drawn by `layout/bias_core.py` from the PDK's own PCells. The reference sinks and the trim units share four interdigitated rows, the output mirrors sit in one well between dummies with their matched rsil source resistors, and every port is labelled on Metal4. Its own configuration `signoff/bias_core.toml` checks DRC, LVS and the extraction, holds the row `bias_error_drawn` on the extracted core alone, and plants a dropped mirror finger that LVS must catch. Every bench of `signoff/enkapo.toml` simulates the extracted core.
+
+![bias core layout](doc/bias_core_layout.png)
