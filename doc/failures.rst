@@ -103,3 +103,9 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - controller bridges
      - Every input edge reached the controller twice. adc_bridge reports an unknown state between its two thresholds, and Icarus takes 0 to X and X to 1 as two rising edges, so the window counter ended each S2 burst after three MP windows instead of six.
      - The input bridges have one threshold at 0.6 V, as a CMOS input has.
+   * - pol_comp
+     - At slow_cold (ss, -20 C, VDC1 2.88 V, VDC2 1.152 V) the output latch could not flip, so pol stopped switching 1.16 us after reset release in the whole receiver and stayed high while AC swung from 0 to 2.45 V. Each side was set by a PMOS with only VDC1 - VDC2 = 1.73 V of gate drive, against a cross-coupled NMOS with the full VDC1 on its gate, and the two balanced with o2 at 0.686 V. The block testbench ran at mos_tt on a 1 us ramp, on which even a 42 nA latch flips.
+     - Each side of the latch is now a NAND of its VDC2-level input and the other side. The input's own NMOS is in series on top of the cross-coupled one, so an input at VDC2 leaves the pull-down almost off while the PMOS sets the node. The ``pol_comp`` bench counts pol edges per period in S2 and S3 swings at 6.78 MHz at every corner, and gets exactly two in each.
+   * - pol_comp input well
+     - The input p-well follows AC while its n-well sat on VDC1, so that junction was forward-biased by as much as AC overshoots VDC1 in S2, about 0.2 V in the whole receiver. With AC held 0.3 V above VDC1 it passed 18.8 pA at fast_hot.
+     - The n-well sits on VMAX, the higher of VDC1 and X, which follows AC within MPB's drop while MP conducts. The same case passes 0.1 pA at every corner.

@@ -16,7 +16,7 @@ Xpower AC VDC1 VDC2 GND gpa gn gfw x vmax vmin power_stage
 * ACTIVE DIODES AND POLARITY
 Xadiode_p x vdc1_ana vdc2_ana GND ib_adp arm_p_hv mp_on adiode_p
 Xadiode_n AC GND vdc1_ana vdc2_ana vmin ib_adn arm_n_hv mn_on adiode_n
-Xpol AC vdc2_ana vdc1_ana GND ib_pol pol_hv pol_comp
+Xpol AC vdc2_ana vdc1_ana GND ib_pol pol_hv vmax pol_comp
 
 * RAIL COMPARATORS
 Xdivider1 vdc1_ana tap1 GND divider_vdc1
