@@ -77,3 +77,43 @@ The plan was reviewed before design work began, by reading the requirements and 
      - loses efficiency
      - ``driver_fw`` is a latch, set by pol while armed or directly by reset, and cleared only when ARM falls.
      - ``driver_fw`` block bench. Mismatch samples of the efficiency row are not run.
+
+Defects of the built macro
+--------------------------
+
+Runs of the whole receiver and of single blocks at the corners found the defects below. Each has a case in a testbench or a row of the project's own, or stands in ``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At slow_cold, pol_comp's output latch cannot flip within a half-period, so pol stops 1.16 us after the reset release and the controller, which pol clocks, stays in S3.
+     - blocks every row at slow_cold
+     - Each side of the latch is a NAND of its VDC2-level input and the other side, so the set PMOS never fights a fully driven pull-down.
+     - ``pol_comp`` counts pol edges per period in the S2 and S3 swings at 6.78 MHz (rows ``pol_edges_s2`` and ``pol_edges_s3``) at every corner in CI, and at the eight crossings of ``make crossed``.
+   * - D2
+     - pol_comp's input p-well follows AC with its n-well on VDC1, so the junction is forward-biased when AC overshoots VDC1 in S2.
+     - loses margin
+     - The n-well sits on VMAX.
+     - ``pol_comp`` holds AC 0.3 V above VDC1 (row ``pol_well``).
+   * - D3
+     - adiode_p pulses OUT for about 4 ns when it is armed after a long disarm, so MP closes against the full rail at the start of every S2 burst.
+     - blocks vdc1_mean on some dies
+     - An arm delay of about 30 ns holds OUT low until the comparison legs and loads have settled.
+     - ``adiode_p_arm`` (row ``arm_charge``, 20 mismatch samples at each corner).
+   * - D4
+     - With a time-step cap above 0.2 ns the whole receiver stops with 'timestep too small' at regenerative transitions, and nodes such as VMIN, the driver stacks and the level_up set node float or are driven past their rails.
+     - blocks the run cost, so the whole-receiver rows stay outside CI
+     - Not fixed yet.
+     - ``whole_receiver_speed`` and ``vmin_selector`` in ``signoff/pending``.
+   * - D5
+     - At slow_cold, 3.0 V coupling and full loads, reg1 never releases in 8 us and VDC1 sinks to 2.89 V, because one S2 burst of six MP windows per reg2 period cannot carry VDC1's load there.
+     - blocks vdc1_mean at slow_cold
+     - Not fixed yet.
+     - A scratch run of the whole receiver at slow_cold. ``regulation`` is outside CI.

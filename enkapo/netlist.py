@@ -83,6 +83,8 @@ def stress_control(devices):
                     continue
                 pairs.append(f"vecmax(abs({voltage(a)}-{voltage(b)}))")
         if not pairs:
+            # a dummy with every terminal on one net
+            lines.append(f"echo stress {device} 0")
             continue
         lines.append(f"let stress_now = {pairs[0]}")
         for pair in pairs[1:]:

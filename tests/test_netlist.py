@@ -45,8 +45,11 @@ def test_missing_top_fails(cells):
 
 
 def test_stress_is_the_worst_pair_over_time(tmp_path):
-    """Node a swings 0 to 3.2 V, b sits at -0.7 V, so the worst pair of the first device is 3.9 V."""
-    devices = [("first", ["a", "b", "0", "0"]), ("second", ["b", "0", "b", "b"])]
+    """Node a swings 0 to 3.2 V, b sits at -0.7 V, so the worst pair of the first device is 3.9 V.
+
+    A dummy with every terminal on one net reads 0 V, so every device has its reading."""
+    devices = [("first", ["a", "b", "0", "0"]), ("second", ["b", "0", "b", "b"]),
+               ("dummy", ["a", "a", "a", "a"])]
     deck = tmp_path / "stress.sp"
     deck.write_text("\n".join([
         "stress known answer",
@@ -64,3 +67,4 @@ def test_stress_is_the_worst_pair_over_time(tmp_path):
     readings = dict(re.findall(r"^stress (\S+) (\S+)$", result.stdout, re.M))
     assert float(readings["first"]) == pytest.approx(3.9, abs=1e-6)
     assert float(readings["second"]) == pytest.approx(0.7, abs=1e-6)
+    assert float(readings["dummy"]) == 0
