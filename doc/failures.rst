@@ -109,3 +109,21 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - pol_comp input well
      - The input p-well follows AC while its n-well sat on VDC1, so that junction was forward-biased by as much as AC overshoots VDC1 in S2, about 0.2 V in the whole receiver. With AC held 0.3 V above VDC1 it passed 18.8 pA at fast_hot.
      - The n-well sits on VMAX, the higher of VDC1 and X, which follows AC within MPB's drop while MP conducts. The same case passes 0.1 pA at every corner.
+   * - adiode_n
+     - In the whole receiver the input device sat in VMIN, which neither selector holds while AC is within a threshold of GND. VMIN followed the fall of AC to 0.19 V below GND, so the on comparison tripped with AC near -0.1 V, and after a release MN's gate charge lifted it to 0.2 V above GND.
+     - The input has a well of its own, tied to GND while armed and passed to AC below GND while disarmed. The off load is 10.1 um, for -21.4 mV against -20.5 mV before in the block testbench, and the on delay is 4.01 and 2.52 ns at 10 and 80 mV/ns (4.34 and 2.75 ns before).
+   * - adiode_n
+     - passed was held only by its wire load during a window, and the window latch was cleared by overpowering its weak back inverter from rearm_raw, which falls over some 20 ns and whose load switched itself off. With time steps above 0.2 ns the whole receiver stopped on these slow flips with "timestep too small".
+     - One latch, done, is set once AC has gone below the off threshold and holds until the rearm, so OUT falls with off and a trough that lingers below GND starts no second window. An inverter squares rearm_raw before it clears done. With the input well the block has five devices fewer and draws 0.7 uA more while armed, and the linger cases of the block testbench give one window each.
+   * - power_stage
+     - VMIN had no DC path while AC was within a selector threshold of GND.
+     - A long device to GND with its gate on VDC2, about 2 MOhm near GND and 0.65 uA with AC at -0.8 V at every corner.
+   * - level_up
+     - set fell to -0.5 V on every rising input, because the in_b edge coupled through XMN2's gate while both sides of set were off.
+     - The pull-downs have their gates on VDC2 and are switched from their sources. set stays within 30 mV of its rails, and the delays are 0.65 ns rising and 0.71 ns falling (0.40 and 0.90 ns before).
+   * - driver_n, driver_p, driver_fw
+     - The node between the two input NMOS fell to -0.28 V in driver_n when ARM fell, and to -0.21 V in driver_fw on pol edges while disarmed, because both halves were off when the gate edge came.
+     - A keeper on VDC1 holds the node while disarmed in driver_n and driver_p, whose delays are unchanged. In driver_fw ARM's device moves to the bottom, so pol edges find the node near VDC1, and the release is 45 ps later.
+   * - adiode_p
+     - p1, between the series PMOS of the output gate, stayed 0.29 V above VDC1 for several ns after ARM rose, lifted by the off edge while both halves were off.
+     - 9 fF on p1 limits the lift to about 0.16 V. The block testbench figures are unchanged.

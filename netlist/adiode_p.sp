@@ -78,6 +78,7 @@ XN3 n1 passed_b GND GND sg13_hv_nmos w=2u l=0.45u ; release path, twice the mini
 XP1 out_b on VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; end of window, not timed
 XP2 p1 off VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; series pair, twice the minimum
 XP3 out_b passed_b p1 VDC1 sg13_hv_pmos w=2u l=0.4u ; series pair, twice the minimum
+XCP p1 GND cap_cmim w=2.5u l=2.5u ; 9 fF, p1 floats while both halves are off, and the off edge lifted it 0.29 V above VDC1
 
 * OUTPUT
 XPO OUT out_b VDC1 VDC1 sg13_hv_pmos w=4u l=0.4u ; 0.5 ns edge into 25 fF

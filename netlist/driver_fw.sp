@@ -2,10 +2,11 @@
 
 * LATCH
 * QB = not (SET or ARM and (IN or Q)), so an IN edge sets Q only while ARM is high and Q holds until both ARM and SET are low.
+* ARM sits at the bottom, so pol edges while disarmed move N1 near VDC1, not below GND.
 XNL1 QB SET GND GND sg13_hv_nmos w=4u l=0.45u ; forced set
-XNL2 QB ARM N1 GND sg13_hv_nmos w=8u l=0.45u ; series with IN on the fast path
-XNL3 N1 IN GND GND sg13_hv_nmos w=8u l=0.45u ; series with ARM on the fast path
-XNL4 N1 Q GND GND sg13_hv_nmos w=2u l=0.45u ; hold
+XNL3 QB IN N1 GND sg13_hv_nmos w=8u l=0.45u ; series with ARM on the fast path
+XNL4 QB Q N1 GND sg13_hv_nmos w=2u l=0.45u ; hold
+XNL2 N1 ARM GND GND sg13_hv_nmos w=8u l=0.45u ; series with IN on the fast path
 XPL1 P1 SET VDC1 VDC1 sg13_hv_pmos w=8u l=0.4u ; reset path, not timed
 XPL2 QB ARM P1 VDC1 sg13_hv_pmos w=8u l=0.4u ; reset path, not timed
 XPL3 P2 IN P1 VDC1 sg13_hv_pmos w=2u l=0.4u ; weak so the set edge is fast

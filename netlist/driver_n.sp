@@ -3,6 +3,7 @@
 * GATE
 XNA1 NB IN S1 GND sg13_hv_nmos w=4u l=0.45u ; series pair, 2x width
 XNA2 S1 ARM GND GND sg13_hv_nmos w=4u l=0.45u ; series pair, 2x width
+XKS S1 ARM VDC1 VDC1 sg13_hv_pmos w=0.5u l=0.4u ; holds S1 while disarmed, else the ARM edge pulls it below GND
 XPA1 NB IN VDC1 VDC1 sg13_hv_pmos w=4u l=0.4u ; small input load
 XPA2 NB ARM VDC1 VDC1 sg13_hv_pmos w=4u l=0.4u ; small input load
 

@@ -2,11 +2,13 @@
 
 * INPUT INVERTER
 XMPI in_b IN VDC2 VDC2 sg13_lv_pmos w=0.6u l=0.13u ; 2x nmos width for equal edges
-XMNI in_b IN GND GND sg13_lv_nmos w=0.3u l=0.13u ; minimum, drives one hv gate
+XMNI in_b IN GND GND sg13_lv_nmos w=0.3u l=0.13u ; minimum, sinks the set_b pull-down
 
 * CROSS-COUPLED SHIFTER
-XMN1 set_b IN GND GND sg13_hv_nmos w=2u l=0.45u ; 1.2 V gate drive must overpower the pmos
-XMN2 set in_b GND GND sg13_hv_nmos w=2u l=0.45u ; same as XMN1
+* The pull-downs have their gates on VDC2 and are switched from their sources. Gate-switched,
+* the in_b edge coupled set 0.5 V below GND while both sides of set were off.
+XMN1 set_b VDC2 in_b GND sg13_hv_nmos w=2u l=0.45u ; 1.2 V of gate drive must overpower the pmos
+XMN2 set VDC2 IN GND sg13_hv_nmos w=2u l=0.45u ; same as XMN1
 XMP1 set_b set VDC1 VDC1 sg13_hv_pmos w=0.3u l=0.8u ; weak, keeps the latch ratio above 4
 XMP2 set set_b VDC1 VDC1 sg13_hv_pmos w=0.3u l=0.8u ; same as XMP1
 

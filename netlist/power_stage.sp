@@ -23,6 +23,11 @@ XCMAX VMAX GND cap_cmim w=115u l=115u ; 20 pF reservoir for the GPA pull-up whil
 XSC VMIN GND AC VMIN sg13_hv_nmos w=200u l=0.45u ng=20 ; passes AC below GND, wide because its drive is only -AC
 XSD VMIN AC GND VMIN sg13_hv_nmos w=200u l=0.45u ng=20 ; passes GND while AC is high
 
+* VMIN HOLD
+* Neither selector conducts while AC is within a threshold of GND, so a long device gives VMIN
+* its DC level there.
+XSH VMIN VDC2 GND VMIN sg13_hv_nmos w=0.3u l=40u ; about 2 MOhm near GND, 0.65 uA with AC at -0.8 V at every corner
+
 * WIRING
 Cw_ac AC GND 2p ; wire estimate
 Cw_x X GND 0.5p ; wire estimate
