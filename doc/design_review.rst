@@ -108,12 +108,17 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - An arm delay of about 30 ns holds OUT low until the comparison legs and loads have settled.
      - ``adiode_p_arm`` (row ``arm_charge``, 20 mismatch samples at each corner).
    * - D4
-     - With a time-step cap above 0.2 ns the whole receiver stops with 'timestep too small' at regenerative transitions, and nodes such as VMIN, the driver stacks and the level_up set node float or are driven past their rails.
+     - With a time-step cap above 0.2 ns the whole receiver stops with 'timestep too small' at regenerative transitions, and nodes such as VMIN, the driver stacks and the level_up set node floated or were driven past their rails.
      - blocks the run cost, so the whole-receiver rows stay outside CI
-     - Not fixed yet.
-     - ``whole_receiver_speed`` and ``vmin_selector`` in ``signoff/pending``.
+     - VMIN, adiode_n's input well, the driver stacks, level_up's set node and adiode_p's p1 have defined states since commit b46a590. The run cost is still over its budget.
+     - ``whole_receiver_speed`` in ``signoff/pending`` holds the three recorded attempts.
    * - D5
-     - At slow_cold, 3.0 V coupling and full loads, reg1 never releases in 8 us and VDC1 sinks to 2.89 V, because one S2 burst of six MP windows per reg2 period cannot carry VDC1's load there.
+     - At slow_cold, 3.0 V and full loads the regulation run stops at its operating point with the trimmed code 30, while codes 20, 25, 29 and 31 converge there.
      - blocks vdc1_mean at slow_cold
      - Not fixed yet.
-     - A scratch run of the whole receiver at slow_cold. ``regulation`` is outside CI.
+     - ``make long``, point reg_slow_30_full (``runs/long.md``).
+   * - D6
+     - At fast_hot, 4.5 V and light loads reg1 makes no whole period within the 20 us run, so the regulation run gives no VDC1 mean.
+     - blocks vdc1_mean at fast_hot
+     - Not fixed yet. A longer run or a mean over the sequence that does run is needed.
+     - ``make long``, point reg_fast_45_light (``runs/long.md``).
