@@ -4,7 +4,7 @@ Enkapo whole receiver at 27 C, 3.6 V coupling, full loads
 .include $ROOT/benches/include/coil.sp
 .include $ROOT/benches/include/receiver.sp
 .include $ROOT/netlist/enkapo.sp
-.option rshunt=1e12 xtrtol=7
+.option rshunt=1e12 xtrtol=7 noopiter
 .tran 1n 13u 0 0.2n
 .control
 set num_threads=1

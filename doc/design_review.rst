@@ -113,9 +113,9 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - VMIN, adiode_n's input well, the driver stacks, level_up's set node and adiode_p's p1 have defined states since commit b46a590. The run cost is still over its budget.
      - ``whole_receiver_speed`` in ``signoff/pending`` holds the three recorded attempts.
    * - D5
-     - At slow_cold, 3.0 V and full loads the regulation run stops at its operating point with the trimmed code 30, while codes 20, 25, 29 and 31 converge there.
+     - At slow_cold, 3.0 V and full loads reg1 asks for the whole 13 us run and VDC1 sinks from 2.96 V to 2.88 V (2.877 V from 10 to 12 us), because the S2 bursts that follow each S3 stretch cannot carry VDC1's load there. The run's operating point had first failed with the trimmed code 30.
      - blocks vdc1_mean at slow_cold
-     - Not fixed yet.
+     - The receiver decks start gmin stepping at once (``noopiter``), which finds the operating point. The starving is not fixed yet.
      - ``make long``, point reg_slow_30_full (``runs/long.md``).
    * - D6
      - At fast_hot, 4.5 V and light loads reg1 makes no whole period within the 20 us run, so the regulation run gives no VDC1 mean.

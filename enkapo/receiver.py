@@ -51,7 +51,7 @@ def deck(header, cells, conditions, stop, saves, control, initial=()):
         # inlined, because ngspice does not expand $ROOT in the controller's path
         top_netlist(),
         *initial,
-        ".option rshunt=1e12 xtrtol=7",
+        ".option rshunt=1e12 xtrtol=7 noopiter",
         f".tran 1n {stop} 0 0.2n",
         ".control",
         "set num_threads=1",
@@ -148,8 +148,9 @@ def regulation(env, folder):
 
 
 def regulation_stop(load):
-    """Run length that holds a whole VDC1 period after START; light loads discharge VDC1 slower."""
-    return 13e-6 if load <= 1 else 20e-6
+    """Run length that holds a whole VDC1 period after START; light loads discharge VDC1 slower,
+    and at fast_hot with 4.5 V and light loads the period is longer than 18 us."""
+    return 13e-6 if load <= 1 else 30e-6
 
 
 def hv_devices(env):

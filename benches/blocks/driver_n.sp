@@ -75,7 +75,7 @@ echo "energy_event_pj = $&energy_pj"
 let idle_na = -1e9 * i_idle
 echo "idle_current_na = $&idle_na"
 let off_drive = v(gnw) - (v(acw) - abs(v(acw))) / 2
-meas tran hold_max max off_drive from=150n to=420n
+meas tran hold_max max off_drive from=150n to=400n
 let s_pull_down = vecmax(v(xdutw.gdn) - v(vminw))
 let s_cascode_p = vecmax(abs(v(xdutw.pm) - v(gnw)))
 let s_cascode_n = vecmax(abs(v(gnw) - v(xdutw.nm)))
@@ -102,7 +102,7 @@ end
 if s_pull_up > stress
   let stress = s_pull_up
 end
-meas tran pm_min min v(xdutw.pm) from=150n to=420n
+meas tran pm_min min v(xdutw.pm) from=150n to=400n
 print s_pull_down s_cascode_p s_cascode_n s_cascode_nb s_cascode_ng s_cascode_pg s_pull_up
 echo "off_gate_drive_max_v = $&hold_max"
 echo "cascode_node_min_v = $&pm_min"
