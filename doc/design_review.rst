@@ -118,7 +118,12 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - The receiver decks start gmin stepping at once (``noopiter``), which finds the operating point. The starving is not fixed yet.
      - ``make long``, point reg_slow_30_full (``runs/long.md``).
    * - D6
-     - At fast_hot, 4.5 V and light loads reg1 makes no whole period within the 20 us run, so the regulation run gives no VDC1 mean.
+     - At fast_hot, 4.5 V and light loads reg1 made no whole period within a 20 us run, so the regulation run gave no VDC1 mean.
      - blocks vdc1_mean at fast_hot
-     - Not fixed yet. A longer run or a mean over the sequence that does run is needed.
-     - ``make long``, point reg_fast_45_light (``runs/long.md``).
+     - Light-load regulation runs last 30 us.
+     - ``make long``, point reg_fast_45_light (``runs/long.md``): 3.0199 V.
+   * - D7
+     - In the drawn bias core, charge stored on the wire between the ready flag's kick switch and its starved leg lifted IB_OK at once when the start-up kick ended, so IB_OK reported the bias up about 20 ns after a start from the zero-current state.
+     - blocks the reset hold (case S1)
+     - The kick switch moves to the VDC1 side of the starved device.
+     - ``start_discharged`` (rows ``start_hold`` and ``start_stress``), which now simulates the extracted core.

@@ -127,3 +127,6 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - adiode_p
      - p1, between the series PMOS of the output gate, stayed 0.29 V above VDC1 for several ns after ARM rose, lifted by the off edge while both halves were off.
      - 9 fF on p1 limits the lift to about 0.16 V. The block testbench figures are unchanged.
+   * - bias_core ready flag
+     - In the drawn core IB_OK rose to 1.2 V some 20 ns after the bias was released from its zero-current state, long before the master current flowed, so the controller's reset hold let go early. The kick switch sat between the starved master leg and IB_OK, and the wire of the node between them, charged to VDC1 while kick was high, dumped its charge into IB_OK when kick fell. The schematic's 10 fF wire estimate on IB_OK had hidden it.
+     - The kick switch sits on the VDC1 side and the starved device drives IB_OK itself, so no stored charge reaches IB_OK faster than the master leg allows. In a start from the zero-current state at 4.5 V, IB_OK crosses the shifter's threshold after about 250 ns.

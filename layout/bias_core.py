@@ -235,8 +235,8 @@ _, end = mos(row, "pmosHV", 1, 10, 1, None, "rsource", dummy=True)
 well(row, start, end, "rsource", height)
 row.x += WELL_GAP - GAP
 start, _ = mos(row, "pmosHV", 1, 0.4, 40, ["VDC1", "kick"], "VDC2")   # XMSU
-mos(row, "pmosHV", 1, 0.4, 8, ["VDC1", "ok_supply"], "master")        # XOKM
-mos(row, "pmosHV", 1, 1, 0.4, ["ok_supply", "IB_OK"], "kick")         # XOKP
+mos(row, "pmosHV", 1, 0.4, 8, ["ok_supply", "IB_OK"], "master")       # XOKM
+mos(row, "pmosHV", 1, 1, 0.4, ["VDC1", "ok_supply"], "kick")          # XOKP
 _, end = mos(row, "pmosHV", 1, 0.4, 10, ["VDC1", "casc"], "casc")     # XMPB
 well(row, start, end, "VDC1", height)
 oxide(row, X0, end, height + 1.0)

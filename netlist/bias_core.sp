@@ -16,8 +16,10 @@ XMSK pgate kick ngate GND sg13_hv_nmos w=2u l=1u ; pulls pgate down and lifts ng
 
 * READY FLAG
 * The pull-up of IB_OK is starved by a small master leg, so IB_OK rises only once the master current flows.
-XOKM ok_supply master VDC1 VDC1 sg13_hv_pmos w=0.4u l=8u ; a fifth of a master unit, so IB_OK rises some 300 ns after the master current
-XOKP IB_OK kick ok_supply VDC1 sg13_hv_pmos w=1u l=0.4u ; short, so it adds little to the starved leg
+* The starved device drives IB_OK itself. With the kick switch on that side, the charge that the
+* node between them held while kick was high lifted IB_OK past the shifter's threshold at once.
+XOKP ok_supply kick VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; short, so it adds little to the starved leg
+XOKM IB_OK master ok_supply VDC1 sg13_hv_pmos w=0.4u l=8u ; a fifth of a master unit, so IB_OK rises some 300 ns after the master current
 XOKN IB_OK kick GND GND sg13_hv_nmos w=0.5u l=2u ; weak, so a 10 ns kick glitch cannot pull IB_OK low
 
 * TRIM UNITS
