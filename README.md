@@ -32,28 +32,61 @@ The technique is parallel pulse-frequency modulation. A parallel L_RX C_RX tank 
 
 ## Results
 
-The figures below come from two kinds of runs. CI runs `signoff run signoff/enkapo.toml` (the CI run of commit 2556ec3, 27 minutes of wall time on 8 cores). A whole-receiver run costs 47 to 69 s of CPU per simulated microsecond by ngspice's own count, depending on what else runs on the machine (62 s for the typical testbench in that CI run, 49.5 s in the CI run of commit 8f9cdc9), so the sweeps run outside CI through `make long`. `runs/long.md` keeps that record, failures included, and its figures come from the netlists of commit 051a4f6. Every figure is from schematic netlists, and the bias core has no layout yet.
+The figures below come from two kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml` (the CI rows below are from the CI run of commit b0507a5, 19 minutes of wall time on 8 cores). A whole-receiver run costs 52 to 70 s of CPU per simulated microsecond by ngspice's own count with several runs at once on 8 cores, and about 27 s alone, so the regulation, load-step and efficiency benches run outside CI through `make long`. `runs/long.md` keeps that record, failures included, one run a point without mismatch, from the netlists of commit b46a590 (the regulation points at slow_cold and fast_hot with the receiver decks of commit 19577ec). Every bench simulates the extracted bias core.
 
 | row | limit | figure | corner and conditions | run |
 |---|---|---|---|---|
-| typical_vdc1 | 2.88 to 3.12 V | 3.0010 V, met | typical, 3.6 V, full loads | CI, typical |
-| typical_vdc2 | 1.152 to 1.248 V | 1.2024 V, met | typical, 3.6 V, full loads | CI, typical |
-| start_stress (own row) | 3.6 V | 3.582 V, met | typical, 4.5 V, bias discharged, RST_N released at 50 ns | CI, start_discharged |
-| start_hold (own row) | 0 ns or more | 0.67 ns, met (IB_OK at 0.181 us) | the same start | CI, start_discharged |
+| typical_vdc1 | 2.88 to 3.12 V | 3.0046 V, met | typical, 3.6 V, full loads | CI, typical |
+| typical_vdc2 | 1.152 to 1.248 V | 1.2040 V, met | typical, 3.6 V, full loads | CI, typical |
+| start_stress (own row) | 3.6 V | 3.439 V, met | typical, 4.5 V, bias discharged, RST_N released at 50 ns | CI, start_discharged |
+| start_hold (own row) | 0 ns or more | 0.55 ns, met (IB_OK at 0.223 us) | the same start | CI, start_discharged |
 | arm_charge (own row) | 1 pC | 0 pC, met (60 samples) | every corner, 20 mismatch samples each | CI, adiode_p_arm |
-| bias_error | 5 % | 2.55 %, met (0.41 to 2.55 % over 60 dies) | every corner, 27 C, 20 samples each | CI, bias_trim |
-| bias_startup | 10 us | 1.90 us, met (1.14 to 1.90 us) | every corner | CI, bias_startup |
+| pol_edges_s2, pol_edges_s3 (own rows) | exactly 2 a period | 2 and 2, met | every corner, 6.78 MHz swings | CI, pol_comp |
+| pol_delay_s2, pol_delay_s3 (own rows) | 2.5 ns | 3.40 and 3.95 ns, missed (from 2.78 and 3.06 ns) | every corner, 10 mismatch samples each | CI, pol_comp |
+| pol_rail, pol_well, pol_power (own rows) | 100 mV, 1 nA, 28 uW | 71.5 mV, 0.11 pA, 22.5 uW, met | every corner | CI, pol_comp |
+| bias_error | 5 % | 2.46 %, met (0.43 to 2.46 % over 60 dies) | every corner, 27 C, 20 samples each | CI, bias_trim |
+| bias_startup | 10 us | 2.76 us, met (1.81 to 2.76 us) | every corner | CI, bias_startup |
 | bias_loop | 0.8 | 0.378, met | every corner | CI, bias_loop |
-| bias_line_step (stretch) | 2 % | 43.5 %, missed (23 to 43.5 %) | every corner | CI, bias_step |
-| vdc1_mean | 2.88 to 3.12 V | 3.0027 and 3.0051 V, met | typical, 3.6 V, full loads, 2 dies | make long, regulation |
-| vdc2_mean | 1.152 to 1.248 V | 1.2010 and 1.2256 V, met | typical, 3.6 V, full loads, 2 dies | make long, regulation |
-| device_stress | 3.6 V | 3.556 and 3.595 V, met | typical, 3.6 V, full loads, 2 dies | make long, regulation |
-| vdc2_ripple | 60 mV | 67.6 mV, missed | typical, 3.0 V, VDC2 load stepping, VDC1 full | make long, load_step_vdc2 |
-| vdc2_cross | 10 mV | 1.52 mV, met | typical, 3.0 V, VDC1 full to light | make long, load_step_vdc1 |
-| efficiency | 60 % | 50.2 %, missed (tank 1119 uW, loads 597 uW) | typical, 3.6 V, full loads | make long, efficiency |
-| overhead_power | 200 uW | 274 uW, missed | typical, 3.6 V, full loads | make long, efficiency |
+| bias_line_step (stretch) | 2 % | 240 %, missed (129 to 240 %) | every corner | CI, bias_step |
+| bias_error_drawn (own row) | 5 % | 2.31 %, met (0.82 to 2.31 %) | typical, 10 samples, drawn core alone | CI, bias_core.toml |
+| vdc1_mean | 2.88 to 3.12 V | 3.0042 to 3.0199 V, met where measured; no mean at slow_cold, 3.0 V | typical, 3.6 V; fast_hot, 4.5 V, light loads | make long |
+| vdc2_mean | 1.152 to 1.248 V | 1.1877 to 1.2172 V, met | slow_cold, 3.0 V, full loads; fast_hot, 4.5 V, light loads | make long |
+| device_stress | 3.6 V | 3.499 V, met (3.325 V at typical full loads) | fast_hot, 4.5 V, light loads | make long |
+| vdc2_ripple | 60 mV | 119.3 mV, missed (74.0 mV at 3.0 V) | typical, 4.5 V | make long |
+| vdc2_cross | 10 mV | 4.83 mV, met | typical, 3.0 V | make long |
+| efficiency | 60 % | 48.4 %, missed | typical, 3.6 V, full loads | make long |
+| overhead_power | 200 uW | 250.9 uW, missed | typical, 3.6 V, full loads | make long |
 
-The regulation, load-step and efficiency rows are judged outside CI, and only at the typical corner so far. The model and controller rows have no bench yet. `signoff/pending` lists each of them with its reason.
+At slow_cold, 3.0 V and full loads reg1 asks for the whole run and VDC1 sinks to 2.88 V, so that point has no whole VDC1 period and no mean (`doc/design_review.rst`, case D5). The model and controller rows have no bench yet. `signoff/pending` lists every open row with its reason.
+
+The extracted bias core moves more on a VDC1 step than the schematic did (the stretch row bias_line_step, 240 % against 43.5 % on the schematic), because its cascode gate and master nets couple to other nets through the wiring. It starts within 2.76 us, against 1.90 us on the schematic.
+
+`make crossed` runs every block testbench at eight crossings of process, temperature, supply and passives beyond the three sign-off corners (`runs/crossed.md`, netlists of commit b46a590). Every block works at every crossing except ppfm_comp with fast transistors and slow passives at 27 C, where its hysteresis reads -1.4 mV and it draws 21 uA. adiode_p releases 25 to 27 mV above VDC1 at slow_hot and fast_hot_low, as at fast_hot, and pol_comp's delay reaches 3.9 ns at slow_hot. Both stand in `signoff/pending`.
+
+### Where the power goes
+
+The efficiency bench writes a loss table over one whole VDC1 period, every part a mean over the same window. In the `make long` run at typical, 3.6 V and full loads:
+
+| part | uW |
+|---|---|
+| tank power | 941.9 |
+| load power | 596.3 |
+| energy stored in C_O1 and C_O2 | -140.1 |
+| FW conduction (2 closings in 5.08 us) | 173.0 |
+| MN conduction | 33.5 |
+| MPA conduction | 11.5 |
+| MPB conduction | 4.9 |
+| VMAX selector | 13.5 |
+| VMIN selector | 6.2 |
+| driver_p, from VDC1 and VMAX | 26.6 |
+| driver_n | 41.9 |
+| driver_fw | 51.2 |
+| bias_core, with the bias currents it sends to the comparators | 47.0 |
+| comparators and shifters on VDC1 | 84.1 |
+| timer and shifters on VDC2 | 0.2 |
+| not accounted for | -8.0 |
+
+The parts add up to the tank power less the load and the stored energy within 1.6 %. Each switch's part is the mean of the magnitude of its drain-source voltage times its channel current, and each supply part is the trunk current times its rail. The biggest single loss is the tank current that circulates through FW while it is closed.
 
 ## Set-up and use
 
