@@ -59,7 +59,7 @@ The figures below come from two kinds of runs. CI runs `signoff run` on `signoff
 
 At slow_cold, 3.0 V and full loads reg1 asks for the whole run and VDC1 sinks to 2.88 V, so that point has no whole VDC1 period and no mean (`doc/design_review.rst`, case D5). The model and controller rows have no bench yet. `signoff/pending` lists every open row with its reason.
 
-The extracted bias core moves more on a VDC1 step than the schematic did (the stretch row bias_line_step, 240 % against 43.5 % on the schematic), because its cascode gate and master nets couple to other nets through the wiring. It starts within 2.76 us, against 1.90 us on the schematic.
+The extracted bias core moves more on a VDC1 step than the schematic did (the stretch row bias_line_step, 240 % against 43.5 % on the schematic in the CI run of commit 358f072), because its cascode gate and master nets couple to other nets through the wiring. It starts within 2.76 us, against 1.90 us on the schematic in that run.
 
 `make crossed` runs every block testbench at eight crossings of process, temperature, supply and passives beyond the three sign-off corners (`runs/crossed.md`, netlists of commit b46a590). Every block works at every crossing except ppfm_comp with fast transistors and slow passives at 27 C, where its hysteresis reads -1.4 mV and it draws 21 uA. adiode_p releases 25 to 27 mV above VDC1 at slow_hot and fast_hot_low, as at fast_hot, and pol_comp's delay reaches 3.9 ns at slow_hot. Both stand in `signoff/pending`.
 
