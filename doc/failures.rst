@@ -130,3 +130,9 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - bias_core ready flag
      - In the drawn core IB_OK rose to 1.2 V some 20 ns after the bias was released from its zero-current state, long before the master current flowed, so the controller's reset hold let go early. The kick switch sat between the starved master leg and IB_OK, and the wire of the node between them, charged to VDC1 while kick was high, dumped its charge into IB_OK when kick fell. The schematic's 10 fF wire estimate on IB_OK had hidden it.
      - The kick switch sits on the VDC1 side and the starved device drives IB_OK itself, so no stored charge reaches IB_OK faster than the master leg allows. In a start from the zero-current state at 4.5 V, IB_OK crosses the shifter's threshold after about 250 ns.
+   * - receiver operating point
+     - At slow_cold, 3.0 V and full loads, with the trim code 30 that the trim search chose, the regulation run stopped at its operating point with "timestep too small", while codes 20, 25, 29 and 31 converged. Plain Newton from the initial guess wandered off, and gmin and source stepping did not recover it.
+     - The receiver decks set ``noopiter``, so the operating point starts with gmin stepping. It converges at every point tried since.
+   * - extracted bias core in the benches
+     - Magic's extraction holds every matched unit of the drawn core as a device of its own, 312 against the schematic's 50, so every whole-receiver run evaluated twice the transistors. Its dummies, with every terminal on one net, also had no stress reading, and the regulation bench stopped on the count.
+     - ``layout/merge.py`` merges units that share all their nets into one device with a finger a unit (62 devices), and a dummy reads 0 V of stress.

@@ -285,20 +285,24 @@ def efficiency(env, folder):
         "n": measure.switch_charge(time, -vectors["tank"], mn_closed, first, last),
     }
     charges = {switch: [charge / cycles for charge in pair] for switch, pair in charges.items()}
-    return {
+    figures = {
         "efficiency_pct": 100 * (load_power + stored) / tank_power,
         "overhead_uw": overhead * 1e6,
         "tank_power_uw": tank_power * 1e6,
         "load_power_uw": load_power * 1e6,
         "unaccounted_pct": 100 * remainder / lost,
         "freewheel_events_per_us": events / (span * 1e6),
-        "freewheel_energy_nj": losses["FW conduction"] * span / max(events, 1) * 1e9,
         "forward_charge_p_pc": charges["p"][0] * 1e12,
         "reverse_charge_p_pc": charges["p"][1] * 1e12,
         "forward_charge_n_pc": charges["n"][0] * 1e12,
         "reverse_charge_n_pc": charges["n"][1] * 1e12,
         **measure.run_cost(log, stop),
     }
+    if events:
+        figures["freewheel_energy_nj"] = losses["FW conduction"] * span / events * 1e9
+    else:
+        print("# no freewheel closing in the window, so no energy a closing")
+    return figures
 
 
 def switch_device(name):

@@ -32,7 +32,7 @@ The technique is parallel pulse-frequency modulation. A parallel L_RX C_RX tank 
 
 ## Results
 
-The figures below come from two kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml` (the CI rows below are from the CI run of commit b0507a5, 19 minutes of wall time on 8 cores). A whole-receiver run costs 52 to 70 s of CPU per simulated microsecond by ngspice's own count with several runs at once on 8 cores, and about 27 s alone, so the regulation, load-step and efficiency benches run outside CI through `make long`. `runs/long.md` keeps that record, failures included, one run a point without mismatch, from the netlists of commit b46a590 (the regulation points at slow_cold and fast_hot with the receiver decks of commit 19577ec). Every bench simulates the extracted bias core.
+The figures below come from two kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml` (the CI rows below are from the CI run of commit b0507a5, 19 minutes of wall time on 8 cores). A whole-receiver run costs 62 to 71 s of CPU per simulated microsecond by ngspice's own count with several runs at once on 8 cores (65.6 s for the typical testbench in that CI run, 52 to 71 s in `make long`), so the regulation, load-step and efficiency benches run outside CI through `make long`. `runs/long.md` keeps that record, failures included, one run a point without mismatch, from the netlists of commit b46a590 (the regulation points at slow_cold and fast_hot with the receiver decks of commit 19577ec). Every bench simulates the extracted bias core.
 
 | row | limit | figure | corner and conditions | run |
 |---|---|---|---|---|
