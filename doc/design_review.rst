@@ -127,3 +127,8 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - blocks the reset hold (case S1)
      - The kick switch moves to the VDC1 side of the starved device.
      - ``start_discharged`` (rows ``start_hold`` and ``start_stress``), which now simulates the extracted core.
+   * - D8
+     - A receiver whose pol stops switching keeps the controller in the state it was in, because pol is its clock. In S3 with MN armed, VDC2 then charges for as long as VDC1 asks, and MN saw 3.8 V in the slow_cold case of D1.
+     - blocks device_stress in a fault
+     - Outside the dwell the dwell timer restarts itself on each expiry, about once a carrier period. When pol holds one level for two to three of these ticks, the controller sets FW and opens it only while reg2 asks.
+     - ``pol_silent`` starts the receiver with pol_comp's bias input cut open in a copy of the top netlist, at 4.5 V and light loads (rows ``silent_stress``, ``silent_vdc1`` and ``silent_vdc2`` at every corner).

@@ -200,6 +200,51 @@ def start_discharged(env, folder):
     }
 
 
+POL_BIAS = "Xpol AC vdc2_ana vdc1_ana GND ib_pol pol_hv vmax pol_comp"
+
+
+def pol_silent(env, folder):
+    """pol_comp's bias input cut open in a copy of the top netlist, so pol never switches and the
+    controller's fallback alone keeps the rails."""
+    vac_oc = float(env["SIGNOFF_VAC_OC"])
+    load = float(env["SIGNOFF_LOAD"])
+    devices = hv_devices(env)
+    logic = ["v(xdut.bias_ok)", "v(xdut.set_fw)", "v(xdut.arm_n)", "v(xdut.arm_p)"]
+    saves = sorted(set(RAILS + logic) | {f"v({node})" for node in netlist.saved_nodes(devices)})
+    table = os.path.join(folder, "silent.txt")
+    control = [f"wrdata {table} " + " ".join(RAILS + logic)] + netlist.stress_control(devices)
+    stop = 4e-6
+    text = deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                conditions(vac_oc, 15, load, load), stop, saves, control)
+    if text.count(POL_BIAS) != 1:
+        raise BenchError("the top netlist has no single pol_comp instance to cut")
+    text = text.replace(POL_BIAS, POL_BIAS.replace("ib_pol", "ib_pol_open"))
+    log = run(text, folder, "pol_silent")
+    names = ["vdc1", "vdc2", "reg1", "reg2", "bias_ok", "set_fw", "arm_n", "arm_p"]
+    time, vectors = measure.read_table(table, names)
+    # the bias starts from its operating point, so IB_OK is up at once and the run starts at
+    # the release of RST_N
+    up = vectors["bias_ok"] > 0.6
+    if not up.any():
+        raise BenchError("the bias never reported its currents up")
+    ready = max(time[np.argmax(up)], RELEASE)
+    closings = measure.crossings(time, vectors["set_fw"], 0.6)
+    closings = closings[closings > ready]
+    if len(closings) == 0:
+        raise BenchError("FW was never set after the reset release, so the fallback did not act")
+    after = time >= ready
+    return {
+        "stress_v": stress_reading(log, devices),
+        "fallback_ns": (closings[0] - ready) * 1e9,
+        "vdc1_max_v": float(np.max(vectors["vdc1"][after])),
+        "vdc1_min_v": float(np.min(vectors["vdc1"][after])),
+        "vdc2_max_v": float(np.max(vectors["vdc2"][after])),
+        "vdc2_min_v": float(np.min(vectors["vdc2"][after])),
+        "arm_p_high_ns": measure.integral(time, (vectors["arm_p"] > 0.6).astype(float), ready,
+                                           time[-1]) * 1e9,
+        **measure.run_cost(log, stop),
+    }
+
 def load_step_vdc2(env, folder):
     vac_oc = float(env["SIGNOFF_VAC_OC"])
     step, back, stop = 4e-6, 8e-6, 11e-6
@@ -330,6 +375,7 @@ BENCHES = {
     "load_step_vdc1": load_step_vdc1,
     "efficiency": efficiency,
     "start_discharged": start_discharged,
+    "pol_silent": pol_silent,
 }
 
 

@@ -34,6 +34,11 @@ module ppfm_ctrl #(
   logic [2:0] mp_count;
   logic mn_seen;
   logic done_seen;
+  logic watch;
+  logic pol_hi, pol_lo;
+  logic [1:0] ticks_hi, ticks_lo;
+  logic silent;
+  logic dwell_start;
 
   // An unbiased comparator could arm a switch, so reset holds until the bias is up.
   assign run_n    = rst_n & bias_ok;
@@ -56,8 +61,29 @@ module ppfm_ctrl #(
   // pol has no edges once FW shorts the tank, so the timer starts on the closing edge and
   // its expiry is taken asynchronously.
   always_ff @(posedge pol or negedge in_dwell)
-    if (!in_dwell) start <= 1'b0;
-    else start <= 1'b1;
+    if (!in_dwell) dwell_start <= 1'b0;
+    else dwell_start <= 1'b1;
+
+  // SILENT POL
+  // Outside the dwell the timer restarts itself on each expiry, so it ticks about once a carrier
+  // period while the tank should be swinging. Each level of pol clears the count of the ticks
+  // seen at the other level, so a pol that keeps switching never reaches three, and a pol that
+  // holds one level for two to three ticks sets silent. The arms then fall back to those of 0X:
+  // FW closed, and opened only while VDC2 asks, so neither rail can run away without a clock.
+  assign watch  = run_n && (state == RESET || in_s3 || in_s2);
+  assign pol_hi = watch && pol;
+  assign pol_lo = watch && !pol;
+
+  always_ff @(posedge done or negedge pol_hi)
+    if (!pol_hi) ticks_hi <= '0;
+    else if (ticks_hi != '1) ticks_hi <= ticks_hi + 2'd1;
+
+  always_ff @(posedge done or negedge pol_lo)
+    if (!pol_lo) ticks_lo <= '0;
+    else if (ticks_lo != '1) ticks_lo <= ticks_lo + 2'd1;
+
+  assign silent = (ticks_hi == '1) || (ticks_lo == '1);
+  assign start  = in_dwell ? dwell_start : (watch && !done);
 
   always_ff @(posedge done or negedge in_dwell)
     if (!in_dwell) done_seen <= 1'b0;
@@ -90,14 +116,18 @@ module ppfm_ctrl #(
 
   // ARMS
   // FW opens on a request without waiting for pol, because pol is dead while FW is closed.
+  // A silent pol overrides S3, S2 and the reset exit with the arms of 0X on VDC2's request alone,
+  // because S3 without a clock would charge VDC2 for as long as VDC1 asks. FW is then set, not
+  // armed, since driver_fw closes on an armed pol edge that will not come.
   always_comb begin
-    set_fw = (state == RESET) && !run_n;
-    arm_p  = in_s2;
-    arm_n  = in_s3
-          || (state == RESET && run_n)
+    set_fw = ((state == RESET) && !run_n) || (silent && !reg2);
+    arm_p  = in_s2 && !silent;
+    arm_n  = (silent && reg2)
+          || (!silent && (in_s3 || (state == RESET && run_n)))
           || (in_dwell && done_seen && request)
           || (state == ZX && request);
     arm_fw = set_fw
+          || (silent && !reg2)
           || (in_dwell && !(done_seen && request))
           || (state == ZX && !request);
   end
