@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl typical trim long long-record crossed crossed-record test signoff layout model datasheet clean
+.PHONY: all rtl ctrl typical trim long long-record crossed crossed-record test signoff layout model datasheet clean
 
 all: rtl
 
@@ -14,6 +14,11 @@ rtl: build/rtl/ppfm_ctrl.vvp
 build/rtl/ppfm_ctrl.vvp: rtl/ppfm_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# CONTROLLER THROUGH THE STOCK FLOW
+# ORFS runs in build/flow on two cores, and the script prints the timing, routing and power figures.
+ctrl:
+	bash flow/ctrl.sh
 
 # WHOLE RECEIVER AND TRIM
 typical: rtl build/layout/bias_core.merged.spice
