@@ -60,7 +60,8 @@ long-record:
 # Every block testbench once at each crossing of runs/crossed.toml. The record in runs/crossed.md
 # is rewritten whole, failures included.
 CROSSINGS := slow_cold_high,slow_hot,fast_hot_low,fast_cold,slow_mos_fast_passives,fast_mos_slow_passives,slow_nmos_fast_pmos,fast_nmos_slow_pmos
-BLOCK_BENCHES := $(patsubst benches/blocks/%.sp,block_%,$(wildcard benches/blocks/*.sp)) pol_comp
+BLOCK_BENCHES := adiode_n adiode_p pol_comp ppfm_comp dwell_timer driver_p driver_n driver_fw \
+	level_up level_down dividers power_stage block_bias_core
 
 crossed:
 	mkdir -p build/crossed

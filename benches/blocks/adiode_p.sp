@@ -1,178 +1,142 @@
-adiode_p block bench
-.lib cornerMOShv.lib mos_tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_typ
+adiode_p closing MP in the S2 swing at the carrier rate
+.include $ROOT/benches/blocks/include/fixtures.sp
 .include ../../netlist/adiode_p.sp
+.include ../../netlist/adiode_n.sp
+.include ../../netlist/driver_n.sp
+.include ../../netlist/driver_p.sp
+.include ../../netlist/driver_fw.sp
+.include ../../netlist/level_up.sp
 .include ../../netlist/level_down.sp
+.include ../../netlist/power_stage.sp
 
-* BIAS CURRENT
-.subckt ibias vbias ib
-Rref pref 0 500k
-XMPR pref pref vbias vbias sg13_hv_pmos w=4u l=2u
-XMPO ib pref vbias vbias sg13_hv_pmos w=4u l=2u
-.ends
+* S2 STATE
+* The tank drives AC around VDC2 and MP clamps X at VDC1 once per period, so AC swings from
+* about -0.7 V to 3.1 V. adiode_n sits disarmed on the same AC and MN blocks, held by its
+* disarmed driver, as in the receiver. FW is held open by its disarmed driver. The rails are
+* the receiver's output capacitors, held by sources through 0.5 Ohm.
+.subckt s2_state vbias vac_oc=3.6
+V1 vdc1_src 0 {vdd}
+R1 vdc1_src vdc1 0.5
+V2 vdc2_src 0 {vdd2}
+R2 vdc2_src vdc2 0.5
+Co1 vdc1 vdc2 10n
+Co2 vdc2 0 10n
+Rw_drv_n vdc1 vdc1_drv_n 0.15
+Rw_drv_p vdc1 vdc1_drv_p 0.15
+Rw_drv_fw vdc1 vdc1_drv_fw 0.15
+Rw_ana1 vdc1 vdc1_ana 1
+Rw_ana2 vdc2 vdc2_ana 1
+Rw_vmax vmax vmax_drv 0.2
 
-* NORMAL WINDOW
-* X ramps up through VDC1 at the given slope to a 100 mV peak. Once OUT is high, X follows
-* the 4.2 Ohm of MPA with a current that falls from i0 at didt and goes on below zero. The
-* switch itself closes and opens one driver delay (0.95 ns) after the edges of OUT, which is
-* where the charge is counted. The timers are behavioural (1 V per ns) and stand in for the
-* driver and the power stage.
-.subckt windowp vdc1 vdc2 vbias arm x out qf qr imon slope=0.02 i0=0.02 didt=0.0025 ron=4.2
-Xbias vbias ib ibias
-Bon 0 ton i=time > 100n && ((v(out) > {vdd/2} && v(toff) < 1m) || (v(ton) > 1m && v(toff) < 1m)) ? 1 : 0
-Con ton 0 1n
-Ron ton 0 1g
-Boff 0 toff i=time > 100n && ((v(ton) > 0.5 && v(out) < {vdd/2}) || v(toff) > 1m) ? 1 : 0
-Coff toff 0 1n
-Roff toff 0 1g
-Bi imon 0 v={i0} - {didt} * v(ton)
-Bx src vdc1 v=v(toff) > 0.95 ? max({ron} * v(imon) - 0.1 * (v(toff) - 0.95), -0.3) :
-+ (v(ton) > 1m ? {ron} * v(imon) : min(-0.3 + {slope} * max(time - 150n, 0) * 1e9, 0.1))
-Rsrc src x 1
-Cx x 0 2p
+Xtank ac vdc2 rx_tank vac_oc={vac_oc} swing=1.9
+Xpower ac vdc1 vdc2 0 gpa gn gfw x vmax vmin power_stage
 
-* forward and reverse charge, 1 V per nC
-Bqf 0 qf i=v(ton) > 0.95 && v(toff) < 0.95 ? max(v(imon), 0) : 0
-Cqf qf 0 1n
-Rqf qf 0 1g
-Bqr 0 qr i=v(ton) > 0.95 && v(toff) < 0.95 ? max(-v(imon), 0) : 0
-Cqr qr 0 1n
-Rqr qr 0 1g
-
-X1 x vdc1 vdc2 0 ib arm out adiode_p
-Xload out 0 cap_cmim w=3.65u l=3.65u ; driver_p input
-Xdown out win vdc1 vdc2 0 level_down
-.ends
-
-* SMALL SWING
-* The tank is a 1 nF capacitor whose open-circuit voltage rises and falls at 5 mV/ns around a
-* low peak. Once the switch closes, 4.2 Ohm loads it, so the current relaxes from
-* (X - VDC1) / 4.2 Ohm towards the reverse tank current of -5 mA.
-.subckt swingp vdc1 vdc2 vbias arm x out qf qr peak=0.025 tpeak=250n
-Xbias vbias ib ibias
-Bon 0 ton i=time > 100n && ((v(out) > {vdd/2} && v(toff) < 1m) || (v(ton) > 1m && v(toff) < 1m)) ? 1 : 0
-Con ton 0 1n
-Ron ton 0 1g
-Boff 0 toff i=time > 100n && ((v(ton) > 0.5 && v(out) < {vdd/2}) || v(toff) > 1m) ? 1 : 0
-Coff toff 0 1n
-Roff toff 0 1g
-Bu u 0 v=max({peak} - 5e6 * abs(time - {tpeak}), -0.3)
-Bsw 0 drop i=v(ton) > 0.95 && v(toff) < 0.95 ? (v(u) - v(drop)) / 4.2 : 0
-Cdrop drop 0 1n
-Rdrop drop 0 1g
-Bx src vdc1 v=v(u) - v(drop)
-Rsrc src x 1
-Cx x 0 2p
-
-* forward and reverse charge, 1 V per nC
-Bqf 0 qf i=v(ton) > 0.95 && v(toff) < 0.95 ? max(v(u) - v(drop), 0) / 4.2 : 0
-Cqf qf 0 1n
-Rqf qf 0 1g
-Bqr 0 qr i=v(ton) > 0.95 && v(toff) < 0.95 ? max(v(drop) - v(u), 0) / 4.2 : 0
-Cqr qr 0 1n
-Rqr qr 0 1g
-
-X1 x vdc1 vdc2 0 ib arm out adiode_p
-Xload out 0 cap_cmim w=3.65u l=3.65u ; driver_p input
-Xdown out win vdc1 vdc2 0 level_down
-.ends
-
-* SUPPLIES
-V1 vdc1 0 {vdd}
-V1s vdc1s 0 {vdd}
-V2 vdc2 0 {vdd2}
-Vbias vbias 0 {vdd}
-
-* ARM
-* ARM rises early, so that the arm delay and the tail of its ramp are over before the armed
-* supply is read from 80 ns.
-Varm arm_src 0 pwl(0 0 10n 0 11n {vdd} 450n {vdd} 451n 0)
+* arm from the controller's output stage
+Varm arm_src 0 {vdd2}
 Rarm arm_src arm 1k
+Xup arm arm_hv vdc1_ana vdc2_ana 0 level_up
 
-* STATIC THRESHOLDS AND SUPPLY CURRENT
-* A 1 mV/ns triangle gives the static thresholds, then a step past the input while disarmed.
-Xbias vbias ib ibias
-Vib_meter ib ib_in 0
-Vxs srcs vdc1s pwl(0n -0.3 100n -0.3 110n -0.05 260n 0.1 410n -0.05 420n -0.3 480n -0.3 500n 0.1 600n 0.1)
-Rsrcs srcs xs 1
-X0 xs vdc1s vdc2 0 ib_in arm outs adiode_p
-Xloads outs 0 cap_cmim w=3.65u l=3.65u ; driver_p input
+Xbias vbias ib bias_mirror current=4u
+Xadiode x vdc1_ana vdc2_ana 0 ib arm_hv out adiode_p
+Xdriver out arm_hv gpa vmax_drv vdc1_drv_p 0 driver_p
+Xdown out win vdc1_ana vdc2_ana 0 level_down
+Cwin win 0 10f ; controller input
 
-* DYNAMIC WINDOWS
-* The last window has the slowest current fall seen in the receiver.
-X10 vdc1 vdc2 vbias arm x10 out10 qf10 qr10 i10 windowp slope=0.01
-X20 vdc1 vdc2 vbias arm x20 out20 qf20 qr20 i20 windowp slope=0.02
-X40 vdc1 vdc2 vbias arm x40 out40 qf40 qr40 i40 windowp slope=0.04
-X80 vdc1 vdc2 vbias arm x80 out80 qf80 qr80 i80 windowp slope=0.08
-X13 vdc1 vdc2 vbias arm x13 out13 qf13 qr13 i13 windowp slope=0.02 didt=0.0013
+* MN blocking
+Xbias_n vbias ib_n bias_mirror current=4u
+Xadiode_n ac 0 vdc1_ana vdc2_ana vmin ib_n 0 out_n adiode_n
+Xdriver_n out_n 0 gn vdc1_drv_n vdc2 vmin 0 driver_n
+Xdown_n out_n win_n vdc1_ana vdc2_ana 0 level_down
+Cwin_n win_n 0 10f ; controller input
 
-* SMALL SWINGS
-XP12 vdc1 vdc2 vbias arm xp12 outp12 qfp12 qrp12 swingp peak=0.012
-XP25 vdc1 vdc2 vbias arm xp25 outp25 qfp25 qrp25 swingp peak=0.025
-XP40 vdc1 vdc2 vbias arm xp40 outp40 qfp40 qrp40 swingp peak=0.04
+Xdriver_fw 0 0 0 gfw vdc1_drv_fw vdc2 vmin 0 driver_fw
 
-* The operating point does not converge at slow_cold without rshunt.
+Cw_gn gn 0 0.2p ; MN gate bus, wire estimate
+Cw_gpa gpa 0 0.2p ; MPA gate bus, wire estimate
+Cw_gfw gfw 0 0.5p ; FW gate bus, wire estimate
+.ends
+
+* WEAK AND STRONG COUPLING
+* At 3.0 V the tank barely reaches the clamp, so X crosses VDC1 slowly. At 4.5 V the window
+* current is largest.
+Vbias vbias 0 {vdd}
+Xweak vbias s2_state vac_oc=3.0
+Xstrong vbias s2_state vac_oc=4.5
+
 .option method=gear reltol=1e-4 rshunt=1e12
-.tran 20p 600n
+.tran 20p 1.33u 0 50p
 .control
 set num_threads=1
-save v(xs) v(outs) v(vdc1) i(V1s) i(Vib_meter)
-save v(x10) v(out10) v(qf10) v(qr10) v(i10) v(x20) v(out20) v(qf20) v(qr20) v(i20)
-save v(x40) v(out40) v(qf40) v(qr40) v(i40) v(x80) v(out80) v(qf80) v(qr80) v(i80)
-save v(x13) v(out13) v(qf13) v(qr13) v(i13)
-save v(xp12) v(outp12) v(qfp12) v(qrp12) v(xp25) v(outp25) v(qfp25) v(qrp25)
-save v(xp40) v(outp40) v(qfp40) v(qrp40)
+save v(xweak.x) v(xweak.vdc1) v(xweak.out) v(xweak.gpa) v(xweak.vmax) v(xweak.vdc1_ana) v(xweak.out_n) v(xweak.ac)
+save v(xstrong.x) v(xstrong.vdc1) v(xstrong.out) v(xstrong.gpa) v(xstrong.vmax) v(xstrong.vdc1_ana) v(xstrong.out_n) v(xstrong.ac)
+save @n.xweak.xpower.xmpa.nsg13_hv_pmos[ids] @n.xstrong.xpower.xmpa.nsg13_hv_pmos[ids]
 run
-let half = mean(v(vdc1)) / 2
-let ds = v(xs) - v(vdc1)
-meas tran t_on_s when v(outs)=half rise=1 td=100n
-meas tran t_off_s when v(outs)=half fall=last
-meas tran on_static find ds at=t_on_s
-meas tran off_static find ds at=t_off_s
-meas tran i_armed avg i(V1s) from=80n to=100n
-meas tran i_disarmed avg i(V1s) from=470n to=600n
-meas tran out_disarmed max v(outs) from=460n to=600n
-meas tran ib avg i(Vib_meter) from=70n to=100n
-let on_static_mv = on_static * 1e3
-let off_static_mv = off_static * 1e3
-let supply_armed_ua = -i_armed * 1e6
-let supply_disarmed_ua = -i_disarmed * 1e6
-let ib_ua = ib * 1e6
-print on_static_mv off_static_mv supply_armed_ua supply_disarmed_ua out_disarmed ib_ua
+rusage all
 
-* Each window: on delay from X crossing VDC1 + 5 mV, X - VDC1 when OUT falls, the MP current
-* when the switch opens one driver delay (0.95 ns) later, and the reverse share of the charge.
-foreach k 10 20 40 80 13
-  let d = v(x$k) - v(vdc1)
-  let tr = 0
-  let tf = 0
-  meas tran tc when d=0.005 rise=1 td=100n
-  meas tran tr when v(out$k)=half rise=1 td=100n
-  meas tran tf when v(out$k)=half fall=1 td=100n
-  meas tran off_mv find d at=tf
-  let t_open = tf + 0.95e-9
-  meas tran i_open find v(i$k) at=$&t_open
-  meas tran q_fwd find v(qf$k) at=590n
-  meas tran q_rev find v(qr$k) at=590n
-  let delay_on_ns_$k = (tr - tc) * 1e9
-  let off_mv_$k = off_mv * 1e3
-  let i_open_ma_$k = i_open * 1e3
-  let q_fwd_pc_$k = q_fwd * 1e3
-  let q_rev_pct_$k = 100 * q_rev / (q_fwd + 1e-9)
-  print delay_on_ns_$k off_mv_$k i_open_ma_$k q_fwd_pc_$k q_rev_pct_$k
-end
+* WINDOW
+* The first three periods let the tank settle from its start. Six periods follow.
+let period = 1 / 6.78e6
+let t0 = 3 * period
+let t1 = 9 * period
+let cycles = 6
+let inside = (time gt t0) and (time lt t1)
+let n = length(time)
+let dt = time[1,n-1] - time[0,n-2]
 
-* Each small swing: the peak of X - VDC1 and the net charge of its window (zero if none).
-foreach k p12 p25 p40
-  let d = v(x$k) - v(vdc1)
-  meas tran x_peak max d from=100n to=450n
-  meas tran q_fwd find v(qf$k) at=590n
-  meas tran q_rev find v(qr$k) at=590n
-  let x_peak_mv_$k = x_peak * 1e3
-  let q_net_pc_$k = (q_fwd - q_rev) * 1e3
-  let q_rev_pc_$k = q_rev * 1e3
-  print x_peak_mv_$k q_net_pc_$k q_rev_pc_$k
+foreach coupling weak strong
+  let half = mean(v(x{$coupling}.vdc1_ana)) / 2
+
+* edges, and none from the disarmed adiode_n
+  let high = v(x{$coupling}.out) gt half
+  let change = abs(high[1,n-1] - high[0,n-2]) * inside[1,n-1]
+  let edges = mean(change) * (n - 1) / cycles
+  echo "edges_per_cycle = $&edges"
+  let high = v(x{$coupling}.out_n) gt half
+  let change = abs(high[1,n-1] - high[0,n-2]) * inside[1,n-1]
+  let edges = mean(change) * (n - 1) / cycles
+  echo "disarmed_n_edges_per_cycle = $&edges"
+  meas tran ac_low min v(x{$coupling}.ac) from=$&t0 to=$&t1
+  echo "ac_low_v = $&ac_low"
+
+* MP current, positive while it charges VDC1
+  let over = v(x{$coupling}.x) - v(x{$coupling}.vdc1)
+  let i_mp = @n.x{$coupling}.xpower.xmpa.nsg13_hv_pmos[ids] * (2 * (over gt 0) - 1)
+  let forward = i_mp * (i_mp gt 0) * inside
+  let reverse = -i_mp * (i_mp lt 0) * inside
+  let q_fwd = mean(forward[1,n-1] * dt) * (n - 1)
+  let q_rev = mean(reverse[1,n-1] * dt) * (n - 1)
+  let reverse_pct = 100 * q_rev / (q_fwd + 1e-15)
+  let charge_pc = 1e12 * q_fwd / cycles
+  echo "reverse_pct = $&reverse_pct"
+  echo "window_charge_pc = $&charge_pc"
+
+* delay and opening current of each window
+* A crossing is searched in the 20 ns before each OUT edge, so a ring of X after the
+* previous window is never taken for it. GPA swings from VMAX to GND, so the switch opens
+* where GPA rises through half of VDC1.
+  let k = 1
+  while k le cycles
+    let t_on = -1
+    let t_x = -1
+    let t_open = -1
+    meas tran t_on when v(x{$coupling}.out)=$&half rise=$&k td=$&t0
+    if t_on gt 0
+      let t_search = t_on - 20e-9
+      meas tran t_x when over=0 rise=1 td=$&t_search
+      let delay = (t_on - t_x) * 1e9
+      if t_x lt 0
+        let delay = 999
+      end
+      echo "delay_on_ns = $&delay"
+      meas tran t_open when v(x{$coupling}.gpa)=$&half rise=1 td=$&t_on
+      if t_open gt 0
+        meas tran i_open find i_mp at=$&t_open
+        let i_open_ma = i_open * 1e3
+        echo "i_open_ma = $&i_open_ma"
+      end
+    end
+    let k = k + 1
+  end
 end
 .endc
 .end

@@ -1,70 +1,74 @@
-driver_p bench: delay and energy into the MPA gate
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.lib cornerDIO.lib dio_tt
+driver_p into the MPA gate at the carrier rate
 .include ../../netlist/power_stage.sp
 .include ../../netlist/driver_p.sp
 
-* A 1 TOhm shunt on every node lets the operating point converge at slow_cold, where it otherwise stalls in the isolbox diodes.
-.option method=gear reltol=1e-4 rshunt=1e12
-
 * RAILS
-V1 vdc1 0 {vdd}
-V1s vdc1s 0 {vdd}
+* The driver's trunk and the power stage have separate sources, so the charge that returns
+* GPA to VMAX through the VMAX selector is counted with the driver's own.
+V1 vdc1_src 0 {vdd}
+Rw_drv_p vdc1_src vdc1_drv_p 0.15
+V1s vdc1 0 {vdd}
 V2 vdc2 0 {vdd2}
+Rw_vmax vmax vmax_drv 0.2
 
-* AC STEPS TO VDC1 AROUND EACH WINDOW
-* The tank is replaced by a source that lifts AC to VDC1 for the window and returns it to VDC2, so X falls afterwards and VMAX recharges as it would in S2.
-Vac acs 0 pwl(0 {vdd2} 20n {vdd2} 25n {vdd} 70n {vdd} 75n {vdd2} 220n {vdd2} 225n {vdd} 270n {vdd} 275n {vdd2})
-Rac acs ac 1
+* S2 SWING
+* AC follows the S2 swing around VDC2 and is held at VDC1 around each crest, so MPA closes
+* with no voltage across it, as when adiode_p fires. Between windows X falls, and the VMAX
+* selector refills VMAX from VDC1 as in the receiver. MN and FW are held open.
+Bac ac_src 0 v = min({vdd2} + 1.95 * cos(2 * 3.14159265 * 6.78e6 * (time - 24.25n)), {vdd})
+Rac ac_src ac 1
+Xpower ac vdc1 vdc2 0 gpa gn gfw x vmax vmin power_stage
+Rgn gn vmin 50
+Rgfw gfw vmin 50
+Cw_gpa gpa 0 0.2p ; MPA gate bus, wire estimate
 
-* INPUTS THROUGH 1 KOHM
-* The first window is armed, the second is not and gives the baseline.
-Vin ind 0 pwl(0 0 40n 0 41n {vdd} 52n {vdd} 53n 0 240n 0 241n {vdd} 252n {vdd} 253n 0)
-Rin ind in 1k
-Varm armd 0 pwl(0 0 10n 0 11n {vdd} 150n {vdd} 151n 0)
-Rarm armd arm 1k
+* WINDOWS
+* adiode_p's output closes MP for 8 ns in every carrier period, with 0.5 ns edges through
+* 1 kOhm.
+.param period={1/6.78e6}
+Vin in_src 0 pulse(0 {vdd} 20n 0.5n 0.5n 8n {period})
+Rin in_src in 1k
+Varm arm_src 0 {vdd}
+Rarm arm_src arm 1k
+Xdut in arm gpa vmax_drv vdc1_drv_p 0 driver_p
 
-Xdut in arm gpa vmax vdc1 0 driver_p
-Xstage ac vdc1s vdc2 0 gpa gn gfw x vmax vmin power_stage
-Rgn gn vmin 1k
-Rgfw gfw vmin 1k
-
+.option method=gear reltol=1e-4 rshunt=1e12
+.tran 20p 910n 0 50p
 .control
 set num_threads=1
-save in gpa vmax x ac vdc1 i(v1) i(v1s)
-tran 0.02n 400n
-let supply = vecmax(v(vdc1))
-let half = supply / 2
-let low = 0.2 * supply
-let high = 0.8 * supply
+save v(in) v(gpa) v(vmax) i(V1) i(V1s)
+run
+rusage all
+let period = 1 / 6.78e6
+let t0 = 20n - 2n
+let t1 = t0 + 6 * period
+let half = mean(v(vmax)) / 2
+let n = length(time)
+let inside = (time gt t0) and (time lt t1)
 
-meas tran t_on trig v(in) val=$&half rise=1 targ v(gpa) val=$&half fall=1
-meas tran t_off trig v(in) val=$&half fall=1 targ v(gpa) val=$&half rise=1
-meas tran t_fall trig v(gpa) val=$&high fall=1 targ v(gpa) val=$&low fall=1
-meas tran t_rise trig v(gpa) val=$&low rise=1 targ v(gpa) val=$&high rise=1
-meas tran vmax_droop min v(vmax) from=40n to=100n
-meas tran gpa_low min v(gpa) from=45n to=52n
-meas tran e_event integ i(v1) from=0n to=200n
-meas tran i_idle avg i(v1) from=300n to=400n
-meas tran e_base integ i(v1) from=200n to=400n
-meas tran e_event_s integ i(v1s) from=0n to=200n
-meas tran e_base_s integ i(v1s) from=200n to=400n
-let delay_on_ns = 1e9 * t_on
-let delay_off_ns = 1e9 * t_off
-let fall_ns = 1e9 * t_fall
-let rise_ns = 1e9 * t_rise
-let energy_pj = -1e12 * supply * (e_event - e_base + e_event_s - e_base_s)
-let energy_driver_pj = -1e12 * supply * (e_event - e_base)
-echo "delay_on_ns = $&delay_on_ns"
-echo "delay_off_ns = $&delay_off_ns"
-echo "gpa_fall_80_20_ns = $&fall_ns"
-echo "gpa_rise_20_80_ns = $&rise_ns"
-echo "gpa_low_v = $&gpa_low"
-echo "vmax_droop_v = $&vmax_droop"
-echo "energy_event_pj = $&energy_pj"
-let idle_na = -1e9 * i_idle
-echo "idle_current_na = $&idle_na"
-echo "energy_driver_pj = $&energy_driver_pj"
+let high = v(gpa) gt half
+let change = abs(high[1,n-1] - high[0,n-2]) * inside[1,n-1]
+let edges = mean(change) * (n - 1) / 6
+echo "edges_per_cycle = $&edges"
+
+let k = 1
+while k le 6
+  let t_in = -1
+  let t_out = -1
+  meas tran t_in when v(in)=$&half rise=$&k
+  meas tran t_out when v(gpa)=$&half fall=1 td=$&t_in
+  let delay = (t_out - t_in) * 1e9
+  echo "delay_on_ns = $&delay"
+  meas tran t_in when v(in)=$&half fall=$&k
+  meas tran t_out when v(gpa)=$&half rise=1 td=$&t_in
+  let delay = (t_out - t_in) * 1e9
+  echo "delay_off_ns = $&delay"
+  let k = k + 1
+end
+
+meas tran q_drv integ i(V1) from=$&t0 to=$&t1
+meas tran q_stage integ i(V1s) from=$&t0 to=$&t1
+let charge_pc = -(q_drv + q_stage) * 1e12 / 6
+echo "charge_per_cycle_pc = $&charge_pc"
 .endc
 .end
