@@ -104,7 +104,14 @@ layout: build/layout/bias_core.merged.spice
 	signoff extract signoff/bias_core.toml bias_core -j 1 --to build/layout
 
 # NOT BUILT YET
-model datasheet:
+# REAL-NUMBER MODEL
+# Fit at typical from block simulations, then coupling and load sweeps of the model, recorded in
+# runs/model.md with the rails that leave their bands.
+model: rtl
+	$(PYTHON) model/fit.py sweep --folder build/model
+	cp build/model/sweep.md runs/model.md
+
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:
