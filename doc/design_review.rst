@@ -132,3 +132,14 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - blocks device_stress in a fault
      - Outside the dwell the dwell timer restarts itself on each expiry, about once a carrier period. When pol holds one level for two to three of these ticks, the controller sets FW and opens it only while reg2 asks.
      - ``pol_silent`` starts the receiver with pol_comp's bias input cut open in a copy of the top netlist, at 4.5 V and light loads (rows ``silent_stress``, ``silent_vdc1`` and ``silent_vdc2`` at every corner).
+   * - D9
+     - At fast_hot the rail comparators chattered at the upper trip point on a slow ramp, and some mismatch dies never switched back, so the regulation of both rails depended on the rate at which the rail moved.
+     - blocks vdc1_mean and vdc2_mean at fast_hot
+     - The first output inverter of ppfm_comp is a Schmitt trigger.
+     - ``ppfm_comp`` counts edges on slow ramps and on ramps with carrier-rate ripple at every corner (rows ``reg1_edges_slow``, ``reg2_edges_slow``, ``reg1_edges_ripple`` and ``reg2_edges_ripple``), with trip centres over 10 mismatch samples a corner.
+   * - D10
+     - After each MP window VMAX sagged about 0.4 V while driver_p charged GPA, so MPA stayed weakly on and conducted back from VDC1. At fast_hot this returned up to half of a window's charge.
+     - loses efficiency, blocks vdc1_mean on weak dies
+     - The VMAX reservoir is 60 pF.
+     - ``adiode_p`` runs adiode_p, driver_p and the power stage in the S2 swing with a real tank (rows ``adp_reverse`` and ``adp_open_current``).
+

@@ -136,3 +136,13 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - extracted bias core in the benches
      - Magic's extraction holds every matched unit of the drawn core as a device of its own, 312 against the schematic's 50, so every whole-receiver run evaluated twice the transistors. Its dummies, with every terminal on one net, also had no stress reading, and the regulation bench stopped on the count.
      - ``layout/merge.py`` merges units that share all their nets into one device with a finger a unit (62 devices), and a dummy reads 0 V of stress.
+   * - ppfm_comp
+     - At fast_hot the output chattered on a slow ramp through the upper trip point, with a period of about 115 ns. The stage node settled at the threshold of the first output inverter, so OUT and its inverse both sat half-way and both steering switches were half on, which leaves no hysteresis at that point. With the testbench's 200 ns step cap the same run stalled with the internal nodes frozen, and the trip point moved with the ramp rate.
+     - The first output inverter is a Schmitt trigger, so the steering switches change over at once. The hysteresis slice went from 0.73 to 0.4 um, the width of least hysteresis in a sweep at typical.
+   * - power_stage
+     - After each MP window driver_p charges GPA from the VMAX reservoir while X still sits near VDC1, where neither selector conducts. VMAX sagged about 0.4 V, MPA was left 0.38 V on, and at fast_hot it returned up to half of the window's charge from VDC1.
+     - The reservoir went from 20 to 60 pF. The reverse share at fast_hot fell to 5.9 % at 3.0 V coupling and 4.2 % at 4.5 V.
+   * - model fit
+     - The fit's check of the ngspice log for the word "error" matched node names such as ``mirror``, and its check for "failed" matched the warnings of gmin stepping that precede a good operating point.
+     - The check reads only lines that begin with an error, an error message with a colon, a stopped time step, and failures that are not warnings. A missing figure still stops the fit.
+

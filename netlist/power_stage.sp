@@ -17,7 +17,7 @@ XISO_FW VMIN VDC1 GND isolbox w=100u l=100u ; isolated p-well of FW
 * VMAX SELECTOR
 XSA VMAX VDC1 X VMAX sg13_hv_pmos w=40u l=0.4u ng=4 ; passes X when X exceeds VDC1
 XSB VMAX X VDC1 VMAX sg13_hv_pmos w=40u l=0.4u ng=4 ; passes VDC1 when X is low
-XCMAX VMAX GND cap_cmim w=115u l=115u ; 20 pF reservoir for the GPA pull-up while X is near VDC1
+XCMAX VMAX GND cap_cmim w=200u l=200u ; 60 pF reservoir, so that charging GPA after a window sags VMAX by about 0.1 V and leaves MPA off while X is near VDC1
 
 * VMIN SELECTOR
 XSC VMIN GND AC VMIN sg13_hv_nmos w=200u l=0.45u ng=20 ; passes AC below GND, wide because its drive is only -AC
