@@ -17,8 +17,14 @@ build/rtl/ppfm_ctrl.vvp: rtl/ppfm_ctrl.sv
 
 # CONTROLLER THROUGH THE STOCK FLOW
 # ORFS runs in build/flow on two cores, and the script prints the timing, routing and power figures.
-ctrl:
-	bash flow/ctrl.sh
+# The efficiency bench takes the controller's power from the figures that this build leaves.
+ctrl: build/flow/figures.txt
+	cat $<
+
+build/flow/figures.txt: rtl/ppfm_ctrl.sv $(wildcard flow/*)
+	mkdir -p build/flow
+	bash flow/ctrl.sh > $@.part
+	mv $@.part $@
 
 # WHOLE RECEIVER AND TRIM
 typical: rtl build/layout/bias_core.merged.spice
@@ -40,7 +46,7 @@ LONG_POINTS := reg_typ_36_full:regulation:typical:vac_oc=3.6,load=1 \
 	step1_typ_30:load_step_vdc1:typical:vac_oc=3.0 \
 	eff_typ:efficiency:typical:vac_oc=3.6,load=1,temp=27
 
-long: rtl build/layout/bias_core.merged.spice
+long: rtl build/layout/bias_core.merged.spice build/flow/figures.txt
 	mkdir -p build/long
 	for point in $(LONG_POINTS); do \
 	  IFS=: read name bench corner at <<< "$$point"; at=$${at//,/ --at }; \
@@ -82,7 +88,7 @@ crossed-record:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl build/layout/bias_core.merged.spice
+signoff: rtl build/layout/bias_core.merged.spice build/flow/figures.txt
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
 
 # DRAWN BIAS CORE
@@ -106,13 +112,19 @@ layout: build/layout/bias_core.merged.spice
 # NOT BUILT YET
 # REAL-NUMBER MODEL
 # Fit at typical from block simulations, then coupling and load sweeps of the model, recorded in
-# runs/model.md with the rails that leave their bands.
+# runs/model.md with the rails that leave their bands, and in runs/model.csv for the datasheet.
 model: rtl
 	$(PYTHON) model/fit.py sweep --folder build/model
 	cp build/model/sweep.md runs/model.md
+	cp build/model/sweep.csv runs/model.csv
 
-datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# DATASHEET
+# Reads a sign-off run's spec folder, runs/model.csv, runs/long.md and the README, and runs the
+# real-number model for the load-step waveform only. No transistor simulation.
+SIGNOFF_SPEC ?= build/signoff/enkapo/spec
+
+datasheet: rtl
+	$(PYTHON) doc/datasheet.py --signoff $(SIGNOFF_SPEC)
 
 clean:
 	rm -rf build

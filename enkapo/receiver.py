@@ -330,9 +330,14 @@ def efficiency(env, folder):
         "n": measure.switch_charge(time, -vectors["tank"], mn_closed, first, last),
     }
     charges = {switch: [charge / cycles for charge in pair] for switch, pair in charges.items()}
+    # The controller runs in d_cosim and draws nothing in the simulation. Its power from the
+    # routed netlist is taken as one more load on the tank, which it must also come from.
+    controller = controller_power()
     figures = {
-        "efficiency_pct": 100 * (load_power + stored) / tank_power,
-        "overhead_uw": overhead * 1e6,
+        "efficiency_pct": 100 * (load_power + stored) / (tank_power + controller),
+        "efficiency_transistors_pct": 100 * (load_power + stored) / tank_power,
+        "overhead_uw": (overhead + controller) * 1e6,
+        "controller_uw": controller * 1e6,
         "tank_power_uw": tank_power * 1e6,
         "load_power_uw": load_power * 1e6,
         "unaccounted_pct": 100 * remainder / lost,
@@ -348,6 +353,22 @@ def efficiency(env, folder):
     else:
         print("# no freewheel closing in the window, so no energy a closing")
     return figures
+
+
+CONTROLLER_FIGURES = os.path.join(ROOT, "build", "flow", "figures.txt")
+
+
+def controller_power():
+    """The routed controller's power at 6.78 MHz, W, from the figures that make ctrl leaves."""
+    try:
+        with open(CONTROLLER_FIGURES) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"no controller power: {error}; run make ctrl") from error
+    values = [line.split("=", 1)[1] for line in text.splitlines() if line.startswith("power_uw =")]
+    if len(values) != 1:
+        raise BenchError(f"{len(values)} power_uw lines in {CONTROLLER_FIGURES}")
+    return float(values[0]) * 1e-6
 
 
 def switch_device(name):

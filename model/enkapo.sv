@@ -170,6 +170,7 @@ module enkapo (
 
     vdc1 = vdc2 + v_co1;
     i_load1 = vdc1 / (r_load1 * load * load1) + vdc1 / r_div1 + i_vdc1;
+    if (load_step_ns > 0.0 && $realtime >= load_step_ns) load2 = load2_after;
     i_load2 = vdc2 / (r_load2 * load * load2) + vdc2 / r_div2 + i_vdc2;
     v_co1 += (i_mp - i_load1) * dt / c_o1;
     vdc2 += (-i_mn - i_load1 - i_load2) * dt / c_o2;

@@ -39,6 +39,8 @@
 `PARAM(load, 1.0)               // scales both load resistors, 5 for light loads
 `PARAM(load1, 1.0)              // VDC1 alone, for load steps
 `PARAM(load2, 1.0)              // VDC2 alone, for load steps
+`PARAM(load2_after, 1.0)
+`PARAM(load_step_ns, 0.0)       // load2 takes load2_after from here on, 0 for no step
 `PARAM(i_vdc1, 40e-6)           // comparators, bias and drivers, 120 uW at 3.0 V
 `PARAM(i_vdc2, 2e-6)            // controller and dwell timer
 `PARAM(vdc1_start, 3.0)
