@@ -21,7 +21,7 @@ The plan was reviewed before design work began, by reading the requirements and 
      - Ending S2 through 0X reopened FW on the same request within a gate delay, so 0.75 nC (75 mV) went into VDC2. A dwell cannot be counted in pol edges while FW is closed.
      - blocks vdc2_ripple
      - A dwell of one carrier period at S2 exit, timed by ``dwell_timer`` from the trimmed bias, with requests ignored until it expires.
-     - ``ctrl_bench`` (not built yet) and ``load_step_vdc2``.
+     - ``ctrl_bench``, whose rules DWELL_HOLD and DWELL_EXIT check that FW stays armed through the dwell and that the dwell is left only after the timer expires (the planted fault ``dwell_release`` breaks them), and ``load_step_vdc2``.
    * - R3
      - At 3.0 V with both loads full, the ring-up from zero at every S2 episode left MN idle for 17 cycles, so VDC2 fell 70 mV or VDC1 starved.
      - blocks vdc2_ripple at 3.0 V
@@ -51,7 +51,7 @@ The plan was reviewed before design work began, by reading the requirements and 
      - Two swapped trim legs only reorder the reachable currents, so that planted fault could never fail a row.
      - the fault check would fail
      - The planted faults are an unconnected 16-step trim leg and one rppd segment too many inside ``divider_vdc2``.
-     - The two ``[[fault]]`` entries (not built yet).
+     - The ``[[fault]]`` entries ``trim_leg``, which fails ``bias_error``, and ``divider_segment``, which fails the model's own row ``model_vdc2``, in ``signoff/enkapo.toml``.
    * - R9
      - rhigh's corner spread needs more trim range than five bits give.
      - loses margin on bias_error
@@ -66,17 +66,17 @@ The plan was reviewed before design work began, by reading the requirements and 
      - At 3.0 V and full loads neither reg1 nor reg2 ends an S2 burst well. reg1 keeps S2 for 15 to 28 cycles while VDC2 falls, and reg2 ends it before MP has conducted.
      - blocks vdc2_ripple at 3.0 V
      - S2 ends when reg1 releases or after six MP conduction windows, whichever comes first, and reg2 is ignored until then. The window count is taken from MP's own conduction pulses, so a burst always delivers whole windows.
-     - ``ppfm_ctrl`` counts MP windows from ``adiode_p``. ``load_step_vdc2`` at 3.0 V.
+     - ``ctrl_bench`` ends bursts both on reg1 and on the window count (coverage S2_END_REG1 and S2_END_WINDOWS). ``load_step_vdc2`` at 3.0 V.
    * - S3
      - Leaving 0X straight into S2, or forcing S3 after a dwell with both rails satisfied, breaks the VDC2 ripple limit at 4.5 V.
      - blocks vdc2_ripple at 4.5 V
      - 0X is always left through S3, and S2 follows only after at least one MN conduction window. A dwell that ends with both rails satisfied keeps FW closed until a request.
-     - ``ppfm_ctrl`` sequence. ``load_step_vdc2`` at 4.5 V.
+     - ``ctrl_bench`` fails every state change outside the sequence, so 0X is left only through S3, and S3 passes to S2 only after an MN window (rule S3_EXIT). ``load_step_vdc2`` at 4.5 V.
    * - S4
      - Once FW is closed pol_comp's input collapses, so a plain gated driver lets FW open again on a few mV of offset, and in reset with pol low FW would be off.
      - loses efficiency
      - ``driver_fw`` is a latch, set by pol while armed or directly by reset, and cleared only when ARM falls.
-     - ``driver_fw`` block bench. Mismatch samples of the efficiency row are not run.
+     - ``driver_fw`` (rows ``drfw_delay`` and ``drfw_edges``) and the model's latch in ``ctrl_bench``. Mismatch samples of the efficiency row are not run.
 
 Defects of the built macro
 --------------------------
@@ -142,4 +142,24 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - loses efficiency, blocks vdc1_mean on weak dies
      - The VMAX reservoir is 60 pF.
      - ``adiode_p`` runs adiode_p, driver_p and the power stage in the S2 swing with a real tank (rows ``adp_reverse`` and ``adp_open_current``).
+   * - D11
+     - Every fast comparator is about twice as slow as the plan allows: adiode_n with driver_n closes MN 3.1 to 3.6 ns after AC crosses GND, and adiode_p 2.4 to 2.9 ns after X crosses VDC1. The release currents that slow ramps had put at -38 mA (adiode_n, fast_hot) come out at -2.7 to +0.1 mA with a real tank, and adiode_p still opens early (+11 mA) and fires twice a window at fast_hot.
+     - loses efficiency, blocks the comparator rows
+     - Not fixed.
+     - ``adiode_n`` and ``adiode_p`` run each comparator with its driver, the power stage and a tank in its state at 3.0 and 4.5 V coupling, at every corner (rows ``adn_*`` and ``adp_*``), and at the eight crossings of ``make crossed``.
+   * - D12
+     - VDC2 ripple at 4.5 V is 119 mV, twice the 60 mV allowed. The model fitted at typical gives the same figure and shows that reg2's delay of about 300 ns sets a third of it, because S3 lifts VDC2 at about 150 mV/us there. The rest comes from the S2 bursts, during which MN is idle, and from the ring-up after 0X.
+     - blocks vdc2_ripple
+     - Not fixed. A comparator twice as fast needs four times its current, and shorter S2 bursts starve VDC1 at 3.0 V.
+     - ``load_step_vdc2`` in ``make long`` and the model (``model/fit.py``), as recorded in ``signoff/pending``.
+   * - D13
+     - The worst device stress of the whole receiver, 3.30 to 3.50 V, falls on adiode_p's inner devices and on the output stage of the FW arm's level_up. The row's limit of 3.6 V is met, but a design margin down to 3.4 V is not.
+     - loses margin
+     - Not fixed.
+     - ``regulation`` prints the worst device by name (``make long``), and ``pol_silent`` and ``start_discharged`` hold their own stress rows in CI.
+   * - D14
+     - The power_stage testbench printed a stress figure that its own stimulus set (AC from -0.8 V to 3.2 V against GND), so the figure said nothing about the circuit.
+     - no effect on silicon
+     - The testbench now measures the on-resistance of MPA with MPB, of MN and of FW with each gate where its driver puts it, and the leakage with AC held above VDC1 and below GND.
+     - ``power_stage`` (rows ``ron_mp``, ``ron_mn``, ``ron_fw``, ``stage_leak_high`` and ``stage_leak_low``).
 

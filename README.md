@@ -97,9 +97,9 @@ make typical
 bash .ci/run
 ```
 
-Other targets are `make trim SEED=3` (one mismatch die trimmed at 27 C), `make layout` (the drawn bias core, its DRC, LVS and extraction), `make crossed` (every block testbench at the crossed corners, recorded in `runs/crossed.md`), `make test` and `make signoff`. The targets `make model` and `make datasheet` exist but stop with an error, because those parts are not built yet (see `signoff/pending`).
+Other targets are `make trim SEED=3` (one mismatch die trimmed at 27 C), `make layout` (the drawn bias core, its DRC, LVS and extraction), `make ctrl` (the controller through the stock OpenROAD flow), `make model` (the model fitted at typical and swept over coupling and load, recorded in `runs/model.md`), `make datasheet` (`doc/datasheet.rst` and its plots from a sign-off run, `runs/model.csv` and `runs/long.md`), `make long` (the whole-receiver points outside CI, recorded in `runs/long.md`), `make crossed` (every block bench at the crossed corners, recorded in `runs/crossed.md`), `make test` and `make signoff`.
 
-The project needs these tools on the machine: ngspice 45 with the Icarus co-simulation library, Icarus Verilog, KLayout with its Python module, Magic, Netgen, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` means that everything is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs these tools on the machine: ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout with its Python module, Magic, Netgen, Python 3 with NumPy, Matplotlib and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` means that everything is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -108,11 +108,15 @@ The project needs these tools on the machine: ngspice 45 with the Icarus co-simu
 | `netlist/` | one hand-written subcircuit a block, and the top `enkapo` |
 | `layout/` | the script that draws the bias core with the PDK's PCells, and its PNG view |
 | `rtl/` | the controller `ppfm_ctrl`, run in ngspice through d_cosim |
-| `benches/` | testbenches of the specification rows, `blocks/` for each block's own testbench, `include/` for the coil model and the receiver bench |
-| `enkapo/` | product code: trim procedure, rail measurements, whole-receiver benches |
+| `tb/` | the controller's self-checking testbench around the model, and its reset test |
+| `model/` | the real-number model of the receiver and its fit from block simulations |
+| `flow/` | the controller's script through the stock OpenROAD flow, its constraints and activity stimulus |
+| `benches/` | testbenches of the specification rows, `blocks/` for each block at the carrier rate, `include/` for the coil model and the receiver bench |
+| `enkapo/` | product code: trim procedure, rail measurements, whole-receiver benches, the controller bench's runner |
+| `runs/` | records of the runs outside CI (`make long`, `make crossed`, `make model`) |
 | `tests/` | unit tests of the product code and the coil model |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failure notes and the layout view |
+| `doc/` | datasheet and its generator, design review, design failure notes and the layout view |
 
 ## Layout
 
