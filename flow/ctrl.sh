@@ -29,10 +29,12 @@ for file in 6_final.odb 6_final.spef 6_final.v; do
 done
 
 # ACTIVITY OF THE ROUTED NETLIST
-iverilog -g2012 -o "$work/activity/ctrl_tb.vvp" "$root/flow/ctrl_tb.sv" "$results/6_final.v" \
+# The real-number model runs at 3.6 V coupling and full loads with its typical values.
+iverilog -g2012 -I "$root/model" -s ctrl_activity -o "$work/activity/ctrl_activity.vvp" \
+  "$root/flow/ctrl_activity.sv" "$root/model/enkapo.sv" "$results/6_final.v" \
   "$cells/verilog/sg13g2_stdcell.v" "$cells/verilog/sg13g2_udp.v" > "$work/activity/compile.log" 2>&1 \
   || fail "the netlist did not compile, see $work/activity/compile.log"
-vvp -n "$work/activity/ctrl_tb.vvp" +vcd="$work/activity/ctrl.vcd" > "$work/activity/sim.log" 2>&1 \
+vvp -n "$work/activity/ctrl_activity.vvp" +vcd="$work/activity/ctrl.vcd" > "$work/activity/sim.log" 2>&1 \
   || fail "the netlist simulation failed, see $work/activity/sim.log"
 grep -q '^pol periods' "$work/activity/sim.log" || fail "the netlist simulation did not finish"
 

@@ -9,8 +9,9 @@ read_sdc $::env(SDC)
 read_spef $results/6_final.spef
 
 # POWER
-# The activity is that of the routed netlist in the stimulus, averaged over the whole run.
-read_vcd -scope ctrl_tb/dut $::env(VCD)
+# The activity is that of the routed netlist in the real-number model, averaged over the run
+# from the reset release.
+read_vcd -scope ctrl_activity/receiver/controller $::env(VCD)
 report_activity_annotation > $out/activity.rpt
 report_power -digits 4 > $out/power.rpt
 set figures [open $out/power.txt w]
