@@ -162,4 +162,9 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - no effect on silicon
      - The testbench now measures the on-resistance of MPA with MPB, of MN and of FW with each gate where its driver puts it, and the leakage with AC held above VDC1 and below GND.
      - ``power_stage`` (rows ``ron_mp``, ``ron_mn``, ``ron_fw``, ``stage_leak_high`` and ``stage_leak_low``).
+   * - D15
+     - After each MN window, while AC rises from GND to the threshold of XSD, neither VMIN selector conducts and VMIN follows AC through the drain junctions of MN and FW, up to about 0.3 V. The sources of MN and FW are then forward-biased against their p-wells by that much, and the whole-receiver runs are most fragile there.
+     - loses margin
+     - Not fixed. XSH holds VMIN through about 2 MOhm only.
+     - Seen in a load-step run at typical, 3.0 V (doc/failures.rst). No row judges VMIN yet (pending note vmin_selector).
 

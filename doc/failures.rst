@@ -145,4 +145,10 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - model fit
      - The fit's check of the ngspice log for the word "error" matched node names such as ``mirror``, and its check for "failed" matched the warnings of gmin stepping that precede a good operating point.
      - The check reads only lines that begin with an error, an error message with a colon, a stopped time step, and failures that are not warnings. A missing figure still stops the fit.
+   * - whole receiver
+     - With the Schmitt trigger in ppfm_comp the operating point failed at slow_cold (gmin and source stepping both), because the rails were precharged to 3.0 and 1.2 V, where reg1 and reg2 sit at their trip points and a Schmitt trigger has no single solution.
+     - The bench precharges the rails to 2.97 and 1.185 V, under the lower trip points, so both comparators start in a defined state and the run starts with both requests up.
+   * - whole receiver
+     - A load-step run at 3.0 V stopped with "timestep too small" at 1.93 us in MN's isolbox. Just before, VMIN had risen with AC to 0.28 V after an MN window, because between GND and the threshold of XSD neither selector conducts and the wells of MN and FW follow AC through their junctions. The same deck with either of two unrelated block changes undone ran on, so the stop depends on the trajectory.
+     - Not fixed in the circuit. The run passed with the new precharge. The rise of VMIN is kept as case D15 of the design review.
 
