@@ -133,9 +133,9 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - Outside the dwell the dwell timer restarts itself on each expiry, about once a carrier period. When pol holds one level for two to three of these ticks, the controller sets FW and opens it only while reg2 asks.
      - ``pol_silent`` starts the receiver with pol_comp's bias input cut open in a copy of the top netlist, at 4.5 V and light loads (rows ``silent_stress``, ``silent_vdc1`` and ``silent_vdc2`` at every corner).
    * - D9
-     - At fast_hot the rail comparators chattered at the upper trip point on a slow ramp, and some mismatch dies never switched back, so the regulation of both rails depended on the rate at which the rail moved.
+     - At fast_hot the rail comparators chatter at the upper trip point on a slow ramp, and some mismatch dies never switch back, so the regulation of both rails depends on the rate at which the rail moves.
      - blocks vdc1_mean and vdc2_mean at fast_hot
-     - The first output inverter of ppfm_comp is a Schmitt trigger.
+     - Not fixed. A Schmitt trigger as the first output inverter removed the chatter in the block bench, but made the whole receiver's operating point fail at slow_cold and at typical with light loads, so it was taken out.
      - ``ppfm_comp`` counts edges on slow ramps and on ramps with carrier-rate ripple at every corner (rows ``reg1_edges_slow``, ``reg2_edges_slow``, ``reg1_edges_ripple`` and ``reg2_edges_ripple``), with trip centres over 10 mismatch samples a corner.
    * - D10
      - After each MP window VMAX sagged about 0.4 V while driver_p charged GPA, so MPA stayed weakly on and conducted back from VDC1. At fast_hot this returned up to half of a window's charge.

@@ -137,8 +137,8 @@ Each failure met while building the macro is kept here with its cause and its fi
      - Magic's extraction holds every matched unit of the drawn core as a device of its own, 312 against the schematic's 50, so every whole-receiver run evaluated twice the transistors. Its dummies, with every terminal on one net, also had no stress reading, and the regulation bench stopped on the count.
      - ``layout/merge.py`` merges units that share all their nets into one device with a finger a unit (62 devices), and a dummy reads 0 V of stress.
    * - ppfm_comp
-     - At fast_hot the output chattered on a slow ramp through the upper trip point, with a period of about 115 ns. The stage node settled at the threshold of the first output inverter, so OUT and its inverse both sat half-way and both steering switches were half on, which leaves no hysteresis at that point. With the testbench's 200 ns step cap the same run stalled with the internal nodes frozen, and the trip point moved with the ramp rate.
-     - The first output inverter is a Schmitt trigger, so the steering switches change over at once. The hysteresis slice went from 0.73 to 0.4 um, the width of least hysteresis in a sweep at typical.
+     - At fast_hot the output chatters on a slow ramp through the upper trip point, with a period of about 115 ns. The stage node settles at the threshold of the first output inverter, so OUT and its inverse both sit half-way and both steering switches are half on, which leaves no hysteresis at that point. With the testbench's 200 ns step cap the same run stalled with the internal nodes frozen, and the trip point moved with the ramp rate.
+     - Not fixed. A Schmitt trigger as the first output inverter removed the chatter in the block bench, but the whole receiver's operating point then failed at slow_cold and at typical with light loads, and a fast_hot run stopped at 0.91 us, so it was taken out again.
    * - power_stage
      - After each MP window driver_p charges GPA from the VMAX reservoir while X still sits near VDC1, where neither selector conducts. VMAX sagged about 0.4 V, MPA was left 0.38 V on, and at fast_hot it returned up to half of the window's charge from VDC1.
      - The reservoir went from 20 to 60 pF. The reverse share at fast_hot fell to 5.9 % at 3.0 V coupling and 4.2 % at 4.5 V.
@@ -146,9 +146,9 @@ Each failure met while building the macro is kept here with its cause and its fi
      - The fit's check of the ngspice log for the word "error" matched node names such as ``mirror``, and its check for "failed" matched the warnings of gmin stepping that precede a good operating point.
      - The check reads only lines that begin with an error, an error message with a colon, a stopped time step, and failures that are not warnings. A missing figure still stops the fit.
    * - whole receiver
-     - With the Schmitt trigger in ppfm_comp the operating point failed at slow_cold (gmin and source stepping both), because the rails were precharged to 3.0 and 1.2 V, where reg1 and reg2 sit at their trip points and a Schmitt trigger has no single solution.
-     - The bench precharges the rails to 2.97 and 1.185 V, under the lower trip points, so both comparators start in a defined state and the run starts with both requests up.
+     - With the Schmitt trigger in ppfm_comp the operating point failed at slow_cold (gmin and source stepping both), because the rails were precharged to 3.0 and 1.2 V, where reg1 and reg2 sit at their trip points and a Schmitt trigger has no single solution. Precharging to 2.97 and 1.185 V cured that point, but the operating point then failed at typical with light loads.
+     - The Schmitt trigger was taken out, and the precharge is 3.0 and 1.2 V again. With the plain inverter both decks start.
    * - whole receiver
      - A load-step run at 3.0 V stopped with "timestep too small" at 1.93 us in MN's isolbox. Just before, VMIN had risen with AC to 0.28 V after an MN window, because between GND and the threshold of XSD neither selector conducts and the wells of MN and FW follow AC through their junctions. The same deck with either of two unrelated block changes undone ran on, so the stop depends on the trajectory.
-     - Not fixed in the circuit. The run passed with the new precharge. The rise of VMIN is kept as case D15 of the design review.
+     - Not fixed in the circuit. The same deck with the plain output inverter in ppfm_comp ran on. The rise of VMIN is kept as case D15 of the design review.
 

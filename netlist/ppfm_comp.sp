@@ -8,8 +8,8 @@ Cw_ib IB GND 10f ; wire estimate
 
 * HYSTERESIS
 * A slice of the INP device is steered to the side that holds the present decision.
-XMHYS steer INP IB IB sg13_hv_pmos w=0.4u l=1u ; 4% of XMINP, the least hysteresis of widths from 0.1 to 1.5 um (about 9 mV at the input)
-XMSL left inverted steer GND sg13_hv_nmos w=0.5u l=0.45u ; minimum switch for the 20 nA slice
+XMHYS steer INP IB IB sg13_hv_pmos w=0.73u l=1u ; 7.3% of XMINP gives about 5.5 mV of hysteresis
+XMSL left inverted steer GND sg13_hv_nmos w=0.5u l=0.45u ; minimum switch for the 35 nA slice
 XMSR right OUT steer GND sg13_hv_nmos w=0.5u l=0.45u ; matched to XMSL
 
 * LOAD
@@ -24,14 +24,8 @@ XMPO stage mirror VDC1 VDC1 sg13_hv_pmos w=1u l=2u ; same size as XMPD for a 1:1
 Cw_stage stage GND 5f ; wire estimate
 
 * OUTPUT BUFFER
-* The first inverter is a Schmitt trigger. A plain inverter let the stage node settle at its
-* threshold at fast_hot, with both steering switches half on, and the output chattered.
-XMI1N nlow stage GND GND sg13_hv_nmos w=0.3u l=1u ; small gate keeps the stage node fast
-XMI1M inverted stage nlow GND sg13_hv_nmos w=0.3u l=1u ; stacked with XMI1N
-XMI1F VDC1 inverted nlow GND sg13_hv_nmos w=0.3u l=0.45u ; feedback of the lower threshold
-XMI1P phigh stage VDC1 VDC1 sg13_hv_pmos w=0.5u l=1u ; with XMI1N sets the thresholds near 1.3 V
-XMI1Q inverted stage phigh VDC1 sg13_hv_pmos w=0.5u l=1u ; stacked with XMI1P
-XMI1G GND inverted phigh VDC1 sg13_hv_pmos w=0.3u l=0.4u ; feedback of the upper threshold
+XMI1N inverted stage GND GND sg13_hv_nmos w=0.3u l=1u ; small gate keeps the stage node fast
+XMI1P inverted stage VDC1 VDC1 sg13_hv_pmos w=0.5u l=1u ; with XMI1N sets the buffer threshold near 1.3 V
 XMI2N OUT inverted GND GND sg13_hv_nmos w=1u l=0.45u ; drives 20 fF plus the next input in a few ns
 XMI2P OUT inverted VDC1 VDC1 sg13_hv_pmos w=2u l=0.4u ; twice XMI2N for equal edges
 .ends

@@ -41,10 +41,8 @@ Rrst rst_src rst_n 1k
 Vimon imon 0 1.0
 
 * RAIL PRECHARGE
-* The rails are held through 0.1 Ohm for the operating point and let go within 10 ps. A plain
-* .ic on the rails made the operating point fail in gmin stepping. They are held just under the
-* lower trip points of reg1 and reg2, because at the trip points the comparators' Schmitt
-* triggers have no single operating point and gmin stepping failed at slow_cold.
+* The rails are held at their targets through 0.1 Ohm for the operating point and let go within
+* 10 ps. A plain .ic on the rails made the operating point fail in gmin stepping.
 Vprecharge precharge_g 0 pwl(0 1 10p 0)
-Bprecharge1 vdc1 0 I={(v(vdc1)-2.97)*10*v(precharge_g)}
-Bprecharge2 vdc2 0 I={(v(vdc2)-1.185)*10*v(precharge_g)}
+Bprecharge1 vdc1 0 I={(v(vdc1)-3.0)*10*v(precharge_g)}
+Bprecharge2 vdc2 0 I={(v(vdc2)-1.2)*10*v(precharge_g)}
