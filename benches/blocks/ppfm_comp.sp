@@ -26,6 +26,14 @@ R1s vdc1_src vdc1 1
 V2 vdc2_src 0 {vdd2}
 R2s vdc2_src vdc2 1
 
+* The rails carry part of their output capacitors, as in the receiver. Without them the 20 ns
+* step cap stopped the typical run with timestep too small on vdc1_watch, and 1 nF behind 1 Ohm
+* still passes the sawtooth's 11 ns rise.
+Cr1 vdc1_watch 0 1n
+Cr2 vdc2_watch 0 1n
+Cr1s vdc1 0 1n
+Cr2s vdc2 0 1n
+
 * chip reference through its source impedance, shared as at the macro pin
 Vref vref_src 0 0.6
 Rref vref_src vref 10k
@@ -59,7 +67,8 @@ save i(Vib1) i(Vib2) v(vdc1_watch) v(vdc2_watch) v(reg1_hv) v(reg2_hv) i(Vm1) i(
 alterparam slope1 = 1
 alterparam slope2 = 1
 reset
-tran 100n 405u 0 200n
+* A step cap of 200 ns hid the chatter at the upper trip point at fast_hot as a stall.
+tran 20n 405u 0 20n
 foreach rail 1 2
   let half = vecmax(v(vdc1_watch)) / 2
   if $rail eq 2
