@@ -151,4 +151,10 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - whole receiver
      - A load-step run at 3.0 V stopped with "timestep too small" at 1.93 us in MN's isolbox. Just before, VMIN had risen with AC to 0.28 V after an MN window, because between GND and the threshold of XSD neither selector conducts and the wells of MN and FW follow AC through their junctions. The same deck with either of two unrelated block changes undone ran on, so the stop depends on the trajectory.
      - Not fixed in the circuit. The same deck with the plain output inverter in ppfm_comp ran on. The rise of VMIN is kept as case D15 of the design review.
+   * - whole receiver
+     - The 8 us start with the bias discharged stopped at 6.95 us with "timestep too small" in MN's isolbox, long after the start was over, once the VMAX reservoir and the controller's fallback had changed the trajectory.
+     - The start bench runs for 6 us. The fragility itself is case D15 of the design review.
+   * - pol_silent
+     - At fast_hot pol_comp still switched with its bias input cut, biased by leakage at 85 C, so the controller never fell back and the bench, which required a fallback, stopped without a figure.
+     - The bench judges the rails and the stress whether or not the fallback acts, and prints pol's edges a microsecond after the release and the time to the fallback where there is one.
 

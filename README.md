@@ -65,28 +65,28 @@ The extracted bias core moves more on a VDC1 step than the schematic did (the st
 
 ### Where the power goes
 
-The efficiency bench writes a loss table over one whole VDC1 period, every part a mean over the same window. In the `make long` run at typical, 3.6 V and full loads:
+The efficiency bench writes a loss table over one whole VDC1 period, every part a mean over the same window. In the `make long` run at typical, 3.6 V and full loads (`runs/long.md`, netlists of commit 26e8e90):
 
 | part | uW |
 |---|---|
-| tank power | 941.9 |
-| load power | 596.3 |
-| energy stored in C_O1 and C_O2 | -140.1 |
-| FW conduction (2 closings in 5.08 us) | 173.0 |
-| MN conduction | 33.5 |
-| MPA conduction | 11.5 |
-| MPB conduction | 4.9 |
-| VMAX selector | 13.5 |
-| VMIN selector | 6.2 |
-| driver_p, from VDC1 and VMAX | 26.6 |
-| driver_n | 41.9 |
-| driver_fw | 51.2 |
-| bias_core, with the bias currents it sends to the comparators | 47.0 |
-| comparators and shifters on VDC1 | 84.1 |
-| timer and shifters on VDC2 | 0.2 |
-| not accounted for | -8.0 |
+| tank power | 1141.7 |
+| load power | 594.4 |
+| energy stored in C_O1 and C_O2 | -11.4 |
+| MPA conduction | 16.1 |
+| MPB conduction | 6.7 |
+| MN conduction | 27.7 |
+| FW conduction (3 closings in 6.38 us) | 221.8 |
+| VMAX selector | 24.4 |
+| VMIN selector | 7.4 |
+| driver_p, from VDC1 and VMAX | 44.1 |
+| driver_n | 37.5 |
+| driver_fw | 60.7 |
+| bias_core, with the bias currents it sends to the comparators | 46.9 |
+| comparators and shifters on VDC1 | 86.8 |
+| timer and shifters on VDC2 | 2.2 |
+| not accounted for | -23.8 |
 
-The parts add up to the tank power less the load and the stored energy within 1.6 %. Each switch's part is the mean of the magnitude of its drain-source voltage times its channel current, and each supply part is the trunk current times its rail. The biggest single loss is the tank current that circulates through FW while it is closed.
+The parts add up to the tank power less the load and the stored energy within 4.3 %, which misses the 3 % we aim at. Each switch's part is the mean of the magnitude of its drain-source voltage times its channel current, and each supply part is the trunk current times its rail. The biggest single loss is the tank energy that FW burns at each closing, about 0.47 nJ a closing at 0.47 closings a microsecond. The controller's 13.85 uW from its routed netlist (`make ctrl`) is not in the table. It is added to the overhead (292.1 uW) and to the tank power in the efficiency figure, 50.5 % (51.1 % without it).
 
 ## Set-up and use
 
