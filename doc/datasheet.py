@@ -203,7 +203,12 @@ def read_long(path):
             prefix = f"{point['bench']} {point['corner']}"
             if text.startswith(prefix) and ": " in text and point["figures"] is None:
                 point["figures"] = {}
-                for item in text.split(": ", 1)[1].split(", "):
+                rest = text.split(": ", 1)[1]
+                # a point whose command failed gives its reason in place of figures
+                if rest.startswith("the command of bench"):
+                    point["failure"] = rest
+                    continue
+                for item in rest.split(", "):
                     key, _, value = item.partition("=")
                     point["figures"][key] = number(value, f"{path} ({point['name']})")
             elif text.startswith("exit status"):

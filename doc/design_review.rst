@@ -131,7 +131,7 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - A receiver whose pol stops switching keeps the controller in the state it was in, because pol is its clock. In S3 with MN armed, VDC2 then charges for as long as VDC1 asks, and MN saw 3.8 V in the slow_cold case of D1.
      - blocks device_stress in a fault
      - Outside the dwell the dwell timer restarts itself on each expiry, about once a carrier period. When pol holds one level for two to three of these ticks, the controller sets FW and opens it only while reg2 asks.
-     - ``pol_silent`` starts the receiver with pol_comp's bias input cut open in a copy of the top netlist, at 4.5 V and light loads (rows ``silent_stress``, ``silent_vdc1`` and ``silent_vdc2`` at every corner).
+     - ``pol_silent`` starts the receiver with pol_comp's bias input cut open in a copy of the top netlist, at 4.5 V and light loads (rows ``silent_stress``, ``silent_vdc1`` and ``silent_vdc2`` at every corner). At typical and slow_cold the fallback sets FW about 1.02 us after the reset release. At fast_hot leakage still biases pol_comp, pol switches about 2.6 times a microsecond and the fallback does not act, while the rails and the devices stay inside the rows.
    * - D9
      - At fast_hot the rail comparators chatter at the upper trip point on a slow ramp, and some mismatch dies never switch back, so the regulation of both rails depends on the rate at which the rail moves.
      - blocks vdc1_mean and vdc2_mean at fast_hot
@@ -148,7 +148,7 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - Not fixed.
      - ``adiode_n`` and ``adiode_p`` run each comparator with its driver, the power stage and a tank in its state at 3.0 and 4.5 V coupling, at every corner (rows ``adn_*`` and ``adp_*``), and at the eight crossings of ``make crossed``.
    * - D12
-     - VDC2 ripple at 4.5 V is 119 mV, twice the 60 mV allowed. The model fitted at typical gives the same figure and shows that reg2's delay of about 300 ns sets a third of it, because S3 lifts VDC2 at about 150 mV/us there. The rest comes from the S2 bursts, during which MN is idle, and from the ring-up after 0X.
+     - VDC2 ripple at 4.5 V is 108 mV, almost twice the 60 mV allowed. The model fitted at typical gives 91 mV there, and 68 mV with a rail comparator of 50 ns instead of the fitted 226 ns, because S3 lifts VDC2 at about 150 mV/us at 4.5 V. The rest comes from the S2 bursts, during which MN is idle, and from the ring-up after 0X.
      - blocks vdc2_ripple
      - Not fixed. A comparator twice as fast needs four times its current, and shorter S2 bursts starve VDC1 at 3.0 V.
      - ``load_step_vdc2`` in ``make long`` and the model (``model/fit.py``), as recorded in ``signoff/pending``.

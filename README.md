@@ -32,36 +32,73 @@ The technique is parallel pulse-frequency modulation. A parallel L_RX C_RX tank 
 
 ## Results
 
-The figures below come from two kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml` (the CI rows below are from the CI run of commit b0507a5, 19 minutes of wall time on 8 cores). A whole-receiver run costs 62 to 71 s of CPU per simulated microsecond by ngspice's own count with several runs at once on 8 cores (65.6 s for the typical testbench in that CI run, 52 to 71 s in `make long`), so the regulation, load-step and efficiency benches run outside CI through `make long`. `runs/long.md` keeps that record, failures included, one run a point without mismatch, from the netlists of commit b46a590 (the regulation points at slow_cold and fast_hot with the receiver decks of commit 19577ec). Every bench simulates the extracted bias core.
+The figures below come from three kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml`, and every CI figure here is from the CI run of commit 4ad8b25 (35 minutes of wall time on 8 cores). A whole-receiver run costs 42 to 77 s of CPU per simulated microsecond by ngspice's own count with several runs at once on 8 cores (41.5 to 67.0 s in that CI run, 48.8 to 77.1 s in `make long`), so the regulation, load-step and efficiency benches run outside CI through `make long`, one run a point without mismatch. `runs/long.md` keeps that record, failures included, from the netlists of commit 26e8e90. The real-number model gives the coupling and load sweeps (`make model` in the CI clone of commit 4ad8b25, `runs/model.md`), and its figures say so. `doc/datasheet.rst` is generated from that CI run, those sweeps and `runs/long.md`. Every bench simulates the extracted bias core.
 
-| row | limit | figure | corner and conditions | run |
+### Rows of the specification
+
+| row | limit | figure | worst corner and conditions | run |
 |---|---|---|---|---|
-| typical_vdc1 | 2.88 to 3.12 V | 3.0046 V, met | typical, 3.6 V, full loads | CI, typical |
-| typical_vdc2 | 1.152 to 1.248 V | 1.2040 V, met | typical, 3.6 V, full loads | CI, typical |
-| start_stress (own row) | 3.6 V | 3.439 V, met | typical, 4.5 V, bias discharged, RST_N released at 50 ns | CI, start_discharged |
-| start_hold (own row) | 0 ns or more | 0.55 ns, met (IB_OK at 0.223 us) | the same start | CI, start_discharged |
-| arm_charge (own row) | 1 pC | 0 pC, met (60 samples) | every corner, 20 mismatch samples each | CI, adiode_p_arm |
-| pol_edges_s2, pol_edges_s3 (own rows) | exactly 2 a period | 2 and 2, met | every corner, 6.78 MHz swings | CI, pol_comp |
-| pol_delay_s2, pol_delay_s3 (own rows) | 2.5 ns | 3.40 and 3.95 ns, missed (from 2.78 and 3.06 ns) | every corner, 10 mismatch samples each | CI, pol_comp |
-| pol_rail, pol_well, pol_power (own rows) | 100 mV, 1 nA, 28 uW | 71.5 mV, 0.11 pA, 22.5 uW, met | every corner | CI, pol_comp |
-| bias_error | 5 % | 2.46 %, met (0.43 to 2.46 % over 60 dies) | every corner, 27 C, 20 samples each | CI, bias_trim |
-| bias_startup | 10 us | 2.76 us, met (1.81 to 2.76 us) | every corner | CI, bias_startup |
-| bias_loop | 0.8 | 0.378, met | every corner | CI, bias_loop |
-| bias_line_step (stretch) | 2 % | 240 %, missed (129 to 240 %) | every corner | CI, bias_step |
-| bias_error_drawn (own row) | 5 % | 2.31 %, met (0.82 to 2.31 %) | typical, 10 samples, drawn core alone | CI, bias_core.toml |
-| vdc1_mean | 2.88 to 3.12 V | 3.0042 to 3.0199 V, met where measured; no mean at slow_cold, 3.0 V | typical, 3.6 V; fast_hot, 4.5 V, light loads | make long |
-| vdc2_mean | 1.152 to 1.248 V | 1.1877 to 1.2172 V, met | slow_cold, 3.0 V, full loads; fast_hot, 4.5 V, light loads | make long |
-| device_stress | 3.6 V | 3.499 V, met (3.325 V at typical full loads) | fast_hot, 4.5 V, light loads | make long |
-| vdc2_ripple | 60 mV | 119.3 mV, missed (74.0 mV at 3.0 V) | typical, 4.5 V | make long |
-| vdc2_cross | 10 mV | 4.83 mV, met | typical, 3.0 V | make long |
-| efficiency | 60 % | 48.4 %, missed | typical, 3.6 V, full loads | make long |
-| overhead_power | 200 uW | 250.9 uW, missed | typical, 3.6 V, full loads | make long |
+| typical_vdc1 | 2.88 to 3.12 V | 2.9981 V, met | typical, 3.6 V, full loads | CI, typical |
+| typical_vdc2 | 1.152 to 1.248 V | 1.2044 V, met | typical, 3.6 V, full loads | CI, typical |
+| vdc1_mean | 2.88 to 3.12 V | 2.9981 to 3.0247 V where measured; no whole VDC1 period at slow_cold, 3.0 V, full loads | fast_hot, 4.5 V, light loads | make long |
+| vdc2_mean | 1.152 to 1.248 V | 1.1916 to 1.2207 V, met at the four points | slow_cold, 3.0 V, full loads | make long |
+| device_stress | 3.6 V | 3.509 V, met at the four points | fast_hot, 4.5 V, light loads | make long |
+| vdc2_ripple | 60 mV | 108.2 mV, missed (73.9 mV at 3.0 V) | typical, 4.5 V | make long |
+| vdc2_cross | 10 mV | no figure: one reg2 edge after the settling time | typical, 3.0 V | make long |
+| efficiency | 60 % | 50.5 %, missed (controller's 13.85 uW counted) | typical, 3.6 V, full loads | make long |
+| efficiency_typical (stretch) | 75 % | 50.5 %, missed | typical, 3.6 V, full loads | make long |
+| overhead_power | 200 uW | 292.1 uW, missed | typical, 3.6 V, full loads | make long |
+| bias_error | 5 % | 2.46 %, met (0.43 to 2.46 % over 60 dies) | fast_hot, 27 C | CI, bias_trim |
+| bias_startup | 10 us | 2.76 us, met | slow_cold | CI, bias_startup |
+| bias_loop | 0.8 | 0.378, met | fast_hot | CI, bias_loop |
+| bias_line_step (stretch) | 2 % | 240 %, missed (129 to 240 %) | slow_cold | CI, bias_step |
+| model_agreement | 2 % | 0.47 %, met (0.07 % typical, 0.40 % slow_cold) | fast_hot, 3.6 V, full loads | CI, model |
+| ctrl_bench | 0 failures | 0, met | Icarus | CI, ctrl_bench |
+| ctrl_reset | 0 unknowns | 0, met | Icarus | CI, ctrl_bench |
+| ctrl_setup_slack | 0 ns or more | 6.18 ns, met | slow standard cells, 5 % derate | CI, ctrl_flow |
+| ctrl_hold_slack | 0 ns or more | 0.176 ns, met | fast standard cells, 5 % derate | CI, ctrl_flow |
+| ctrl_route | 0 | 0, met | stock OpenROAD flow | CI, ctrl_flow |
 
-At slow_cold, 3.0 V and full loads reg1 asks for the whole run and VDC1 sinks to 2.88 V, so that point has no whole VDC1 period and no mean (`doc/design_review.rst`, case D5). The model and controller rows have no bench yet. `signoff/pending` lists every open row with its reason.
+At slow_cold, 3.0 V and full loads reg1 asks for the whole run and VDC1 makes no whole period, so that point has no mean (`doc/design_review.rst`, case D5). The VDC2 ripple at 4.5 V is mostly set by the delay of reg2 and by the S2 bursts (case D12). `signoff/pending` lists every open row with its reason.
 
-The extracted bias core moves more on a VDC1 step than the schematic did (the stretch row bias_line_step, 240 % against 43.5 % on the schematic in the CI run of commit 358f072), because its cascode gate and master nets couple to other nets through the wiring. It starts within 2.76 us, against 1.90 us on the schematic in that run.
+### Rows of the project's own
 
-`make crossed` runs every block testbench at eight crossings of process, temperature, supply and passives beyond the three sign-off corners (`runs/crossed.md`, netlists of commit b46a590). Every block works at every crossing except ppfm_comp with fast transistors and slow passives at 27 C, where its hysteresis reads -1.4 mV and it draws 21 uA. adiode_p releases 25 to 27 mV above VDC1 at slow_hot and fast_hot_low, as at fast_hot, and pol_comp's delay reaches 3.9 ns at slow_hot. Both stand in `signoff/pending`.
+| rows | limit | figure | worst corner | run |
+|---|---|---|---|---|
+| start_stress, start_hold | 3.6 V, 0 ns or more | 3.439 V and 0.66 ns, met (IB_OK at 0.223 us) | typical, 4.5 V, bias discharged, RST_N at 50 ns | CI, start_discharged |
+| silent_stress, silent_vdc1, silent_vdc2 | 3.6 V, 3.12 V, 1.248 V | 3.490 V, 3.092 V, 1.2416 V, met | fast_hot (stress, VDC1), slow_cold (VDC2), 4.5 V, light loads, pol_comp's bias cut | CI, pol_silent |
+| model_vdc2 | 1.152 to 1.248 V | 1.2018 to 1.2035 V, met | every corner | CI, model_fit |
+| arm_charge | 1 pC | 0 pC, met (60 samples) | every corner | CI, adiode_p_arm |
+| pol_edges_s2, pol_edges_s3 | exactly 2 a period | 2 and 2, met | every corner | CI, pol_comp |
+| pol_delay_s2, pol_delay_s3 | 2.5 ns | 3.40 and 3.95 ns, missed | fast_hot, mismatch | CI, pol_comp |
+| pol_rail, pol_well, pol_power | 100 mV, 1 nA, 28 uW | 71.5 mV, 0.11 pA, 22.5 uW, met | slow_cold, fast_hot | CI, pol_comp |
+| adn_edges, adn_open_current, adn_reverse, adn_disarmed | 2, 5.6 mA, 5 %, 0 | 2, -2.68 mA, 3.53 %, 0, met | slow_cold | CI, adiode_n and adiode_p |
+| adn_delay | 1.5 ns | 3.55 ns, missed | slow_cold | CI, adiode_n |
+| adp_edges, adp_delay, adp_open_current, adp_reverse | 2, 1.5 ns, 5.6 mA, 5 % | 4, 8.10 ns, 11.0 mA, 6.44 %, missed | fast_hot, slow_cold | CI, adiode_p |
+| reg1_edges_ripple, reg2_edges_ripple | exactly 2 | 2 and 2, met | every corner | CI, ppfm_comp |
+| reg1_edges_slow, reg2_edges_slow | exactly 2 | 24 and 16, missed (chatter) | fast_hot | CI, ppfm_comp |
+| reg1_hysteresis, reg2_hysteresis | 15 to 45 mV, 5 to 15 mV | 58.9 and 25.1 mV, missed | fast_hot | CI, ppfm_comp |
+| reg1_center, reg2_center | 2.97 to 3.03 V, 1.188 to 1.212 V | 6 and 10 of 30 dies outside, missed | fast_hot, mismatch | CI, ppfm_comp |
+| dwell_period | 132.75 to 162.25 ns | 111.6 to 183.1 ns, missed | fast_hot, slow_cold | CI, dwell_timer |
+| dwell_tick | 73.75 to 295 ns | 103.5 to 163.1 ns, met | fast_hot | CI, dwell_timer |
+| drp_delay, drn_delay, drfw_delay | 1.5, 1.5, 2.5 ns | 0.64, 1.67, 1.09 ns (driver_n missed) | slow_cold | CI, driver benches |
+| drp_charge, drn_charge, drfw_charge | 4, 3, 26 pC | 8.95, 10.0, 47.4 pC, missed | fast_hot | CI, driver benches |
+| lvu_delay, lvd_delay and edges | 5 ns, 2 edges | 1.00 and 0.51 ns, met | slow_cold | CI, level shifters |
+| divider ratios and currents | 0.25 %, 1.5 to 2.5 uA | met over 10 dies a corner | every corner | CI, dividers |
+| ron_mp, ron_mn, ron_fw, stage leaks | 8.4, 3.6, 0.6 Ohm, 1.5 uA | 6.55, 2.68, 0.380 Ohm, 0.65 uA, met | slow_cold, fast_hot | CI, power_stage |
+| bias_error_drawn | 5 % | 2.31 %, met | typical, 10 dies, drawn core alone | CI, bias_core.toml |
+
+The planted faults are caught in CI: an unconnected 16-unit trim leg fails bias_error (12.9 % at slow_cold), one rppd segment too many in divider_vdc2 fails the model's own row (1.495 V), a request that releases FW during the dwell fails ctrl_bench (16 failures), and a dropped mirror finger fails LVS of the drawn core.
+
+The extracted bias core moves more on a VDC1 step than the schematic did (the stretch row bias_line_step, 240 % against 43.5 % on the schematic in the CI run of commit 358f072), because its cascode gate and master nets couple to other nets through the wiring.
+
+`make crossed` runs every block bench once at eight crossings of process, temperature, supply and passives beyond the three sign-off corners (`runs/crossed.md`, netlists of commit 4ad8b25). Every block switches at the carrier rate at every crossing, with two exceptions at fast transistors, 85 C and VDC1 at 2.88 V: reg1 and reg2 chatter at their upper trip point, as at fast_hot. adiode_p returns up to 9.1 % of its forward charge at fast_cold, adiode_n and pol_comp are as slow as at the sign-off corners (up to 4.4 and 3.9 ns at slow_hot), driver_n takes 1.76 ns at slow_hot, and the dwell spans 112 to 181 ns.
+
+### Model and controller
+
+The real-number model (`model/enkapo.sv`) runs the coupled tanks as their state equations, each switch as its on-resistance behind its comparator's thresholds and delays, the rails with their capacitors and loads, and `rtl/ppfm_ctrl.sv` itself in Icarus. `model/fit.py` takes the divider ratios, the rail comparators' trip points, hysteresis and delay, the switches' on-resistances, the dwell period and pol's delay from block simulations at the corner. The active diodes' thresholds and delays, the drivers' delays and the overhead current are still the plan's values. At 3.6 V and full loads the model's VDC2 mean agrees with the transistors within 0.47 % at every corner (CI). Fitted at typical, the model gives 91.4 mV of VDC2 ripple at 4.5 V and 73.1 mV at 3.0 V in the load step, against 108.2 and 73.9 mV on the transistors (`make long`), so it reads the ripple low at strong coupling. The sweeps of `make model` (`runs/model.md`) show VDC1 without a whole period at 2.5 and 2.75 V coupling with full loads, and both rails inside their bands from 3.0 to 5.0 V and for each load from 0.2 to 2 times full. These sweep figures are the model's.
+
+The controller's self-checking testbench (`tb/ctrl_bench.sv`) runs it in the model at 6.78 MHz through every state change, the fallback on a silent pol included, and its reset test drives every input from X. `make ctrl` takes it through the stock OpenROAD flow on ihp-sg13g2 and reports 13.85 uW at 6.78 MHz with the activity of its own sequence in the model.
 
 ### Where the power goes
 
