@@ -206,8 +206,8 @@ POL_BIAS = "Xpol AC vdc2_ana vdc1_ana GND ib_pol pol_hv vmax pol_comp"
 
 
 def pol_silent(env, folder):
-    """pol_comp's bias input cut open in a copy of the top netlist, so pol never switches and the
-    controller's fallback alone keeps the rails."""
+    """pol_comp's bias input cut open in a copy of the top netlist. Where leakage cannot bias
+    pol_comp, pol stops switching and the controller's fallback must keep the rails."""
     vac_oc = float(env["SIGNOFF_VAC_OC"])
     load = float(env["SIGNOFF_LOAD"])
     devices = hv_devices(env)
@@ -252,6 +252,7 @@ def pol_silent(env, folder):
                                            time[-1]) * 1e9,
         **measure.run_cost(log, stop),
     }
+
 
 def load_step_vdc2(env, folder):
     vac_oc = float(env["SIGNOFF_VAC_OC"])

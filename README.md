@@ -92,7 +92,7 @@ The planted faults are caught in CI: an unconnected 16-unit trim leg fails bias_
 
 The extracted bias core moves more on a VDC1 step than the schematic did (the stretch row bias_line_step, 240 % against 43.5 % on the schematic in the CI run of commit 358f072), because its cascode gate and master nets couple to other nets through the wiring.
 
-`make crossed` runs every block bench once at eight crossings of process, temperature, supply and passives beyond the three sign-off corners (`runs/crossed.md`, netlists of commit 4ad8b25). Every block switches at the carrier rate at every crossing, with two exceptions at fast transistors, 85 C and VDC1 at 2.88 V: reg1 and reg2 chatter at their upper trip point, as at fast_hot. adiode_p returns up to 9.1 % of its forward charge at fast_cold, adiode_n and pol_comp are as slow as at the sign-off corners (up to 4.4 and 3.9 ns at slow_hot), driver_n takes 1.76 ns at slow_hot, and the dwell spans 112 to 181 ns.
+`make crossed` runs every block bench once at eight crossings of process, temperature, supply and passives beyond the three sign-off corners (`runs/crossed.md`: ppfm_comp on the files of commit 4ad8b25, the other blocks on those of commit 1691b44, which differ from 4ad8b25 only in ppfm_comp and in the ppfm_comp bench). Every block switches at the carrier rate at every crossing, with two exceptions at fast transistors, 85 C and VDC1 at 2.88 V: reg1 and reg2 chatter at their upper trip point, as at fast_hot. adiode_p returns up to 9.1 % of its forward charge at fast_cold, adiode_n and pol_comp are as slow as at the sign-off corners (up to 4.4 and 3.9 ns at slow_hot), driver_n takes 1.76 ns at slow_hot, and the dwell spans 112 to 181 ns.
 
 ### Model and controller
 
