@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 
@@ -39,7 +40,10 @@ class BenchError(Exception):
 
 # DECKS
 
-def deck(header, cells, conditions, stop, saves, control, initial=()):
+def deck(header, cells, conditions, stop, saves, control, initial=(), watch=(), step=None):
+    """A whole-receiver deck. With watch, the run ends at the first check after which every
+    watched comparator has made a whole period after its start time, or at stop."""
+    step = step or globals()["STEP"]
     params = " ".join(f"{name}={value}" for name, value in conditions.items())
     lines = [
         "Enkapo whole receiver",
@@ -51,12 +55,12 @@ def deck(header, cells, conditions, stop, saves, control, initial=()):
         # inlined, because ngspice does not expand $ROOT in the controller's path
         top_netlist(),
         *initial,
-        ".option rshunt=1e12 xtrtol=7 noopiter",
-        f".tran 1n {stop} 0 0.2n",
+        f".option klu rshunt=1e12 xtrtol=7 noopiter{step.options}",
+        f".tran 1n {stop:.9g} 0 {step.cap:.9g}",
         ".control",
         "set num_threads=1",
         "save " + " ".join(saves),
-        "run",
+        *run_until(watch, stop),
         "rusage all",
         *control,
         ".endc",
@@ -64,6 +68,73 @@ def deck(header, cells, conditions, stop, saves, control, initial=()):
     ]
     text = "\n".join(lines) + "\n"
     return text.replace("$ROOT", ROOT)
+
+
+class StepControl:
+    """The transient's step cap and the options that go with it."""
+
+    def __init__(self, cap, chgtol=None):
+        self.cap = cap
+        self.chgtol = chgtol
+
+    @property
+    def options(self):
+        return "" if self.chgtol is None else f" chgtol={self.chgtol:g}"
+
+    def __str__(self):
+        return f"{self.cap * 1e9:g} ns cap" + ("" if self.chgtol is None else
+                                               f", chgtol={self.chgtol:g}")
+
+
+STEP = StepControl(0.2e-9)
+CHECK = 0.5e-6  # interval between checks for whole periods
+
+
+def run_until(watch, stop):
+    """Control lines that run the transient in stretches of CHECK until every (vector, start)
+    in watch has two edges of one direction at 0.6 V after its start, or until stop."""
+    if not watch:
+        return ["run", "let t_end = time[length(time)-1]", "print t_end"]
+    first = max(start for _, start in watch) + CHECK
+    lines = [f"let t_next = {first:.9g}", "stop when time > $&t_next", "run", "let watching = 1",
+             "while watching > 0", "  let points = length(time)"]
+    tests = []
+    # nscript reads > in a let as a redirection, hence gt and lt
+    for index, (vector, start) in enumerate(watch):
+        lines += [
+            f"  let level = {vector} gt 0.6",
+            f"  let after = time gt {start:.9g}",
+            "  let change = (level[1,points-1] - level[0,points-2]) * after[1,points-1]",
+            f"  let rises{index} = mean(change gt 0.5) * (points-1)",
+            f"  let falls{index} = mean(change lt -0.5) * (points-1)",
+        ]
+        tests.append(f"((rises{index} > 1.5) | (falls{index} > 1.5))")
+    lines += [
+        f"  if {' & '.join(tests)}",
+        "    let watching = 0",
+        "  else",
+        f"    if time[points-1] > {stop - CHECK / 2:.9g}",
+        "      let watching = 0",
+        "    else",
+        f"      let t_next = t_next + {CHECK:.9g}",
+        "      delete all",
+        "      stop when time > $&t_next",
+        "      resume",
+        "    end",
+        "  end",
+        "end",
+        "let t_end = time[length(time)-1]",
+        "print t_end",
+    ]
+    return lines
+
+
+def simulated(log):
+    """End of the transient in seconds, from the 't_end' line that every deck prints."""
+    values = re.findall(r"^t_end\s*=\s*(\S+)", log, re.MULTILINE)
+    if not values:
+        raise BenchError("the log has no t_end line")
+    return float(values[-1])
 
 
 CONTROLLER = "build/rtl/ppfm_ctrl.vvp"
@@ -94,8 +165,10 @@ def run(text, folder, name):
 
 
 def conditions(vac_oc, code, load1=1, load2=1, load1_after=None, load2_after=None,
-               t_step=1.0, t_back=2.0, t_rst=RELEASE):
+               t_step=1.0, t_back=2.0, t_rst=RELEASE, vdc1_pre=3.0, vdc2_pre=1.2):
     return {
+        "vdc1_pre": vdc1_pre,
+        "vdc2_pre": vdc2_pre,
         "vac_oc": vac_oc,
         "code": code,
         "load1": load1,
@@ -112,6 +185,7 @@ def conditions(vac_oc, code, load1=1, load2=1, load1_after=None, load2_after=Non
 TOP_NETS = {"ac": "ac", "vdc1": "vdc1_pin", "vdc2": "vdc2_pin", "gnd": "0", "vref": "vref_pin",
             "rst_n": "rst_n", "imon": "imon", **{f"trim{bit}": f"trim{bit}" for bit in range(5)}}
 RAILS = ["v(vdc1)", "v(vdc2)", "v(xdut.reg1)", "v(xdut.reg2)"]
+BOTH_RAILS = [("v(xdut.reg1)", START), ("v(xdut.reg2)", START)]  # whole periods of both
 
 
 def rails_table(folder):
@@ -127,30 +201,35 @@ def write_rails(folder):
 def regulation(env, folder):
     vac_oc = float(env["SIGNOFF_VAC_OC"])
     load = float(env["SIGNOFF_LOAD"])
-    figures, _ = trim.trim(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder,
-                           float(env["SIGNOFF_VDD"]))
-    code = figures["trim_code"]
+    code = trimmed_code(env, folder)
     devices = hv_devices(env)
     saves = sorted(set(RAILS) | {f"v({node})" for node in netlist.saved_nodes(devices)})
     control = write_rails(folder) + netlist.stress_control(devices)
-    stop = regulation_stop(load)
     log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                   conditions(vac_oc, code, load, load), stop, saves, control),
-              folder, "regulation")
+                   conditions(vac_oc, code, load, load), regulation_stop(load), saves, control,
+                   watch=BOTH_RAILS), folder, "regulation")
     time, vectors = measure.read_table(rails_table(folder), measure.RAIL_VECTORS)
     out, errors = measure.each_rail_mean(time, vectors, START, 0.6)
     for error in errors:
         print(f"# not measured: {error}")
     out["stress_v"] = stress_reading(log, devices)
     out["trim_code"] = code
-    out.update(measure.run_cost(log, stop))
+    out.update(measure.run_cost(log, simulated(log)))
     return out
 
 
+def trimmed_code(env, folder):
+    """The code that the production trim picks for this corner and die."""
+    figures, _ = trim.trim(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder,
+                           float(env["SIGNOFF_VDD"]))
+    return figures["trim_code"]
+
+
 def regulation_stop(load):
-    """Run length that holds a whole VDC1 period after START; light loads discharge VDC1 slower,
-    and at fast_hot with 4.5 V and light loads the period is longer than 18 us."""
-    return 13e-6 if load <= 1 else 30e-6
+    """Longest run; it ends earlier once both rails have a whole period after START. Light
+    loads discharge VDC1 slower, and at fast_hot with 4.5 V and light loads a VDC1 period
+    was longer than 18 us."""
+    return 12e-6 if load <= 1 else 30e-6
 
 
 def hv_devices(env):
@@ -198,7 +277,7 @@ def start_discharged(env, folder):
         "bias_ok_us": ready[0] * 1e6,
         "first_arm_us": arms[0] * 1e6,
         "arm_after_bias_ns": (arms[0] - ready[0]) * 1e9,
-        **measure.run_cost(log, stop),
+        **measure.run_cost(log, simulated(log)),
     }
 
 
@@ -250,31 +329,39 @@ def pol_silent(env, folder):
         "vdc2_min_v": float(np.min(vectors["vdc2"][after])),
         "arm_p_high_ns": measure.integral(time, (vectors["arm_p"] > 0.6).astype(float), ready,
                                            time[-1]) * 1e9,
-        **measure.run_cost(log, stop),
+        **measure.run_cost(log, simulated(log)),
     }
 
 
 def load_step_vdc2(env, folder):
+    """VDC2's load steps from light to full and back, VDC1 at full load, after trim. The ripple
+    is read from START, so it spans a light-load stretch, both steps and the recovery."""
     vac_oc = float(env["SIGNOFF_VAC_OC"])
-    step, back, stop = 4e-6, 8e-6, 11e-6
+    code = trimmed_code(env, folder)
+    step, back, stop = START + 1.5e-6, START + 4.5e-6, START + 6.5e-6
     log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                   conditions(vac_oc, 15, 1, 5, load2_after=1, t_step=step, t_back=back),
+                   conditions(vac_oc, code, 1, 5, load2_after=1, t_step=step, t_back=back),
                    stop, RAILS, write_rails(folder)), folder, "load_step_vdc2")
     time, vectors = measure.read_table(rails_table(folder), measure.RAIL_VECTORS)
     return {"vdc2_ripple_mv": measure.ripple(time, vectors["vdc2"], START, time[-1]) * 1e3,
-            **measure.run_cost(log, stop)}
+            "trim_code": code, **measure.run_cost(log, simulated(log))}
 
 
 def load_step_vdc1(env, folder):
+    """VDC1's load steps from full to light, after trim. The run ends once VDC2 has a whole
+    period after the settling time."""
     vac_oc = float(env["SIGNOFF_VAC_OC"])
-    step, settle, stop = 7e-6, 2e-6, 14e-6
+    code = trimmed_code(env, folder)
+    step, settle, stop = START + 2e-6, 1.5e-6, START + 12e-6
     log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                   conditions(vac_oc, 15, 1, 1, load1_after=5, t_step=step),
-                   stop, RAILS, write_rails(folder)), folder, "load_step_vdc1")
+                   conditions(vac_oc, code, 1, 1, load1_after=5, t_step=step),
+                   stop, RAILS, write_rails(folder), watch=[("v(xdut.reg2)", step + settle)]),
+              folder, "load_step_vdc1")
     time, vectors = measure.read_table(rails_table(folder), measure.RAIL_VECTORS)
     edges = measure.crossings(time, vectors["reg2"], 0.6)
     moved = measure.shift(time, vectors["vdc2"], edges, step, settle, START)
-    return {"vdc2_shift_mv": abs(moved) * 1e3, **measure.run_cost(log, stop)}
+    return {"vdc2_shift_mv": abs(moved) * 1e3, "trim_code": code,
+            **measure.run_cost(log, simulated(log))}
 
 
 def efficiency(env, folder):
@@ -285,9 +372,10 @@ def efficiency(env, folder):
     names = (columns + [f"@r.xdut.{name}[i]" for name in TRUNKS]
              + [f"@{switch_device(name)}[ids]" for name in SWITCHES])
     table = os.path.join(folder, "power.txt")
-    stop = 13e-6
-    log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], conditions(vac_oc, 15),
-                   stop, names, [f"wrdata {table} " + " ".join(names)]), folder, "efficiency")
+    code = trimmed_code(env, folder)
+    log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], conditions(vac_oc, code),
+                   13e-6, names, [f"wrdata {table} " + " ".join(names)],
+                   watch=[("v(xdut.reg1)", START)]), folder, "efficiency")
     labels = ["vdc1", "vdc2", "reg1", "reg2", "ac", "tank", "xdut.vmax", "xdut.vmin", "xdut.x",
               "gpa", "gn", "gfw"]
     labels += list(TRUNKS) + list(SWITCHES)
@@ -351,11 +439,12 @@ def efficiency(env, folder):
         "load_power_uw": load_power * 1e6,
         "unaccounted_pct": 100 * remainder / lost,
         "freewheel_events_per_us": events / (span * 1e6),
+        "trim_code": code,
         "forward_charge_p_pc": charges["p"][0] * 1e12,
         "reverse_charge_p_pc": charges["p"][1] * 1e12,
         "forward_charge_n_pc": charges["n"][0] * 1e12,
         "reverse_charge_n_pc": charges["n"][1] * 1e12,
-        **measure.run_cost(log, stop),
+        **measure.run_cost(log, simulated(log)),
     }
     if events:
         figures["freewheel_energy_nj"] = losses["FW conduction"] * span / events * 1e9
@@ -412,7 +501,13 @@ BENCHES = {
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--cap", type=float, help="step cap of the transient, s")
+    parser.add_argument("--chgtol", type=float, help="ngspice chgtol with that cap, C")
     args = parser.parse_args(argv)
+    global STEP
+    if args.cap is not None:
+        STEP = StepControl(args.cap, args.chgtol)
+    print(f"# step control: {STEP}")
     try:
         figures = BENCHES[args.bench](os.environ, os.environ["SIGNOFF_DIR"])
     except (BenchError, measure.MeasureError, trim.TrimError, netlist.NetlistError,

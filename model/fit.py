@@ -265,16 +265,17 @@ def transistor_vdc2(env, folder, vac_oc, load):
     """VDC2 mean of the whole receiver after trim, as the regulation bench takes it."""
     figures, _ = trim.trim(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder,
                            float(env["SIGNOFF_VDD"]))
-    stop = receiver.regulation_stop(load)
     log = receiver.run(receiver.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                                      receiver.conditions(vac_oc, figures["trim_code"], load, load),
-                                     stop, receiver.RAILS, receiver.write_rails(folder)),
+                                     receiver.regulation_stop(load), receiver.RAILS,
+                                     receiver.write_rails(folder),
+                                     watch=receiver.BOTH_RAILS),
                        folder, "transistors")
     time, vectors = measure.read_table(receiver.rails_table(folder), measure.RAIL_VECTORS)
     means, errors = measure.each_rail_mean(time, vectors, receiver.START, 0.6)
     if "vdc2_mean_v" not in means:
         raise FitError(f"no transistor VDC2 mean: {'; '.join(errors)}")
-    return means["vdc2_mean_v"], measure.run_cost(log, stop)
+    return means["vdc2_mean_v"], measure.run_cost(log, receiver.simulated(log))
 
 
 # COMMANDS

@@ -1,6 +1,7 @@
 * RECEIVER BENCH
 * Conditions come in as parameters: vac_oc, the trim code, load1 and load2 (1 full, 5 light),
-* load1_after and load2_after between t_step and t_back, and t_rst, the release of RST_N.
+* load1_after and load2_after between t_step and t_back, t_rst, the release of RST_N, and the
+* rails' precharge vdc1_pre and vdc2_pre.
 .param c_out=10n
 .param r_full1=20k r_full2=10k
 
@@ -41,8 +42,8 @@ Rrst rst_src rst_n 1k
 Vimon imon 0 1.0
 
 * RAIL PRECHARGE
-* The rails are held at their targets through 0.1 Ohm for the operating point and let go within
-* 10 ps. A plain .ic on the rails made the operating point fail in gmin stepping.
+* The rails are held at vdc1_pre and vdc2_pre through 0.1 Ohm for the operating point and let go
+* within 10 ps. A plain .ic on the rails made the operating point fail in gmin stepping.
 Vprecharge precharge_g 0 pwl(0 1 10p 0)
-Bprecharge1 vdc1 0 I={(v(vdc1)-3.0)*10*v(precharge_g)}
-Bprecharge2 vdc2 0 I={(v(vdc2)-1.2)*10*v(precharge_g)}
+Bprecharge1 vdc1 0 I={(v(vdc1)-vdc1_pre)*10*v(precharge_g)}
+Bprecharge2 vdc2 0 I={(v(vdc2)-vdc2_pre)*10*v(precharge_g)}

@@ -1,0 +1,76 @@
+import shutil
+import subprocess
+
+import pytest
+
+from enkapo import receiver
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def square_deck(watch, stop, delays):
+    """Two square waves at 1.2 V, with periods of 2 and 5 us, and the run_until control."""
+    lines = ["run_until test"]
+    for name, period, delay in zip(("fast", "slow"), (2e-6, 5e-6), delays):
+        lines.append(f"V{name} {name} 0 pulse(0 1.2 {delay:g} 1n 1n {period / 2:g} {period:g})")
+        lines.append(f"R{name} {name} 0 1k")
+    lines += [f".tran 1n {stop:g} 0 20n", ".control", "set num_threads=1",
+              *receiver.run_until(watch, stop), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(tmp_path, text):
+    path = tmp_path / "deck.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert "Error" not in log, log
+    return receiver.simulated(log)
+
+
+# RUN UNTIL WHOLE PERIODS
+
+@needs_ngspice
+def test_run_ends_after_the_slower_signals_second_edge(tmp_path):
+    # slow rises at 1.5, 6.5 and 11.5 us and falls at 4, 9 and 14 us, so from 2 us its second
+    # edge of one direction is the fall at 9 us, and the run ends at the check after it
+    watch = [("v(fast)", 2e-6), ("v(slow)", 2e-6)]
+    end = run_deck(tmp_path, square_deck(watch, 30e-6, (0.2e-6, 1.5e-6)))
+    assert 9e-6 < end <= 9e-6 + receiver.CHECK + 0.1e-6
+
+
+@needs_ngspice
+def test_run_ends_on_the_faster_signal_alone(tmp_path):
+    # fast rises at 2.2 and 4.2 us and falls at 1.2 and 3.2 us after 1 us, so the falls make
+    # the first whole period
+    end = run_deck(tmp_path, square_deck([("v(fast)", 1e-6)], 30e-6, (0.2e-6, 1.5e-6)))
+    assert 3.2e-6 < end <= 3.2e-6 + receiver.CHECK + 0.1e-6
+
+
+@needs_ngspice
+def test_run_without_whole_periods_ends_at_stop(tmp_path):
+    end = run_deck(tmp_path, square_deck([("v(slow)", 2e-6)], 7e-6, (0.2e-6, 1.5e-6)))
+    assert end == pytest.approx(7e-6, rel=1e-3)
+
+
+@needs_ngspice
+def test_run_without_watch_ends_at_stop(tmp_path):
+    assert run_deck(tmp_path, square_deck([], 3e-6, (0.2e-6, 1.5e-6))) == pytest.approx(3e-6)
+
+
+# END OF THE TRANSIENT
+
+def test_simulated_takes_the_last_end_line():
+    assert receiver.simulated("t_end = 1e-06\nmore\nt_end = 1.15e-05\n") == pytest.approx(1.15e-5)
+
+
+def test_simulated_without_an_end_line_fails():
+    with pytest.raises(receiver.BenchError):
+        receiver.simulated("Transient timepoints = 100\n")
+
+
+def test_simulated_with_a_garbled_end_line_fails():
+    with pytest.raises(ValueError):
+        receiver.simulated("t_end = nan-ish\n")
