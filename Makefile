@@ -118,8 +118,9 @@ model: rtl
 	cp build/model/sweep.csv runs/model.csv
 
 # DATASHEET
-# Reads a sign-off run's spec folder, runs/model.csv, runs/long.md and the README, and runs the
-# real-number model for the load-step waveform only. No transistor simulation.
+# Reads a sign-off run's spec folder, runs/model.csv and the README, and runs the real-number
+# model for the load-step waveform only. No transistor simulation. Every transistor figure is
+# the run's, and the run is named by the commit of the clone that holds it and its configuration.
 SIGNOFF_SPEC ?= build/signoff/enkapo/spec
 
 datasheet: rtl

@@ -1,7 +1,8 @@
-"""Datasheet of the Enkapo macro from a sign-off run, the model sweeps and the long runs."""
+"""Datasheet of the Enkapo macro from a sign-off run, the model sweeps and the README."""
 
 import argparse
 import csv
+import json
 import math
 import os
 import re
@@ -31,14 +32,27 @@ class DatasheetError(Exception):
     pass
 
 
+def clone_of(path):
+    """Top folder of the git clone that holds path, or None."""
+    folder = os.path.abspath(path)
+    while True:
+        if os.path.exists(os.path.join(folder, ".git")):
+            return folder
+        parent = os.path.dirname(folder)
+        if parent == folder:
+            return None
+        folder = parent
+
+
 def relative(path):
+    """The path from the top of its clone, else from this repository, never an absolute one."""
     path = os.path.abspath(path)
-    return os.path.relpath(path, ROOT) if path.startswith(ROOT + os.sep) else path
+    return os.path.relpath(path, clone_of(path) or ROOT)
 
 
 def need_file(path, what):
     if not os.path.isfile(path):
-        raise DatasheetError(f"missing input ({what}): {path}")
+        raise DatasheetError(f"missing input ({what}): {relative(path)}")
     return path
 
 
@@ -107,19 +121,20 @@ def first_clause(reason):
 
 def read_values(folder):
     path = need_file(os.path.join(folder, "values.csv"), "the sign-off values")
+    name = relative(path)
     values = {}
     with open(path, newline="") as handle:
         reader = csv.reader(handle)
         header = next(reader, None)
         if header != ["row", "where", "value", "unit", "netlist"]:
-            raise DatasheetError(f"{path}: unexpected header {header}")
+            raise DatasheetError(f"{name}: unexpected header {header}")
         for line, fields in enumerate(reader, 2):
             if len(fields) != 5:
-                raise DatasheetError(f"{path} line {line}: {len(fields)} fields, 5 expected")
+                raise DatasheetError(f"{name} line {line}: {len(fields)} fields, 5 expected")
             row, where, text, unit, netlist = fields
-            value = number(text, f"{path} line {line}")
+            value = number(text, f"{name} line {line}")
             if not math.isfinite(value):
-                raise DatasheetError(f"{path} line {line}: {row} is {text}")
+                raise DatasheetError(f"{name} line {line}: {row} is {text}")
             values.setdefault(row, []).append({"where": where, "value": value, "unit": unit,
                                                "netlist": netlist})
     return values
@@ -128,114 +143,141 @@ def read_values(folder):
 def read_table(folder):
     """Status and worst figure of each row of table.md, keyed by the row's description."""
     path = need_file(os.path.join(folder, "table.md"), "the sign-off table")
+    name = relative(path)
     with open(path) as handle:
         lines = [line.rstrip("\n") for line in handle if line.strip()]
     if not lines or not lines[0].startswith("| Row | Limit | Worst | Unit | Where |"):
-        raise DatasheetError(f"{path}: unexpected header {lines[:1]}")
+        raise DatasheetError(f"{name}: unexpected header {lines[:1]}")
     table = {}
     for line in lines[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 8:
-            raise DatasheetError(f"{path}: cannot read the line {line!r}")
+            raise DatasheetError(f"{name}: cannot read the line {line!r}")
         table[cells[0]] = {"worst": cells[2], "status": cells[7]}
     return table
 
 
-def run_label(folder):
-    """CI and the commit of the clone that holds the folder, else the folder itself."""
+def configuration_of(folder, expected):
+    """The configuration that made the run, checked against the name in its report.json."""
+    report = os.path.join(os.path.dirname(folder), "report.json")
+    if os.path.isfile(report):
+        with open(report) as handle:
+            try:
+                name = json.load(handle).get("name")
+            except (json.JSONDecodeError, AttributeError):
+                raise DatasheetError(f"{relative(report)}: cannot read the run's name") from None
+        stem = os.path.splitext(os.path.basename(expected))[0]
+        if name != stem:
+            raise DatasheetError(f"{relative(report)}: a run of {name}, not of {expected}")
+    return expected
+
+
+def run_label(folder, configuration):
+    """Short and running names of a run: the commit of the clone that holds it, else its path."""
+    top = clone_of(folder)
     environment = {**os.environ, "GIT_OPTIONAL_LOCKS": "0"}
-    commit = subprocess.run(["git", "-C", folder, "rev-parse", "--short", "HEAD"],
+    commit = top and subprocess.run(["git", "-C", top, "rev-parse", "--short", "HEAD"],
+                                    capture_output=True, text=True, env=environment)
+    if not commit or commit.returncode != 0:
+        where = relative(folder)
+        return (f"run in {where}, {configuration}",
+                f"the sign-off run of {configuration} in {where}")
+    status = subprocess.run(["git", "-C", top, "status", "--porcelain", "--untracked-files=no"],
                             capture_output=True, text=True, env=environment)
-    if commit.returncode != 0:
-        return f"CI {relative(folder)}", f"the sign-off folder {relative(folder)}"
-    status = subprocess.run(["git", "-C", folder, "status", "--porcelain", "--untracked-files=no"],
-                            capture_output=True, text=True, env=environment)
-    label = f"CI {commit.stdout.strip()}"
-    if status.returncode != 0 or status.stdout.strip():
-        label += " with local changes"
-    return label, f"the sign-off run in {relative(folder)} ({label})"
+    changes = " with local changes" if status.returncode != 0 or status.stdout.strip() else ""
+    short = commit.stdout.strip()
+    return (f"CI of commit {short}{changes}, {configuration}",
+            f"the CI run of {configuration} on commit {short}{changes}")
+
+
+def point_of(where):
+    """Corner, conditions and mismatch sample of a point as values.csv names it."""
+    words = where.split()
+    if not words or "=" in words[0]:
+        raise DatasheetError(f"cannot read the point {where!r}: no corner")
+    point = {"corner": words[0], "conditions": {}, "sample": 0}
+    rest = words[1:]
+    if len(rest) >= 2 and rest[-2] == "sample":
+        if not rest[-1].isdigit():
+            raise DatasheetError(f"cannot read the point {where!r}: sample {rest[-1]}")
+        point["sample"] = int(rest[-1])
+        rest = rest[:-2]
+    for word in rest:
+        key, equals, value = word.partition("=")
+        if not (key and equals):
+            raise DatasheetError(f"cannot read the point {where!r}: {word}")
+        point["conditions"][key] = number(value, f"the point {where!r}")
+    return point
+
+
+def point_folder(folder, bench, where):
+    """The folder that signoff gives one run of a bench."""
+    return os.path.join(folder, bench, re.sub(r"[^\w.+-]", "_", where))
+
+
+def log_figures(path, what):
+    """Figures that a bench command prints as 'name = value' lines."""
+    figures = {}
+    with open(need_file(path, what)) as handle:
+        for line in handle:
+            match = FIGURE.match(line.strip())
+            if match:
+                figures[match.group(1)] = number(match.group(2), relative(path))
+    return figures
 
 
 def trim_dies(folder, values, row):
     """Bias error before and after trim of every die, from the bias_trim runs of the folder."""
     dies = []
     for entry in values.get(row, []):
-        name = re.sub(r"[ =]", "_", entry["where"])
-        path = need_file(os.path.join(folder, "bias_trim", name, "command.log"),
-                         f"the bias_trim log of {entry['where']}")
-        figures = {}
-        with open(path) as handle:
-            for line in handle:
-                match = FIGURE.match(line.strip())
-                if match:
-                    figures[match.group(1)] = number(match.group(2), path)
+        path = os.path.join(point_folder(folder, "bias_trim", entry["where"]), "command.log")
+        figures = log_figures(path, f"the bias_trim log of {entry['where']}")
         for key in ("bias_error_untrimmed_pct", "bias_error_pct", "trim_code"):
             if key not in figures:
-                raise DatasheetError(f"{path}: no {key}")
+                raise DatasheetError(f"{relative(path)}: no {key}")
         if not math.isclose(figures["bias_error_pct"], entry["value"], rel_tol=1e-3):
-            raise DatasheetError(f"{path}: bias_error_pct {figures['bias_error_pct']} against "
-                                 f"{entry['value']} in values.csv")
-        corner = entry["where"].split()[0]
-        sample = re.search(r"sample (\d+)", entry["where"])
-        dies.append({"corner": corner, "sample": int(sample.group(1)) if sample else 0,
+            raise DatasheetError(f"{relative(path)}: bias_error_pct {figures['bias_error_pct']} "
+                                 f"against {entry['value']} in values.csv")
+        point = point_of(entry["where"])
+        dies.append({"corner": point["corner"], "sample": point["sample"],
                      "before": figures["bias_error_untrimmed_pct"],
                      "after": figures["bias_error_pct"], "code": int(figures["trim_code"])})
     return dies
 
 
-# RUNS OUTSIDE CI
+def loss_point(folder, values, tank_power):
+    """The efficiency point of the run whose tank power the loss table gives, None without one."""
+    wheres = sorted({entry["where"] for row in ("efficiency", "efficiency_typical")
+                     for entry in values.get(row, [])})
+    if not wheres:
+        return None
+    for where in wheres:
+        path = os.path.join(point_folder(folder, "efficiency", where), "command.log")
+        figures = log_figures(path, f"the efficiency log of {where}")
+        if math.isclose(figures.get("tank_power_uw", math.nan), tank_power, abs_tol=0.1):
+            return where
+    raise DatasheetError(f"the loss table of the README is from no efficiency point of "
+                         f"{relative(folder)} (no tank power of {tank_power:g} uW)")
 
-def read_long(path):
-    """Points of runs/long.md: name, bench, corner, conditions, figures and exit status."""
-    points, point = [], None
-    with open(need_file(path, "the record of make long")) as handle:
-        for line in handle:
-            header = re.match(r"^## (\w+):(\w+):(\w+):(\S+)\s*$", line)
-            if header:
-                point = {"name": header.group(1), "bench": header.group(2),
-                         "corner": header.group(3), "at": header.group(4), "figures": None,
-                         "status": None}
-                points.append(point)
-                continue
-            if point is None or not line.startswith("    "):
-                continue
-            text = line.strip()
-            prefix = f"{point['bench']} {point['corner']}"
-            if text.startswith(prefix) and ": " in text and point["figures"] is None:
-                point["figures"] = {}
-                rest = text.split(": ", 1)[1]
-                # a point whose command failed gives its reason in place of figures
-                if rest.startswith("the command of bench"):
-                    point["failure"] = rest
-                    continue
-                for item in rest.split(", "):
-                    key, _, value = item.partition("=")
-                    point["figures"][key] = number(value, f"{path} ({point['name']})")
-            elif text.startswith("exit status"):
-                point["status"] = int(text.split()[-1])
-    if not points:
-        raise DatasheetError(f"{path}: no point")
-    for point in points:
-        if point["figures"] is None or point["status"] is None:
-            raise DatasheetError(f"{path}: point {point['name']} has no figure line or exit status")
-    return points
 
+# MODEL SWEEP AND README
 
 def read_sweep(path):
+    name = relative(path)
     with open(need_file(path, "the model sweep of make model")) as handle:
         lines = [line.strip() for line in handle if line.strip() and not line.startswith("#")]
     if not lines:
-        raise DatasheetError(f"{path}: empty")
+        raise DatasheetError(f"{name}: empty")
     header = lines[0].split(",")
     for column in ("vac_oc_v", "load1_x_full", "load2_x_full", "vdc1_mean_v", "vdc2_mean_v"):
         if column not in header:
-            raise DatasheetError(f"{path}: no column {column}")
+            raise DatasheetError(f"{name}: no column {column}")
     rows = []
     for index, line in enumerate(lines[1:], 2):
         fields = line.split(",")
         if len(fields) != len(header):
-            raise DatasheetError(f"{path}: line {index} has {len(fields)} fields")
-        rows.append({key: number(value, f"{path} line {index}") for key, value in zip(header, fields)})
+            raise DatasheetError(f"{name}: line {index} has {len(fields)} fields")
+        rows.append({key: number(value, f"{name} line {index}") for key, value in zip(header, fields)})
     return rows
 
 
@@ -298,29 +340,21 @@ def run_model(binary, name, **knobs):
     with open(log, "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise DatasheetError(f"the model run {name} failed, see {log}")
+        raise DatasheetError(f"the model run {name} failed, see {relative(log)}")
     figures, trace = {}, []
     for line in result.stdout.splitlines():
         if line.startswith("trace "):
-            trace.append([number(field, log) for field in line.split()[1:]])
+            trace.append([number(field, relative(log)) for field in line.split()[1:]])
             continue
         match = FIGURE.match(line.strip())
         if match:
-            figures[match.group(1)] = number(match.group(2), log)
+            figures[match.group(1)] = number(match.group(2), relative(log))
     if not trace:
-        raise DatasheetError(f"the model run {name} printed no trace, see {log}")
+        raise DatasheetError(f"the model run {name} printed no trace, see {relative(log)}")
     return figures, np.array(trace)
 
 
 # FIGURES OF EACH ROW
-
-def conditions_of(point):
-    conditions = {}
-    for item in point["at"].split(","):
-        key, _, value = item.partition("=")
-        conditions[key] = number(value, f"runs/long.md ({point['name']})")
-    return conditions
-
 
 def worst_of(spec, entries):
     """The entry with the least margin, and that margin in the row's unit."""
@@ -355,13 +389,14 @@ def where_text(where):
 
 
 def results(rows, sources, pending):
+    """One line of the results table a row, from the first source that has its figures."""
     lines = []
     for spec in rows:
         entries, run = None, None
-        for label, lookup in sources:
+        for lookup in sources:
             found = lookup(spec)
-            if found:
-                entries, run = found, label
+            if found and found[1]:
+                run, entries = found
                 break
         notes = []
         if spec.get("stretch"):
@@ -377,9 +412,6 @@ def results(rows, sources, pending):
             if margin >= 0:
                 margin_text = "+" + margin_text
             run_text = f"{run}, {netlist}"
-            if run == "make long":
-                notes.append(f"{len(entries)} point{'s' if len(entries) > 1 else ''}, "
-                             "no mismatch")
         else:
             status, figure, where, margin_text, run_text = "not run", "not run", "", "", ""
         key = f"{spec['configuration']}:spec:{spec['name']}"
@@ -403,6 +435,15 @@ def band(axis, low, high):
         axis.axhline(level, color="grey", linestyle="--", linewidth=0.8)
 
 
+def legend_of(axes):
+    """Handles and labels of every axis, each label once."""
+    legend = {}
+    for axis in axes:
+        for handle, label in zip(*axis.get_legend_handles_labels()):
+            legend.setdefault(label, handle)
+    return list(legend.values()), list(legend)
+
+
 def save(figure, path, title, bottom=0.0):
     figure.suptitle(title, fontsize=9)
     figure.tight_layout(rect=(0, bottom, 1, 1))
@@ -423,11 +464,7 @@ def plot_coupling(path, sweep, points, title):
         band(axis, low, high)
         style(axis, "", f"{rail.upper()} mean (V)")
     axes[1].set_xlabel("open-circuit tank amplitude (V)")
-    legend = {}
-    for axis in axes:
-        for handle, label in zip(*axis.get_legend_handles_labels()):
-            legend.setdefault(label, handle)
-    figure.legend(list(legend.values()), list(legend), fontsize=6.5, ncol=2, loc="lower center")
+    figure.legend(*legend_of(axes), fontsize=6.5, ncol=2, loc="lower center")
     save(figure, path, title, bottom=0.13)
 
 
@@ -455,22 +492,21 @@ def plot_loads(path, sweep, centre, points, title):
             axis.minorticks_off()
             style(axis, "", f"{rail.upper()} mean (V)" if column == 0 else "")
         axes[1][column].set_xlabel(("VDC1" if column == 0 else "VDC2") + " load current (x full)")
-    figure.legend(*axes[0][0].get_legend_handles_labels(), fontsize=6.5, ncol=2,
-                  loc="lower center")
+    figure.legend(*legend_of(axes.flat), fontsize=6.5, ncol=2, loc="lower center")
     save(figure, path, title, bottom=0.13)
 
 
 def plot_efficiency(path, points, limits, title):
     figure, axis = plt.subplots(figsize=(6.4, 3.2))
-    for label, vac, value in points:
-        axis.plot([vac], [value], "o", color="tab:red", label=label)
+    for label, look, temperature, value in points:
+        axis.plot([temperature], [value], linestyle="none", label=label, **look)
     for value, text in limits:
         axis.axhline(value, color="grey", linestyle="--", linewidth=0.8)
-        axis.annotate(text, (3.0, value), fontsize=7, va="bottom")
-    axis.set_xlim(2.9, 4.6)
+        axis.annotate(text, (-28, value), fontsize=7, va="bottom")
+    axis.set_xlim(-30, 95)
     axis.set_ylim(0, 100)
-    style(axis, "open-circuit tank amplitude (V)", "efficiency (%)")
-    axis.legend(fontsize=7, loc="lower right")
+    style(axis, "temperature (C)", "efficiency (%)")
+    axis.legend(*legend_of([axis]), fontsize=7, loc="lower right")
     save(figure, path, title)
 
 
@@ -543,7 +579,6 @@ def build(args):
         os.path.dirname(os.path.dirname(signoff)), "bias_core", "spec")
     out = os.path.abspath(args.out)
     sweep_path = os.path.abspath(args.sweep)
-    long_path = os.path.join(ROOT, "runs", "long.md")
     layout = need_file(os.path.join(ROOT, "doc", "bias_core_layout.png"), "the layout view")
     fit = os.path.join(ROOT, "build", "model", "enkapo_fit.svh")
     fit = fit if os.path.isfile(fit) else None
@@ -553,16 +588,20 @@ def build(args):
     pending = read_pending()
     values = read_values(signoff)
     table = read_table(signoff)
-    ci, ci_words = run_label(signoff)
+    ci, ci_words = run_label(signoff, configuration_of(signoff, "signoff/enkapo.toml"))
     drawn_values, drawn_label, drawn_words = {}, None, None
     if os.path.isdir(drawn_folder):
         drawn_values = read_values(drawn_folder)
         read_table(drawn_folder)
-        drawn_label, drawn_words = run_label(drawn_folder)
-    long_points = read_long(long_path)
+        drawn_label, drawn_words = run_label(
+            drawn_folder, configuration_of(drawn_folder, "signoff/bias_core.toml"))
     sweep = read_sweep(sweep_path)
     pin_header, pins = readme_table("Pins")
     loss_header, losses = readme_table("Where the power goes")
+    tank = next((row for row in losses if row[0] == "tank power"), None)
+    if tank is None:
+        raise DatasheetError("the loss table of the README has no tank power")
+    loss_where = loss_point(signoff, values, number(tank[1], "the README's loss table"))
     dies = trim_dies(signoff, values, "bias_error")
     drawn_dies = trim_dies(drawn_folder, drawn_values, "bias_error_drawn") if drawn_values else []
 
@@ -591,87 +630,92 @@ def build(args):
     # SOURCES OF EACH ROW
     def from_ci(spec):
         if spec["configuration"] == "bias_core":
-            return drawn_values.get(spec["name"])
-        return values.get(spec["name"])
-
-    def from_long(spec):
-        bench, figure = spec["figure"].split(".", 1)
-        found = []
-        for point in long_points:
-            if point["bench"] == bench and figure in point["figures"]:
-                found.append({"where": f"{point['corner']} {point['at']}",
-                              "value": point["figures"][figure], "netlist": "schematic"})
-        return found
+            return drawn_label, drawn_values.get(spec["name"])
+        return ci, values.get(spec["name"])
 
     def from_model(spec):
         if spec["figure"] == "model_fit.model_vdc2_mean_v" and fit and "vdc2_mean_v" in centre:
-            return [{"where": "typical vac_oc=3.6,load=1", "value": centre["vdc2_mean_v"],
-                     "netlist": "model"}]
+            return "make datasheet", [{"where": "typical vac_oc=3.6 load=1",
+                                       "value": centre["vdc2_mean_v"], "netlist": "model"}]
         return None
 
-    sources = [(ci, from_ci), ("make long", from_long), ("make datasheet", from_model)]
-    result_rows = results(rows, sources, pending)
-    for row in result_rows:
-        if row[6].startswith(ci) and row[0] == "bias_error_drawn" and drawn_label:
-            row[6] = row[6].replace(ci, drawn_label, 1)
+    result_rows = results(rows, [from_ci, from_model], pending)
 
     # TRANSISTOR POINTS ON THE MODEL PLOTS
-    coupling_points, load_points, efficiency_points = [], [], []
+    coupling_points, load_points = [], []
     typical_ci = {rail: values[f"typical_{rail}"][0]["value"] for rail in ("vdc1", "vdc2")
                   if f"typical_{rail}" in values}
     if typical_ci:
         look = {"marker": "D", "color": "tab:red"}
-        coupling_points.append((f"transistors, typical, full loads ({ci})", look, 3.6, typical_ci))
-        load_points.append((f"transistors, typical, full loads ({ci})", look, 1.0, typical_ci))
+        coupling_points.append(("transistors, typical bench, full loads", look, 3.6, typical_ci))
+        load_points.append(("transistors, typical bench, full loads", look, 1.0, typical_ci))
     markers = {"typical": ("^", "tab:orange"), "slow_cold": ("v", "tab:purple"),
                "fast_hot": ("s", "tab:brown")}
-    for point in long_points:
-        conditions = conditions_of(point)
-        if point["bench"] == "regulation":
-            rails = {rail: point["figures"][f"{rail}_mean_v"] for rail in ("vdc1", "vdc2")
-                     if f"{rail}_mean_v" in point["figures"]}
-            load = conditions.get("load", 1.0)
-            loads = {1.0: "full loads", 5.0: "light loads"}.get(load, f"loads at {1 / load:g} x full")
+    regulation_points = {}
+    for rail in ("vdc1", "vdc2"):
+        for entry in values.get(f"{rail}_mean", []):
+            regulation_points.setdefault(entry["where"], {})[rail] = entry["value"]
+    for where, rails in regulation_points.items():
+        point = point_of(where)
+        vac, load = point["conditions"].get("vac_oc"), point["conditions"].get("load", 1.0)
+        if vac is None:
+            raise DatasheetError(f"regulation point {where!r} has no vac_oc")
+        loads = {1.0: "full loads", 5.0: "light loads"}.get(load, f"loads at {1 / load:g} x full")
+        marker, color = markers.get(point["corner"], ("o", "black"))
+        look = {"marker": marker, "color": color, "markersize": 4}
+        if load != 1.0:
+            look["markerfacecolor"] = "none"
+        label = f"transistors, {point['corner']}, {loads}"
+        coupling_points.append((label, look, vac, rails))
+        if math.isclose(vac, 3.6):
+            load_points.append((label, look, 1 / load, rails))
+
+    # Corners share the temperatures of the efficiency row, so each is drawn 2 C apart to keep
+    # its points apart.
+    spread = {"slow_cold": -2.0, "typical": 0.0, "fast_hot": 2.0}
+    efficiency_points = {}
+    for row in ("efficiency", "efficiency_typical"):
+        for entry in values.get(row, []):
+            point = point_of(entry["where"])
+            corner = corners.get(point["corner"], {})
+            temperature = point["conditions"].get("temp", corner.get("temp"))
+            if temperature is None:
+                raise DatasheetError(f"efficiency point {entry['where']!r} has no temperature")
             marker, color = markers.get(point["corner"], ("o", "black"))
-            look = {"marker": marker, "color": color}
-            if load != 1.0:
-                look["markerfacecolor"] = "none"
-            label = f"transistors, {point['corner']}, {loads} (make long)"
-            coupling_points.append((label, look, conditions["vac_oc"], rails))
-            if math.isclose(conditions["vac_oc"], 3.6):
-                load_points.append((label, look, 1 / load, rails))
-        if point["bench"] == "efficiency" and "efficiency_pct" in point["figures"]:
-            efficiency_points.append((f"transistors, {where_text(point['corner'] + ' ' + point['at'])}"
-                                      " (make long)", conditions["vac_oc"],
-                                      point["figures"]["efficiency_pct"]))
+            efficiency_points[entry["where"]] = (
+                f"transistors, {point['corner']}", {"marker": marker, "color": color},
+                temperature + spread.get(point["corner"], 0.0), entry["value"])
+    efficiency_points = list(efficiency_points.values())
 
     # PLOTS
     os.makedirs(out, exist_ok=True)
     names = {key: f"datasheet_{key}.png" for key in ("coupling", "loads", "efficiency", "load_step",
                                                      "trim")}
     plot_coupling(os.path.join(out, names["coupling"]), sweep, coupling_points,
-                  "Rail means against coupling: make model, make long and " + ci)
+                  f"Rail means against coupling\nmake model and {ci}")
     plot_loads(os.path.join(out, names["loads"]), sweep, centre if fit else None, load_points,
-               "Rail means against each load at 3.6 V: make model, make long and " + ci)
+               f"Rail means against each load at 3.6 V\nmake model, make datasheet and {ci}")
     if efficiency_points:
         limits = [(spec["min"], f"{spec['name']}, at least {spec['min']:g} %") for spec in rows
                   if spec["figure"] == "efficiency.efficiency_pct" and "min" in spec]
         plot_efficiency(os.path.join(out, names["efficiency"]), efficiency_points, limits,
-                        "Efficiency against coupling: transistor points of make long")
+                        f"Efficiency at 3.6 V and full loads against temperature\n{ci}")
     plot_load_step(os.path.join(out, names["load_step"]), traces,
                    f"VDC2 through a load step light to full at {LOAD_STEP_NS * 1e-3:g} us: "
                    + model_run)
-    trim_runs = ci + (f" and {drawn_label}" if drawn_dies and drawn_label != ci else "")
+    trim_labels = [ci] + ([drawn_label] if drawn_dies else [])
+    trim_runs = " and ".join(trim_labels)
     plot_trim(os.path.join(out, names["trim"]), dies, drawn_dies,
-              f"Bias error before and after trim at 27 C: {trim_runs}")
+              "Bias error before and after trim at 27 C\n" + "\n".join(trim_labels))
 
     # TEXT
-    inputs = [relative(os.path.join(signoff, "values.csv")), relative(os.path.join(signoff, "table.md"))]
+    inputs = [f"{relative(os.path.join(signoff, name))} ({ci})"
+              for name in ("values.csv", "table.md")]
     if drawn_values:
-        inputs += [relative(os.path.join(drawn_folder, "values.csv"))]
+        inputs += [f"{relative(os.path.join(drawn_folder, 'values.csv'))} ({drawn_label})"]
     inputs += ["signoff/enkapo.toml", "signoff/enkapo.limits.toml", "signoff/bias_core.toml",
-               "signoff/pending", relative(sweep_path), "runs/long.md", "README.md",
-               "model/enkapo.sv"] + ([relative(fit)] if fit else [])
+               "signoff/pending", relative(sweep_path), "README.md", "model/enkapo.sv"]
+    inputs += [relative(fit)] if fit else []
     text = [".. Generated by doc/datasheet.py (make datasheet), do not edit. Inputs:"]
     text += [f"   {name}" for name in inputs]
     text += ["", "Enkapo datasheet", "================", ""]
@@ -684,12 +728,11 @@ def build(args):
         "charge, and every switch edge comes from a comparator through a gated driver. The bias "
         "current of the comparators has a 5-bit production trim.",
         "",
-        f"This datasheet is generated by doc/datasheet.py. The transistor figures come from "
-        f"{ci_words}"
-        + (f", the drawn core's own figures from {drawn_words}" if drawn_words else "")
-        + ", and the whole-receiver figures that CI does not run from make long (one run a point, "
-        "without mismatch). The model figures come from make model and from the model runs of "
-        "make datasheet. Each figure and plot names its run.",
+        f"This datasheet is generated by doc/datasheet.py. The transistor figures, the whole "
+        f"receiver's included, come from {ci_words}"
+        + (f", and the drawn core's own figures from {drawn_words}" if drawn_words else "")
+        + ". The model figures come from make model and from the model runs of make datasheet. "
+        "Each figure and plot names its run.",
         "",
     ]
 
@@ -729,9 +772,9 @@ def build(args):
         f"The table holds every row of the sign-off, {len(result_rows)} in all: {met} met, "
         f"{missed} missed and {not_run} not run. The worst figure is the one with the least "
         "margin over every corner, condition and mismatch sample of its run, and a negative "
-        "margin is a miss. A row that the CI run did not measure takes its figure from make long "
-        "or from the model where one of them has it. Pending rows carry the first clause of "
-        "their reason.",
+        "margin is a miss. A row without a figure in the run is marked not run, except the model's "
+        "own row, which make datasheet measures when the fit of make model is present. Pending "
+        "rows carry the first clause of their reason.",
         "",
     ]
     text += rst_table(["Row", "Limit", "Worst", "Where", "Margin", "Status", "Run", "Notes"],
@@ -741,18 +784,36 @@ def build(args):
     text += section("Regulation")
     model_centre = (f"{centre['vdc2_mean_v']:.4f} V" if "vdc2_mean_v" in centre else
                     "no whole period")
-    typical_text = (f"{typical_ci['vdc2']:.4f} V from the transistors ({ci}, typical testbench)"
-                    if "vdc2" in typical_ci else "no transistor figure in the CI run")
+    centre_points = []
+    for where, rails in regulation_points.items():
+        point = point_of(where)
+        conditions = point["conditions"]
+        if ("vdc2" in rails and point["corner"] == "typical" and conditions.get("load", 1.0) == 1.0
+                and math.isclose(conditions["vac_oc"], 3.6)):
+            centre_points.append(rails["vdc2"])
+    transistors = []
+    if "vdc2" in typical_ci:
+        transistors.append(f"{typical_ci['vdc2']:.4f} V from the typical testbench")
+    if centre_points:
+        transistors.append(f"{min(centre_points):.4f} to {max(centre_points):.4f} V from the "
+                           f"regulation testbench over {len(centre_points)} "
+                           f"run{'s' if len(centre_points) > 1 else ''} at typical")
+    transistor_text = (f"against {' and '.join(transistors)} ({ci})" if transistors else
+                       f"and {ci} has no transistor figure there")
     text += [
         "The model is fitted at typical from block simulations and swept over the coupling and "
-        "over each load alone (make model). Transistor points are placed where a run has them. "
-        "The points of make long at slow_cold and fast_hot are at other corners and loads than "
-        "the model line, so they show the spread rather than the model's error.",
+        "over each load alone (make model). The transistor points are the regulation testbench "
+        "at every corner, coupling, load and mismatch sample of the run. Those at slow_cold and "
+        "fast_hot and at light loads lie off the model line, so they show the spread rather "
+        "than the model's error.",
         "",
         f"At 3.6 V and full loads the model's VDC2 mean is {model_centre} ({model_run}), "
-        f"against {typical_text}.",
+        f"{transistor_text}.",
         "",
     ]
+    if not regulation_points:
+        text += ["The run has no figure of the regulation testbench, so the plots hold no "
+                 "point of it.", ""]
     missing = [f"{row['vac_oc_v']:g}" for row in sweep
                if row["load1_x_full"] == 1 and row["load2_x_full"] == 1
                and not math.isfinite(row["vdc1_mean_v"])]
@@ -761,63 +822,71 @@ def build(args):
         text += [f"The model has no whole VDC1 regulation period at {listed} V, so no VDC1 mean "
                  "is plotted there.", ""]
     text += image(names["coupling"], "VDC1 and VDC2 means against the open-circuit tank amplitude "
-                  f"(model from make model, transistors from make long and {ci}).")
+                  f"(model from make model, transistors from {ci}).")
     text += image(names["loads"], "VDC1 and VDC2 means at 3.6 V against the VDC1 load and the "
                   f"VDC2 load, the other at full load (model from make model and make datasheet, "
-                  f"transistors from make long and {ci}).")
+                  f"transistors from {ci}). Light loads are light on both rails.")
 
     # LOAD STEP
     text += section("Load step")
     step_rows = []
     for vac, trace in traces.items():
         window = trace[trace[:, 0] >= LOAD_STEP_NS - 4000]
-        step_rows.append([f"{vac:.1f}", f"{(window[:, 2].max() - window[:, 2].min()) * 1e3:.1f}"])
-    for row, vac in zip(step_rows, traces):
-        ripple = [point["figures"]["vdc2_ripple_mv"] for point in long_points
-                  if point["bench"] == "load_step_vdc2" and "vdc2_ripple_mv" in point["figures"]
-                  and math.isclose(conditions_of(point).get("vac_oc", -1), vac)]
-        row.append(f"{ripple[0]:.1f}" if ripple else "not run")
+        row = [f"{vac:.1f}", f"{(window[:, 2].max() - window[:, 2].min()) * 1e3:.1f}"]
+        ripples = []
+        for entry in values.get("vdc2_ripple", []):
+            point = point_of(entry["where"])
+            if math.isclose(point["conditions"].get("vac_oc", -1), vac):
+                ripples.append((entry["value"], point["corner"]))
+        typical = [value for value, corner in ripples if corner == "typical"]
+        row.append(f"{max(typical):.1f}" if typical else "not run")
+        worst = max(ripples, default=None)
+        row.append(f"{worst[0]:.1f} ({worst[1]})" if worst else "not run")
+        step_rows.append(row)
     text += [
         f"The model runs with the VDC2 load at light load until {LOAD_STEP_NS * 1e-3:g} us and "
         "at full load after it, VDC1 at full load. The transistor testbench steps light to full "
         "and back with 1 ns edges, so its peak-to-peak spans both steps, while the model's spans "
         f"the 4 us before its single step and the {(LOAD_STEP_STOP_NS - LOAD_STEP_NS) * 1e-3:g} "
-        "us after it.",
+        f"us after it. The transistor columns give the largest peak-to-peak of the run ({ci}) "
+        "at typical and over every corner.",
         "",
     ]
     text += rst_table(["Coupling (V)", f"Model, VDC2 peak-to-peak (mV, {model_run})",
-                       "Transistors, VDC2 peak-to-peak (mV, make long, typical)"], step_rows)
+                       "Transistors at typical (mV)", "Transistors, worst corner (mV)"],
+                      step_rows)
     text += image(names["load_step"], f"VDC2 through the load step ({model_run}).")
 
     # EFFICIENCY
     text += section("Efficiency and losses")
     text += [
-        "The model has no loss model, so efficiency comes from the transistors alone, and only "
-        "make long has run the efficiency testbench. The plot shows every point that exists.",
+        "The model has no loss model, so efficiency comes from the transistors alone. The "
+        "efficiency testbench runs at 3.6 V and full loads, at -20 C and 85 C at every corner "
+        "and at 27 C at typical.",
         "",
     ]
     if efficiency_points:
-        text += image(names["efficiency"], "Efficiency against the open-circuit tank amplitude "
-                      "(transistors, make long), with the limits of the efficiency rows.")
+        text += image(names["efficiency"], "Efficiency against temperature at 3.6 V and full "
+                      f"loads (transistors, {ci}), with the limits of the efficiency rows. The "
+                      "corners are drawn 2 C apart at each temperature.")
     else:
         if os.path.exists(os.path.join(out, names["efficiency"])):
             os.remove(os.path.join(out, names["efficiency"]))
-        text += ["No run gives an efficiency figure, so no plot is made.", ""]
-    efficiency = next((point for point in long_points if point["bench"] == "efficiency"), None)
-    if efficiency is None:
-        raise DatasheetError("runs/long.md has no efficiency point for the loss table")
-    tank = next((row for row in losses if row[0] == "tank power"), None)
-    if tank is None or not math.isclose(number(tank[1], "README loss table"),
-                                        efficiency["figures"]["tank_power_uw"], abs_tol=0.1):
-        raise DatasheetError("the loss table of the README is not from the efficiency run of "
-                             "runs/long.md (tank power differs)")
-    text += [
-        f"The loss table comes from the efficiency testbench of make long at "
-        f"{efficiency['corner']}, {efficiency['at'].replace(',', ', ')} (transistors), as the "
-        "project overview gives it under Where the power goes. Every part is a mean over the "
-        "same whole VDC1 period.",
-        "",
-    ]
+        text += ["The run gives no efficiency figure, so no plot is made.", ""]
+    if loss_where:
+        text += [
+            f"The loss table comes from the efficiency testbench at {where_text(loss_where)} "
+            f"({ci}), as the project overview gives it under Where the power goes. Every part is "
+            "a mean over the same whole VDC1 period.",
+            "",
+        ]
+    else:
+        text += [
+            "The run has no efficiency point, so the loss table is printed as the project "
+            "overview gives it under Where the power goes, without a check against the run. "
+            "Every part is a mean over the same whole VDC1 period.",
+            "",
+        ]
     text += rst_table(["Part", "Power (uW)"], losses, [70, 30])
 
     # TRIM

@@ -151,6 +151,25 @@ def run(text, folder, name):
     link = os.path.join(folder, os.path.basename(CONTROLLER))
     if not os.path.lexists(link):
         os.symlink(os.path.join(ROOT, CONTROLLER), link)
+    used = name
+    log = simulate(text, folder, used)
+    # KLU finds the extracted bias core's matrix singular in gmin stepping at slow_cold, where
+    # Sparse's pivoting finds the operating point, so such a run is made again with Sparse.
+    if OPERATING_POINT_FAILED in log and KLU in text:
+        print(f"# {name}: no operating point with KLU, run again with Sparse")
+        used = f"{name}_sparse"
+        log = simulate(text.replace(KLU, ".option "), folder, used)
+    # a controller that failed to load shows only as a warning on its port counts
+    if "Error" in log or "error:" in log or "mismatched" in log:
+        raise BenchError(f"ngspice failed, see {os.path.join(folder, used + '.log')}")
+    return log
+
+
+KLU = ".option klu "
+OPERATING_POINT_FAILED = "The operating point could not be simulated successfully"
+
+
+def simulate(text, folder, name):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -158,9 +177,8 @@ def run(text, folder, name):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    # a controller that failed to load shows only as a warning on its port counts
-    if result.returncode != 0 or "Error" in log or "error:" in log or "mismatched" in log:
-        raise BenchError(f"ngspice failed, see {os.path.join(folder, name + '.log')}")
+    if result.returncode != 0:
+        log += f"\nError: ngspice exited with {result.returncode}\n"
     return log
 
 

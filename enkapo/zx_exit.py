@@ -8,8 +8,9 @@ import numpy as np
 from enkapo import measure, netlist, receiver, trim
 
 # Both rails start above their comparators' upper trip points (at most 3.042 V and 1.214 V over
-# the corners of the ppfm_comp bench), so S3 passes to 0X at the first falling pol edge after an
-# MN window. The full loads then pull VDC2 to its lower trip within about 1.5 us.
+# the corners of the ppfm_comp bench). VDC2 sags below its trip during the first ring-up, and S3
+# passes to 0X once MN has lifted it back, after 1.1 to 1.9 us. The full load of VDC1 then brings
+# reg1's request 1 to 2 us later.
 VDC1_PRE = 3.06
 VDC2_PRE = 1.225
 PERIOD = 1 / 6.78e6
@@ -70,12 +71,19 @@ def exit_figures(time, vectors):
     if leave - entry < REST:
         raise receiver.BenchError(f"the longest stay in 0X lasted {(leave - entry) * 1e9:.0f} ns, "
                                   "too short for the tank to come to rest")
+    asking = [name for name in ("reg1", "reg2") if np.interp(leave, time, vectors[name]) > LEVEL]
+    print(f"# 0X from {entry * 1e6:.3f} to {leave * 1e6:.3f} us, left on the request of "
+          + (" and ".join(asking) or "neither rail"))
 
     # POL IN THE FIRST RING-UP
     # FW closes again at the next dwell or 0X, and pol rests with it, so the window ends there.
     again = entries[entries > leave]
     end = min(leave + RING_UP, time[-1], *again[:1])
     edges = measure.crossings(time, vectors["pol"], LEVEL)
+    # FW leaves AC a few mV off VDC2 through 0X, so pol may already be high when FW opens. The
+    # first swing then makes no rising edge, and the exit stands in for it.
+    if np.interp(leave, time, vectors["pol"]) > LEVEL:
+        edges = np.concatenate(([leave], edges))
     missing, periods = missing_periods(edges, leave, end)
     if periods == 0:
         raise receiver.BenchError(f"only {(end - leave) * 1e9:.0f} ns from the exit to the end "

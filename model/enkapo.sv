@@ -301,14 +301,18 @@ module enkapo (
     $display("coupling_k = %.6f", coupling);
     index = period_edges(0);
     if (index < 0) $display("no whole regulation period of VDC1 after %.0f ns", settle_ns);
-    else
+    else begin
       $display("vdc1_mean_v = %.6f", (last_area[index] - first_area[index])
                / ((last_time[index] - first_time[index]) * 1e-9));
+      $display("vdc1_first_period_end_ns = %.1f", second_time[index]);
+    end
     index = period_edges(1);
     if (index < 0) $display("no whole regulation period of VDC2 after %.0f ns", settle_ns);
-    else
+    else begin
       $display("vdc2_mean_v = %.6f", (last_area[index] - first_area[index])
                / ((last_time[index] - first_time[index]) * 1e-9));
+      $display("vdc2_first_period_end_ns = %.1f", second_time[index]);
+    end
     $display("vdc1_ripple_mv = %.3f", (high1 - low1) * 1e3);
     $display("vdc2_ripple_mv = %.3f", (high2 - low2) * 1e3);
     $display("tank_peak_v = %.4f", tank_peak);
