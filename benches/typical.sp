@@ -5,7 +5,7 @@ Enkapo whole receiver at 27 C, 3.6 V coupling, full loads
 .include $ROOT/benches/include/coil.sp
 .include $ROOT/benches/include/receiver.sp
 .include $ROOT/netlist/enkapo.sp
-.option klu rshunt=1e12 xtrtol=7 noopiter
+.option klu rshunt=1e12 xtrtol=7 noopiter chgtol=1e-16
 .tran 1n 13u 0 0.2n
 .control
 set num_threads=1
@@ -33,10 +33,14 @@ while watching > 0
     if time[points-1] > 1.275e-05
       let watching = 0
     else
-      let t_next = t_next + 5e-07
-      delete all
-      stop when time > $&t_next
-      resume
+      if time[points-1] < t_next
+        let watching = 0
+      else
+        let t_next = t_next + 5e-07
+        delete all
+        stop when time > $&t_next
+        resume
+      end
     end
   end
 end

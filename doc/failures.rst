@@ -157,4 +157,6 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - pol_silent
      - At fast_hot pol_comp still switched with its bias input cut, biased by leakage at 85 C, so the controller never fell back and the bench, which required a fallback, stopped without a figure.
      - The bench judges the rails and the stress whether or not the fallback acts, and prints pol's edges a microsecond after the release and the time to the fallback where there is one.
-
+   * - whole receiver
+     - With ``.option klu`` every operating point at slow_cold failed: dynamic and true gmin stepping, source stepping and the transient operating point all stopped on a singular matrix at an internal node of an rppd unit of the extracted bias core. Sparse finds the same operating point by dynamic gmin stepping. KLU costs 0.83 to 0.89 of Sparse's CPU in the transient, so it is worth keeping where it starts.
+     - A whole-receiver run whose operating point fails with KLU is made again with Sparse, and its log says so.

@@ -86,7 +86,9 @@ class StepControl:
                                                f", chgtol={self.chgtol:g}")
 
 
-STEP = StepControl(0.2e-9)
+# A step that lands inside a comparator's regenerative edge, whose charge of a few fC is under
+# the default chgtol of 1e-14 C, stopped runs with 'timestep too small' even under the 0.2 ns cap.
+STEP = StepControl(0.2e-9, 1e-16)
 CHECK = 0.5e-6  # interval between checks for whole periods
 
 
@@ -116,10 +118,15 @@ def run_until(watch, stop):
         f"    if time[points-1] > {stop - CHECK / 2:.9g}",
         "      let watching = 0",
         "    else",
-        f"      let t_next = t_next + {CHECK:.9g}",
-        "      delete all",
-        "      stop when time > $&t_next",
-        "      resume",
+        # a transient that stopped short of its pause was aborted, and resume would restart it
+        "      if time[points-1] < t_next",
+        "        let watching = 0",
+        "      else",
+        f"        let t_next = t_next + {CHECK:.9g}",
+        "        delete all",
+        "        stop when time > $&t_next",
+        "        resume",
+        "      end",
         "    end",
         "  end",
         "end",
@@ -162,6 +169,12 @@ def run(text, folder, name):
     # a controller that failed to load shows only as a warning on its port counts
     if "Error" in log or "error:" in log or "mismatched" in log:
         raise BenchError(f"ngspice failed, see {os.path.join(folder, used + '.log')}")
+    stops = [line.strip() for line in log.splitlines() if any(
+        sign in line for sign in ("Timestep too small", "simulation aborted",
+                                  "Too many iterations without convergence"))]
+    if stops:
+        raise BenchError(f"the transient stopped: {stops[0]}; see "
+                         f"{os.path.join(folder, used + '.log')}")
     return log
 
 
