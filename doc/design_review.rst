@@ -109,9 +109,9 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - ``adiode_p_arm`` (row ``arm_charge``, 20 mismatch samples at each corner).
    * - D4
      - With a time-step cap above 0.2 ns the whole receiver stops with 'timestep too small' at regenerative transitions, and nodes such as VMIN, the driver stacks and the level_up set node floated or were driven past their rails.
-     - blocks the run cost, so the whole-receiver rows stay outside CI
-     - VMIN, adiode_n's input well, the driver stacks, level_up's set node and adiode_p's p1 have defined states since commit b46a590. The run cost is still over its budget.
-     - ``whole_receiver_speed`` in ``signoff/pending`` holds the three recorded attempts.
+     - blocks the run cost, so the regulation rows stay outside CI
+     - VMIN, adiode_n's input well, the driver stacks, level_up's set node and adiode_p's p1 have defined states since commit b46a590. The decks now use KLU and run only until each rail they judge has a whole period. Caps of 0.5 and 1 ns with chgtol=1e-16 ran at three corners but moved the stress by 19 to 56 mV and VDC1 by up to 8.5 mV against the 0.2 ns cap, so the cap stays at 0.2 ns. The run cost is still over its budget.
+     - ``whole_receiver_speed`` in ``signoff/pending`` holds the recorded attempts, and ``make stepcap`` (``runs/stepcap.md``) the cap comparison.
    * - D5
      - At slow_cold, 3.0 V and full loads reg1 asks for the whole 13 us run and VDC1 sinks from 2.96 V to 2.88 V (2.877 V from 10 to 12 us), because the S2 bursts that follow each S3 stretch cannot carry VDC1's load there. The run's operating point had first failed with the trimmed code 30.
      - blocks vdc1_mean at slow_cold
@@ -167,4 +167,24 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - loses margin
      - Not fixed. XSH holds VMIN through about 2 MOhm only.
      - Seen in a load-step run at typical, 3.0 V (doc/failures.rst). No row judges VMIN yet (pending note vmin_selector).
+   * - D16
+     - A 30 us regulation run at typical stopped with 'timestep too small' at the falling pol edge after a 0X exit: FW opened in 6 ns at 8.320 us, VMIN and GN rose to 0.17 V, and the tank rang up from rest with AC swinging 0.1 V around VDC2. Under the plain 0.2 ns cap the regulation run at typical, 3.6 V and full loads also stopped at 4.74 us in MN's isolbox, twice on the same deck, after an earlier run of the same netlist had passed.
+     - blocks every whole-receiver row
+     - The whole-receiver decks add chgtol=1e-16 to the 0.2 ns cap, so the truncation error sees the few fC of a regenerative edge. The deck that stopped at 4.74 us then ran to its end. A bench whose transient stops fails, and names the stop.
+     - ``zx_exit`` starts in 0X with the rails above their trip points and leaves it on a request, at 3.0 and 4.5 V at every corner (rows ``zx_exit_pol`` and ``zx_exit_stress``).
+   * - D17
+     - The efficiency and load-step benches ran at trim code 15 at every corner, while the trim picks code 2 at fast_hot and 30 at slow_cold, so their bias currents were up to 30 % off the trimmed ones.
+     - blocks vdc2_ripple, vdc2_cross, efficiency and overhead_power
+     - Every whole-receiver bench that holds a row of the specification runs the production trim search for its corner and die first, and prints the code it used.
+     - ``load_step_vdc2``, ``load_step_vdc1`` and ``efficiency`` in the sign-off (figure ``trim_code``).
+   * - D18
+     - At slow_cold VDC1 starves at 3.6 V as well as at 3.0 V. With full loads reg1 asks for the whole of a 12 us regulation run under each of three step controls (VDC2 1.198 to 1.199 V), and the efficiency run at 3.6 V and -20 C had no whole VDC1 period in 13 us.
+     - blocks vdc1_mean and efficiency at slow_cold
+     - Not fixed. The S2 bursts after each S3 stretch cannot carry VDC1's load at slow_cold.
+     - ``efficiency`` in the sign-off at slow_cold (-20 and 85 C), and ``make stepcap`` (``runs/stepcap.md``).
+   * - D19
+     - In the first ring-up after the reset, AC's trough barely passes GND (-26 mV at typical, 3.6 V, full loads), and MN closes about 4 ns later as AC turns back up. The window does not release at the off threshold, because AC never went below it, so MN conducts backwards from VDC2 to GND for about 16 ns and VDC2 and VDC1 drop 22.5 mV in 20 ns. Every later MN window, the ring-ups after 0X included, drops VDC2 by 4.2 mV in 20 ns at most.
+     - loses charge at start-up
+     - Not fixed. adiode_n's window latch needs a release for a window that opened on a trough shallower than its off threshold.
+     - Read from the rails, AC and the gates of the efficiency run at typical, 3.6 V, full loads (largest VDC2 drop in any 20 ns window). No row judges it.
 

@@ -121,6 +121,20 @@ def shift(time, signal, edges, step, settle, start=-math.inf):
     return after - before
 
 
+def either_mean(time, signal, comparator, level, start, stop=math.inf):
+    """Mean of signal over the whole periods of comparator between start and stop, counted on
+    whichever edge direction spans the longer stretch of the window."""
+    best = None
+    for rising in (True, False):
+        edges = crossings(time, comparator, level, rising)
+        chosen = edges[(edges >= start) & (edges <= stop)]
+        if len(chosen) >= 2 and (best is None or chosen[-1] - chosen[0] > best[1] - best[0]):
+            best = (chosen[0], chosen[-1])
+    if best is None:
+        raise MeasureError(f"no whole regulation period between {start:g} and {stop:g} s")
+    return integral(time, signal, *best) / (best[1] - best[0])
+
+
 def switch_charge(time, current, closed, start, stop):
     """Forward and reverse charge through a switch while it is closed, from start to stop.
 

@@ -169,9 +169,10 @@ def run(text, folder, name):
     # a controller that failed to load shows only as a warning on its port counts
     if "Error" in log or "error:" in log or "mismatched" in log:
         raise BenchError(f"ngspice failed, see {os.path.join(folder, used + '.log')}")
-    stops = [line.strip() for line in log.splitlines() if any(
-        sign in line for sign in ("Timestep too small", "simulation aborted",
-                                  "Too many iterations without convergence"))]
+    # A pause can be reported as 'Too many iterations without convergence' when it falls on a
+    # rejected step, and the transient then goes on, so only these two mark a stop.
+    stops = [line.strip() for line in log.splitlines()
+             if "Timestep too small" in line or "simulation aborted" in line]
     if stops:
         raise BenchError(f"the transient stopped: {stops[0]}; see "
                          f"{os.path.join(folder, used + '.log')}")
@@ -379,18 +380,20 @@ def load_step_vdc2(env, folder):
 
 
 def load_step_vdc1(env, folder):
-    """VDC1's load steps from full to light, after trim. The run ends once VDC2 has a whole
-    period after the settling time."""
+    """VDC1's load steps from full to light, after trim. VDC2's periods last up to 5 us at 3.0 V,
+    so the mean before the step takes either edge direction, and the run ends once VDC2 has a
+    whole period after the settling time."""
     vac_oc = float(env["SIGNOFF_VAC_OC"])
     code = trimmed_code(env, folder)
-    step, settle, stop = START + 2e-6, 1.5e-6, START + 12e-6
+    step, settle, stop = START + 3e-6, 1.5e-6, START + 12e-6
     log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                    conditions(vac_oc, code, 1, 1, load1_after=5, t_step=step),
                    stop, RAILS, write_rails(folder), watch=[("v(xdut.reg2)", step + settle)]),
               folder, "load_step_vdc1")
     time, vectors = measure.read_table(rails_table(folder), measure.RAIL_VECTORS)
-    edges = measure.crossings(time, vectors["reg2"], 0.6)
-    moved = measure.shift(time, vectors["vdc2"], edges, step, settle, START)
+    before = measure.either_mean(time, vectors["vdc2"], vectors["reg2"], 0.6, START, step)
+    after = measure.either_mean(time, vectors["vdc2"], vectors["reg2"], 0.6, step + settle)
+    moved = after - before
     return {"vdc2_shift_mv": abs(moved) * 1e3, "trim_code": code,
             **measure.run_cost(log, simulated(log))}
 
@@ -539,14 +542,22 @@ def main(argv=None):
     if args.cap is not None:
         STEP = StepControl(args.cap, args.chgtol)
     print(f"# step control: {STEP}")
+    return report(args.bench, BENCHES[args.bench])
+
+
+ERRORS = (BenchError, measure.MeasureError, trim.TrimError, netlist.NetlistError, KeyError,
+          OSError, ValueError)
+
+
+def report(name, bench):
+    """Run a bench in signoff's environment and print its figures; 1 when it fails."""
     try:
-        figures = BENCHES[args.bench](os.environ, os.environ["SIGNOFF_DIR"])
-    except (BenchError, measure.MeasureError, trim.TrimError, netlist.NetlistError,
-            KeyError, OSError, ValueError) as error:
-        print(f"{args.bench}: {error}", file=sys.stderr)
+        figures = bench(os.environ, os.environ["SIGNOFF_DIR"])
+    except ERRORS as error:
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
     return 0
 
 

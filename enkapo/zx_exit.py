@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from enkapo import measure, netlist, receiver, trim
+from enkapo import measure, netlist, receiver
 
 # Both rails start above their comparators' upper trip points (at most 3.042 V and 1.214 V over
 # the corners of the ppfm_comp bench). VDC2 sags below its trip during the first ring-up, and S3
@@ -97,15 +97,7 @@ def exit_figures(time, vectors):
 
 
 def main():
-    try:
-        figures = zx_exit(os.environ, os.environ["SIGNOFF_DIR"])
-    except (receiver.BenchError, measure.MeasureError, trim.TrimError, netlist.NetlistError,
-            KeyError, OSError, ValueError) as error:
-        print(f"zx_exit: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return receiver.report("zx_exit", zx_exit)
 
 
 if __name__ == "__main__":

@@ -197,3 +197,29 @@ def test_run_cost_garbled_fails():
 def test_run_cost_needs_a_simulated_time():
     with pytest.raises(measure.MeasureError, match="not positive"):
         measure.run_cost(RUSAGE_LOG, 0.0)
+
+
+# MEANS ON EITHER EDGE DIRECTION
+
+def test_either_mean_takes_the_direction_that_holds_a_whole_period():
+    # reg rises at 1, 2 ... us and falls 0.3 us later; in 1.1 to 2.4 us only the falls at 1.3
+    # and 2.3 us make a whole period, and the ramp's mean over it is its value at 1.8 us
+    time, rail, reg = regulation_trace()
+    mean = measure.either_mean(time, rail, reg, 0.6, 1.1 * PERIOD, 2.4 * PERIOD)
+    assert mean == pytest.approx(3.0 + 0.01 * 1.8, abs=2e-5)
+
+
+def test_either_mean_prefers_the_longer_span_in_both_orders():
+    time, rail, reg = regulation_trace()
+    # rises at 1, 2, 3 and falls at 1.3, 2.3: the rises span 2 periods
+    mean = measure.either_mean(time, rail, reg, 0.6, 0.9 * PERIOD, 3.1 * PERIOD)
+    assert mean == pytest.approx(3.0 + 0.01 * 2.0, abs=2e-5)
+    # rises at 1, 2 and falls at 0.3, 1.3, 2.3: the falls span 2 periods
+    mean = measure.either_mean(time, rail, reg, 0.6, 0.2 * PERIOD, 2.4 * PERIOD)
+    assert mean == pytest.approx(3.0 + 0.01 * 1.3, abs=2e-5)
+
+
+def test_either_mean_without_a_whole_period_fails():
+    time, rail, reg = regulation_trace()
+    with pytest.raises(measure.MeasureError):
+        measure.either_mean(time, rail, reg, 0.6, 1.1 * PERIOD, 1.9 * PERIOD)

@@ -127,14 +127,14 @@ The parts add up to the tank power less the load and the stored energy within 4.
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first runs the whole receiver at 27 C with the coupled coil model, both loads and the controller in the loop. The second installs the Python packages, builds everything from source, runs the tests and signs off every configuration.
+Two commands do all the set-up on a fresh machine. The first runs the whole receiver at 27 C with the coupled coil model, both loads and the controller in the loop, which takes 5 to 15 minutes on one core. The second installs the Python packages, builds everything from source, runs the tests and signs off every configuration.
 
 ```
 make typical
 bash .ci/run
 ```
 
-Other targets are `make trim SEED=3` (one mismatch die trimmed at 27 C), `make layout` (the drawn bias core, its DRC, LVS and extraction), `make ctrl` (the controller through the stock OpenROAD flow), `make model` (the model fitted at typical and swept over coupling and load, recorded in `runs/model.md`), `make datasheet` (`doc/datasheet.rst` and its plots from a sign-off run, `runs/model.csv` and `runs/long.md`), `make long` (the whole-receiver points outside CI, recorded in `runs/long.md`), `make crossed` (every block bench at the crossed corners, recorded in `runs/crossed.md`), `make test` and `make signoff`.
+Other targets are `make trim SEED=3` (one mismatch die trimmed at 27 C), `make layout` (the drawn bias core, its DRC, LVS and extraction), `make ctrl` (the controller through the stock OpenROAD flow), `make model` (the model fitted at typical and swept over coupling and load, recorded in `runs/model.md`), `make datasheet` (`doc/datasheet.rst` and its plots from a sign-off run and `runs/model.csv`), `make long` (regulation points outside CI, recorded in `runs/long.md`), `make stepcap` (the regulation bench under three step controls at one point a corner, recorded in `runs/stepcap.md`), `make crossed` (every block bench at the crossed corners, recorded in `runs/crossed.md`), `make test` and `make signoff`.
 
 The project needs these tools on the machine: ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout with its Python module, Magic, Netgen, Python 3 with NumPy, Matplotlib and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` means that everything is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -150,7 +150,7 @@ The project needs these tools on the machine: ngspice 45 with the Icarus co-simu
 | `flow/` | the controller's script through the stock OpenROAD flow, its constraints and activity stimulus |
 | `benches/` | testbenches of the specification rows, `blocks/` for each block at the carrier rate, `include/` for the coil model and the receiver bench |
 | `enkapo/` | product code: trim procedure, rail measurements, whole-receiver benches, the controller bench's runner |
-| `runs/` | records of the runs outside CI (`make long`, `make crossed`, `make model`) |
+| `runs/` | records of the runs outside CI (`make long`, `make stepcap`, `make crossed`, `make model`) |
 | `tests/` | unit tests of the product code and the coil model |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet and its generator, design review, design failure notes and the layout view |
