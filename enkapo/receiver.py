@@ -40,9 +40,11 @@ class BenchError(Exception):
 
 # DECKS
 
-def deck(header, cells, conditions, stop, saves, control, initial=(), watch=(), step=None):
+def deck(header, cells, conditions, stop, saves, after, initial=(), watch=(), step=None,
+         control=None):
     """A whole-receiver deck. With watch, the run ends at the first check after which every
-    watched comparator has made a whole period after its start time, or at stop."""
+    watched comparator has made a whole period after its start time, or at stop. control, where
+    given, replaces the lines that run the transient; after follows them."""
     step = step or globals()["STEP"]
     params = " ".join(f"{name}={value}" for name, value in conditions.items())
     lines = [
@@ -60,9 +62,9 @@ def deck(header, cells, conditions, stop, saves, control, initial=(), watch=(), 
         ".control",
         "set num_threads=1",
         "save " + " ".join(saves),
-        *run_until(watch, stop),
+        *(control if control is not None else run_until(watch, stop)),
         "rusage all",
-        *control,
+        *after,
         ".endc",
         ".end",
     ]
@@ -92,20 +94,32 @@ STEP = StepControl(0.2e-9, 1e-16)
 CHECK = 0.5e-6  # interval between checks for whole periods
 
 
-def run_until(watch, stop):
+def run_until(watch, stop, then=()):
     """Control lines that run the transient in stretches of CHECK until every (vector, start)
-    in watch has two edges of one direction at 0.6 V after its start, or until stop."""
+    in watch has two edges of one direction at 0.6 V after its start, or until stop. The lines
+    of then follow a watch that was met, before the run ends."""
     if not watch:
-        return ["run", "let t_end = time[length(time)-1]", "print t_end"]
+        return ["run", *END]
     first = max(start for _, start in watch) + CHECK
-    lines = [f"let t_next = {first:.9g}", "stop when time > $&t_next", "run", "let watching = 1",
-             "while watching > 0", "  let points = length(time)"]
+    return [f"let t_next = {first:.9g}", "stop when time > $&t_next", "run",
+            *watch_loop(watch, stop), "if found > 0", *then, "end", *END]
+
+
+END = ["let t_end = time[length(time)-1]", "print t_end"]
+
+
+def watch_loop(watch, stop):
+    """The loop of run_until on a paused transient; found is 1 where the watch was met. A start
+    may be a number or an nscript expression."""
+    lines = ["let found = 0", "let watching = 1", "while watching > 0",
+             "  let points = length(time)"]
     tests = []
     # nscript reads > in a let as a redirection, hence gt and lt
     for index, (vector, start) in enumerate(watch):
+        start = start if isinstance(start, str) else f"{start:.9g}"
         lines += [
             f"  let level = {vector} gt 0.6",
-            f"  let after = time gt {start:.9g}",
+            f"  let after = time gt ({start})",
             "  let change = (level[1,points-1] - level[0,points-2]) * after[1,points-1]",
             f"  let rises{index} = mean(change gt 0.5) * (points-1)",
             f"  let falls{index} = mean(change lt -0.5) * (points-1)",
@@ -114,6 +128,7 @@ def run_until(watch, stop):
     lines += [
         f"  if {' & '.join(tests)}",
         "    let watching = 0",
+        "    let found = 1",
         "  else",
         f"    if time[points-1] > {stop - CHECK / 2:.9g}",
         "      let watching = 0",
@@ -123,17 +138,18 @@ def run_until(watch, stop):
         "        let watching = 0",
         "      else",
         f"        let t_next = t_next + {CHECK:.9g}",
-        "        delete all",
-        "        stop when time > $&t_next",
-        "        resume",
+        *go_on("        "),
         "      end",
         "    end",
         "  end",
         "end",
-        "let t_end = time[length(time)-1]",
-        "print t_end",
     ]
     return lines
+
+
+def go_on(indent=""):
+    """Lines that pause the transient again at t_next and resume it."""
+    return [f"{indent}delete all", f"{indent}stop when time > $&t_next", f"{indent}resume"]
 
 
 def simulated(log):
@@ -160,10 +176,11 @@ def run(text, folder, name):
         os.symlink(os.path.join(ROOT, CONTROLLER), link)
     used = name
     log = simulate(text, folder, used)
-    # KLU finds the extracted bias core's matrix singular in gmin stepping at slow_cold, where
-    # Sparse's pivoting finds the operating point, so such a run is made again with Sparse.
-    if OPERATING_POINT_FAILED in log and KLU in text:
-        print(f"# {name}: no operating point with KLU, run again with Sparse")
+    # KLU finds the extracted bias core's matrix singular in gmin stepping at slow_cold, and at
+    # fast_hot some of its operating points leave the first time step unsolvable, where Sparse's
+    # pivoting starts both, so such a run is made again with Sparse.
+    if KLU in text and (OPERATING_POINT_FAILED in log or stopped_at_start(log)):
+        print(f"# {name}: no start with KLU, run again with Sparse")
         used = f"{name}_sparse"
         log = simulate(text.replace(KLU, ".option "), folder, used)
     # a controller that failed to load shows only as a warning on its port counts
@@ -181,6 +198,12 @@ def run(text, folder, name):
 
 KLU = ".option klu "
 OPERATING_POINT_FAILED = "The operating point could not be simulated successfully"
+
+
+def stopped_at_start(log):
+    """True for a transient that stopped within its first nanosecond."""
+    found = re.search(r"Timestep too small; time = (\S+),", log)
+    return found is not None and float(found.group(1)) < 1e-9
 
 
 def simulate(text, folder, name):
@@ -381,21 +404,29 @@ def load_step_vdc2(env, folder):
 
 def load_step_vdc1(env, folder):
     """VDC1's load steps from full to light, after trim. VDC2's periods last up to 5 us at 3.0 V,
-    so the mean before the step takes either edge direction, and the run ends once VDC2 has a
-    whole period after the settling time."""
+    so the step falls at the first pause after VDC2's first whole period from START, and the run
+    ends once VDC2 has a whole period after the settling time."""
     vac_oc = float(env["SIGNOFF_VAC_OC"])
     code = trimmed_code(env, folder)
-    step, settle, stop = START + 3e-6, 1.5e-6, START + 12e-6
-    log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                   conditions(vac_oc, code, 1, 1, load1_after=5, t_step=step),
-                   stop, RAILS, write_rails(folder), watch=[("v(xdut.reg2)", step + settle)]),
-              folder, "load_step_vdc1")
+    settle, stop = 1.5e-6, START + 14e-6
+    # The step is a change of Vstep1 on a paused transient, so it is abrupt rather than 1 ns.
+    step = [f"alter vstep1 dc = {1 / 5 - 1:g}", "let t_step = time[length(time)-1]",
+            "print t_step", f"let t_next = t_step + {CHECK:.9g}", *go_on(),
+            *watch_loop([("v(xdut.reg2)", f"t_step + {settle:.9g}")], stop)]
+    control = [f"let t_next = {START + CHECK:.9g}", "stop when time > $&t_next", "run",
+               *watch_loop([("v(xdut.reg2)", START)], stop), "if found > 0", *step, "end", *END]
+    text = deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], conditions(vac_oc, code, 1, 1),
+                stop, RAILS, write_rails(folder), control=control)
+    log = run(text, folder, "load_step_vdc1")
+    found = re.findall(r"^t_step\s*=\s*(\S+)", log, re.MULTILINE)
+    if not found:
+        raise BenchError("VDC2 made no whole period before the end of the run, so no step")
+    step_at = float(found[-1])
     time, vectors = measure.read_table(rails_table(folder), measure.RAIL_VECTORS)
-    before = measure.either_mean(time, vectors["vdc2"], vectors["reg2"], 0.6, START, step)
-    after = measure.either_mean(time, vectors["vdc2"], vectors["reg2"], 0.6, step + settle)
-    moved = after - before
-    return {"vdc2_shift_mv": abs(moved) * 1e3, "trim_code": code,
-            **measure.run_cost(log, simulated(log))}
+    before = measure.either_mean(time, vectors["vdc2"], vectors["reg2"], 0.6, START, step_at)
+    after = measure.either_mean(time, vectors["vdc2"], vectors["reg2"], 0.6, step_at + settle)
+    return {"vdc2_shift_mv": abs(after - before) * 1e3, "step_us": step_at * 1e6,
+            "trim_code": code, **measure.run_cost(log, simulated(log))}
 
 
 def efficiency(env, folder):

@@ -74,3 +74,16 @@ def test_simulated_without_an_end_line_fails():
 def test_simulated_with_a_garbled_end_line_fails():
     with pytest.raises(ValueError):
         receiver.simulated("t_end = nan-ish\n")
+
+
+# SOLVER FALLBACK
+
+def test_a_stop_in_the_first_nanosecond_is_a_start_failure():
+    log = "doAnalyses: TRAN:  Timestep too small; time = 1e-13, timestep = 2.5e-22: trouble\n"
+    assert receiver.stopped_at_start(log)
+
+
+def test_a_later_stop_is_no_start_failure():
+    log = "doAnalyses: TRAN:  Timestep too small; time = 4.74454e-06, timestep = 2.5e-22: x\n"
+    assert not receiver.stopped_at_start(log)
+    assert not receiver.stopped_at_start("Transient timepoints = 100\n")

@@ -17,8 +17,10 @@ Co1 vdc1 vdc2 {c_out}
 Co2 vdc2 0 {c_out}
 
 * loads stepping with 1 ns edges
-Vload1 load1_g 0 pwl(0 {1/load1} {t_step} {1/load1} {t_step+1n} {1/load1_after} {t_back} {1/load1_after} {t_back+1n} {1/load1})
+Vload1 load1_set 0 pwl(0 {1/load1} {t_step} {1/load1} {t_step+1n} {1/load1_after} {t_back} {1/load1_after} {t_back+1n} {1/load1})
 Vload2 load2_g 0 pwl(0 {1/load2} {t_step} {1/load2} {t_step+1n} {1/load2_after} {t_back} {1/load2_after} {t_back+1n} {1/load2})
+* Vstep1 takes a step of VDC1's load at a time that the control script picks
+Vstep1 load1_g load1_set dc 0
 Bload1 vdc1 0 I={v(vdc1)/r_full1*v(load1_g)}
 Bload2 vdc2 0 I={v(vdc2)/r_full2*v(load2_g)}
 
