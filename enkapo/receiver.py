@@ -92,6 +92,7 @@ class StepControl:
 # the default chgtol of 1e-14 C, stopped runs with 'timestep too small' even under the 0.2 ns cap.
 STEP = StepControl(0.2e-9, 1e-16)
 CHECK = 0.5e-6  # interval between checks for whole periods
+PAUSE_SLACK = 1e-9
 
 
 def run_until(watch, stop, then=()):
@@ -133,8 +134,9 @@ def watch_loop(watch, stop):
         f"    if time[points-1] > {stop - CHECK / 2:.9g}",
         "      let watching = 0",
         "    else",
-        # a transient that stopped short of its pause was aborted, and resume would restart it
-        "      if time[points-1] < t_next",
+        # A transient that stopped short of its pause was aborted, and resume would restart it.
+        # The pause itself may fall a little short, because $&t_next is expanded to 6 digits.
+        f"      if time[points-1] < t_next - {PAUSE_SLACK:g}",
         "        let watching = 0",
         "      else",
         f"        let t_next = t_next + {CHECK:.9g}",

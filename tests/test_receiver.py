@@ -87,3 +87,4 @@ def test_a_later_stop_is_no_start_failure():
     log = "doAnalyses: TRAN:  Timestep too small; time = 4.74454e-06, timestep = 2.5e-22: x\n"
     assert not receiver.stopped_at_start(log)
     assert not receiver.stopped_at_start("Transient timepoints = 100\n")
+

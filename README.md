@@ -102,28 +102,29 @@ The controller's self-checking testbench (`tb/ctrl_bench.sv`) runs it in the mod
 
 ### Where the power goes
 
-The efficiency bench writes a loss table over one whole VDC1 period, every part a mean over the same window. In the `make long` run at typical, 3.6 V and full loads (`runs/long.md`, netlists of commit 26e8e90):
+The efficiency bench writes a loss table over one whole VDC1 period, every part a mean over the same window. In the CI run at typical, 3.6 V, full loads and 27 C (trim code 15), the window is 4.84 us long:
 
 | part | uW |
 |---|---|
-| tank power | 1141.7 |
-| load power | 594.4 |
-| energy stored in C_O1 and C_O2 | -11.4 |
-| MPA conduction | 16.1 |
-| MPB conduction | 6.7 |
-| MN conduction | 27.7 |
-| FW conduction (3 closings in 6.38 us) | 221.8 |
-| VMAX selector | 24.4 |
-| VMIN selector | 7.4 |
-| driver_p, from VDC1 and VMAX | 44.1 |
-| driver_n | 37.5 |
-| driver_fw | 60.7 |
-| bias_core, with the bias currents it sends to the comparators | 46.9 |
-| comparators and shifters on VDC1 | 86.8 |
-| timer and shifters on VDC2 | 2.2 |
-| not accounted for | -23.8 |
+| tank power | 963.3 |
+| load power | 597.3 |
+| energy stored in C_O1 and C_O2 | -116.4 |
+| MPA conduction | 11.7 |
+| MPB conduction | 5.0 |
+| MN conduction | 25.9 |
+| FW conduction (2 closings in 4.84 us) | 181.5 |
+| VMAX selector | 18.4 |
+| VMIN selector | 6.3 |
+| driver_p from VDC1 | 2.5 |
+| driver_p from VMAX | 26.7 |
+| driver_n | 38.8 |
+| driver_fw | 53.8 |
+| bias_core, with the bias currents it sends to the comparators | 47.1 |
+| comparators and shifters on VDC1 | 83.8 |
+| timer and shifters on VDC2 | 1.6 |
+| not accounted for | -20.6 |
 
-The parts add up to the tank power less the load and the stored energy within 4.3 %, which misses the 3 % we aim at. Each switch's part is the mean of the magnitude of its drain-source voltage times its channel current, and each supply part is the trunk current times its rail. The biggest single loss is the tank energy that FW burns at each closing, about 0.47 nJ a closing at 0.47 closings a microsecond. The controller's 13.85 uW from its routed netlist (`make ctrl`) is not in the table. It is added to the overhead (292.1 uW) and to the tank power in the efficiency figure, 50.5 % (51.1 % without it).
+The parts add up to the tank power less the load and the stored energy within 4.3 %, which misses the 3 % we aim at. Each switch's part is the mean of the magnitude of its drain-source voltage times its channel current, and each supply part is the trunk current times its rail. The rails end the window 0.56 nJ lower than they began it, because one VDC1 period does not hold a whole number of VDC2 periods, so the loads take 116 uW from the capacitors and the efficiency counts only what the tank delivered. FW still burns the most, about 0.44 nJ at each closing. The controller's 13.85 uW from its routed netlist (`make ctrl`) is not in the table. It is added to the overhead (268.0 uW) and to the tank power in the efficiency figure, 49.2 % (49.9 % without it).
 
 ## Set-up and use
 
