@@ -110,7 +110,7 @@ Runs of the whole receiver and of single blocks at the corners found the defects
    * - D4
      - With a time-step cap above 0.2 ns the whole receiver stops with 'timestep too small' at regenerative transitions, and nodes such as VMIN, the driver stacks and the level_up set node floated or were driven past their rails.
      - blocks the run cost, so the regulation rows stay outside CI
-     - VMIN, adiode_n's input well, the driver stacks, level_up's set node and adiode_p's p1 have defined states since commit b46a590. The decks now use KLU and run only until each rail they judge has a whole period. Caps of 0.5 and 1 ns with chgtol=1e-16 ran at three corners but moved the stress by 19 to 56 mV and VDC1 by up to 8.5 mV against the 0.2 ns cap, so the cap stays at 0.2 ns. The run cost is still over its budget.
+     - VMIN, adiode_n's input well, the driver stacks, level_up's set node and adiode_p's p1 have defined states since commit b46a590. The decks now use KLU and run only until each rail they judge has a whole period. Caps of 0.5 and 1 ns with chgtol=1e-16 ran at three corners and kept the rail means within 1.1 mV of the 0.2 ns cap at fast_hot and slow_cold, but moved the stress there by 18 to 56 mV against the 20 mV allowed, so the cap stays at 0.2 ns. The run cost is still over its budget.
      - ``whole_receiver_speed`` in ``signoff/pending`` holds the recorded attempts, and ``make stepcap`` (``runs/stepcap.md``) the cap comparison.
    * - D5
      - At slow_cold, 3.0 V and full loads reg1 asks for the whole 13 us run and VDC1 sinks from 2.96 V to 2.88 V (2.877 V from 10 to 12 us), because the S2 bursts that follow each S3 stretch cannot carry VDC1's load there. The run's operating point had first failed with the trimmed code 30.
@@ -178,9 +178,9 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - Every whole-receiver bench that holds a row of the specification runs the production trim search for its corner and die first, and prints the code it used.
      - ``load_step_vdc2``, ``load_step_vdc1`` and ``efficiency`` in the sign-off (figure ``trim_code``).
    * - D18
-     - At slow_cold VDC1 starves at 3.6 V as well as at 3.0 V. With full loads reg1 asks for the whole of a 12 us regulation run under each of three step controls (VDC2 1.198 to 1.199 V), and the efficiency run at 3.6 V and -20 C had no whole VDC1 period in 13 us.
-     - blocks vdc1_mean and efficiency at slow_cold
-     - Not fixed. The S2 bursts after each S3 stretch cannot carry VDC1's load at slow_cold.
+     - At slow_cold VDC1 starves at 3.6 V as well as at 3.0 V. With full loads reg1 asks for the whole of a 12 us regulation run under each of three step controls (VDC2 1.198 to 1.199 V). In the CI run of commit 3d3d0a4 the efficiency bench at 3.6 V and full loads found no whole VDC1 period in 13 us at slow_cold and at fast_hot, at -20 and 85 C alike. At fast_hot it is not starving: reg1 keeps asking while VDC1 climbs to 3.03 V, because reg1's upper trip point sits high there (case D9), so one VDC1 period outlasts the run.
+     - blocks vdc1_mean and efficiency at slow_cold and fast_hot
+     - Not fixed. The S2 bursts after each S3 stretch cannot carry VDC1's load at slow_cold, and reg1 is case D9 at fast_hot.
      - ``efficiency`` in the sign-off at slow_cold (-20 and 85 C), and ``make stepcap`` (``runs/stepcap.md``).
    * - D19
      - In the first ring-up after the reset, AC's trough barely passes GND (-26 mV at typical, 3.6 V, full loads), and MN closes about 4 ns later as AC turns back up. The window does not release at the off threshold, because AC never went below it, so MN conducts backwards from VDC2 to GND for about 16 ns and VDC2 and VDC1 drop 22.5 mV in 20 ns. Every later MN window, the ring-ups after 0X included, drops VDC2 by 4.2 mV in 20 ns at most.

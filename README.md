@@ -32,27 +32,27 @@ The technique is parallel pulse-frequency modulation. A parallel L_RX C_RX tank 
 
 ## Results
 
-The figures below come from three kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml`, and every CI figure here is from the CI run of commit 4ad8b25 (35 minutes of wall time on 8 cores). A whole-receiver run costs 42 to 77 s of CPU per simulated microsecond by ngspice's own count with several runs at once on 8 cores (41.5 to 67.0 s in that CI run, 48.8 to 77.1 s in `make long`), so the regulation, load-step and efficiency benches run outside CI through `make long`, one run a point without mismatch. `runs/long.md` keeps that record, failures included, from the netlists of commit 26e8e90. The real-number model gives the coupling and load sweeps (`make model` in the CI clone of commit 4ad8b25, `runs/model.md`), and its figures say so. `doc/datasheet.rst` is generated from that CI run, those sweeps and `runs/long.md`. Every bench simulates the extracted bias core.
+The figures below come from four kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml`, and every CI figure here is from the CI run of commit 3d3d0a4 (81 minutes of wall time on 8 cores). That run judges every row of the specification at its corners, conditions and mismatch samples except the three regulation rows (vdc1_mean, vdc2_mean and device_stress). Every whole-receiver bench runs until each rail it judges has a whole regulation period after 2 us, and prints its CPU seconds per simulated microsecond, 53 to 98 s in that run with eight runs at once. The regulation bench would need 54 runs of 10 to 22 us, 15 to 20 CPU hours, so it stays outside CI in `runs/long.toml`. `make stepcap` (`runs/stepcap.md`) holds its points at one condition a corner on the netlists of this tree, and `runs/long.md` holds older points from the netlists of commit 26e8e90. The real-number model gives the coupling and load sweeps (`make model` in the CI clone of commit 4ad8b25, `runs/model.md`), and its figures say so. `doc/datasheet.rst` is generated from the CI run of commit 3d3d0a4 and those sweeps. Every bench simulates the extracted bias core.
 
 ### Rows of the specification
 
 | row | limit | figure | worst corner and conditions | run |
 |---|---|---|---|---|
-| typical_vdc1 | 2.88 to 3.12 V | 2.9981 V, met | typical, 3.6 V, full loads | CI, typical |
-| typical_vdc2 | 1.152 to 1.248 V | 1.2044 V, met | typical, 3.6 V, full loads | CI, typical |
-| vdc1_mean | 2.88 to 3.12 V | 2.9981 to 3.0247 V where measured; no whole VDC1 period at slow_cold, 3.0 V, full loads | fast_hot, 4.5 V, light loads | make long |
-| vdc2_mean | 1.152 to 1.248 V | 1.1916 to 1.2207 V, met at the four points | slow_cold, 3.0 V, full loads | make long |
-| device_stress | 3.6 V | 3.509 V, met at the four points | fast_hot, 4.5 V, light loads | make long |
-| vdc2_ripple | 60 mV | 108.2 mV, missed (73.9 mV at 3.0 V) | typical, 4.5 V | make long |
-| vdc2_cross | 10 mV | no figure: one reg2 edge after the settling time | typical, 3.0 V | make long |
-| efficiency | 60 % | 50.5 %, missed (controller's 13.85 uW counted) | typical, 3.6 V, full loads | make long |
-| efficiency_typical (stretch) | 75 % | 50.5 %, missed | typical, 3.6 V, full loads | make long |
-| overhead_power | 200 uW | 292.1 uW, missed | typical, 3.6 V, full loads | make long |
+| typical_vdc1 | 2.88 to 3.12 V | 3.0072 V, met | typical, 3.6 V, full loads | CI, typical |
+| typical_vdc2 | 1.152 to 1.248 V | 1.2012 V, met | typical, 3.6 V, full loads | CI, typical |
+| vdc1_mean | 2.88 to 3.12 V | 3.0071 V at typical 3.6 V full loads and 3.0248 V at fast_hot 4.5 V light loads; no whole VDC1 period at slow_cold, 3.6 V, full loads | slow_cold, 3.6 V, full loads | make stepcap, no mismatch |
+| vdc2_mean | 1.152 to 1.248 V | 1.1982 to 1.2149 V at the three points, met there | slow_cold, 3.6 V, full loads | make stepcap, no mismatch |
+| device_stress | 3.6 V | 3.510 V at fast_hot 4.5 V light loads, met at the three points | fast_hot, 4.5 V, light loads | make stepcap, no mismatch |
+| vdc2_ripple | 60 mV | 94.0 mV, missed at every point (67.6 to 94.0 mV) | fast_hot, 3.0 V | CI, load_step_vdc2 |
+| vdc2_cross | 10 mV | 11.8 mV, missed (1.3 to 9.8 mV at the other five points) | slow_cold, 4.5 V | CI, load_step_vdc1 |
+| efficiency | 60 % | 49.2 % at typical, 51.2 and 51.9 % at -20 and 85 C, missed (controller's 13.85 uW counted); no whole VDC1 period at slow_cold and fast_hot, so no figure there | slow_cold and fast_hot, 3.6 V, full loads | CI, efficiency |
+| efficiency_typical (stretch) | 75 % | 49.2 %, missed | typical, 3.6 V, full loads | CI, efficiency |
+| overhead_power | 200 uW | 268.0 uW, missed | typical, 3.6 V, full loads | CI, efficiency |
 | bias_error | 5 % | 2.46 %, met (0.43 to 2.46 % over 60 dies) | fast_hot, 27 C | CI, bias_trim |
 | bias_startup | 10 us | 2.76 us, met | slow_cold | CI, bias_startup |
 | bias_loop | 0.8 | 0.378, met | fast_hot | CI, bias_loop |
 | bias_line_step (stretch) | 2 % | 240 %, missed (129 to 240 %) | slow_cold | CI, bias_step |
-| model_agreement | 2 % | 0.47 %, met (0.07 % typical, 0.40 % slow_cold) | fast_hot, 3.6 V, full loads | CI, model |
+| model_agreement | 2 % | 0.56 %, met (0.19 % typical, 0.40 % slow_cold) | fast_hot, 3.6 V, full loads | CI, model |
 | ctrl_bench | 0 failures | 0, met | Icarus | CI, ctrl_bench |
 | ctrl_reset | 0 unknowns | 0, met | Icarus | CI, ctrl_bench |
 | ctrl_setup_slack | 0 ns or more | 6.18 ns, met | slow standard cells, 5 % derate | CI, ctrl_flow |
@@ -65,9 +65,10 @@ At slow_cold, 3.0 V and full loads reg1 asks for the whole run and VDC1 makes no
 
 | rows | limit | figure | worst corner | run |
 |---|---|---|---|---|
-| start_stress, start_hold | 3.6 V, 0 ns or more | 3.439 V and 0.66 ns, met (IB_OK at 0.223 us) | typical, 4.5 V, bias discharged, RST_N at 50 ns | CI, start_discharged |
-| silent_stress, silent_vdc1, silent_vdc2 | 3.6 V, 3.12 V, 1.248 V | 3.490 V, 3.092 V, 1.2416 V, met | fast_hot (stress, VDC1), slow_cold (VDC2), 4.5 V, light loads, pol_comp's bias cut | CI, pol_silent |
+| start_stress, start_hold | 3.6 V, 0 ns or more | 3.439 V and 0.56 ns, met (IB_OK at 0.223 us) | typical, 4.5 V, bias discharged, RST_N at 50 ns | CI, start_discharged |
+| silent_stress, silent_vdc1, silent_vdc2 | 3.6 V, 3.12 V, 1.248 V | 3.516 V, 3.092 V, 1.2416 V, met | fast_hot (stress, VDC1), slow_cold (VDC2), 4.5 V, light loads, pol_comp's bias cut | CI, pol_silent |
 | model_vdc2 | 1.152 to 1.248 V | 1.2018 to 1.2035 V, met | every corner | CI, model_fit |
+| zx_exit_pol, zx_exit_stress | 0 periods, 3.6 V | 0 periods without a pol edge in the first 1.5 us after the exit, 3.407 V, met | fast_hot, 4.5 V (stress), every point (pol) | CI, zx_exit |
 | arm_charge | 1 pC | 0 pC, met (60 samples) | every corner | CI, adiode_p_arm |
 | pol_edges_s2, pol_edges_s3 | exactly 2 a period | 2 and 2, met | every corner | CI, pol_comp |
 | pol_delay_s2, pol_delay_s3 | 2.5 ns | 3.40 and 3.95 ns, missed | fast_hot, mismatch | CI, pol_comp |
@@ -96,7 +97,7 @@ The extracted bias core moves more on a VDC1 step than the schematic did (the st
 
 ### Model and controller
 
-The real-number model (`model/enkapo.sv`) runs the coupled tanks as their state equations, each switch as its on-resistance behind its comparator's thresholds and delays, the rails with their capacitors and loads, and `rtl/ppfm_ctrl.sv` itself in Icarus. `model/fit.py` takes the divider ratios, the rail comparators' trip points, hysteresis and delay, the switches' on-resistances, the dwell period and pol's delay from block simulations at the corner. The active diodes' thresholds and delays, the drivers' delays and the overhead current are still the plan's values. At 3.6 V and full loads the model's VDC2 mean agrees with the transistors within 0.47 % at every corner (CI). Fitted at typical, the model gives 91.4 mV of VDC2 ripple at 4.5 V and 73.1 mV at 3.0 V in the load step, against 108.2 and 73.9 mV on the transistors (`make long`), so it reads the ripple low at strong coupling. The sweeps of `make model` (`runs/model.md`) show VDC1 without a whole period at 2.5 and 2.75 V coupling with full loads, and both rails inside their bands from 3.0 to 5.0 V and for each load from 0.2 to 2 times full. These sweep figures are the model's.
+The real-number model (`model/enkapo.sv`) runs the coupled tanks as their state equations, each switch as its on-resistance behind its comparator's thresholds and delays, the rails with their capacitors and loads, and `rtl/ppfm_ctrl.sv` itself in Icarus. `model/fit.py` takes the divider ratios, the rail comparators' trip points, hysteresis and delay, the switches' on-resistances, the dwell period and pol's delay from block simulations at the corner. The active diodes' thresholds and delays, the drivers' delays and the overhead current are still the plan's values. At 3.6 V and full loads the model's VDC2 mean agrees with the transistors within 0.56 % at every corner (CI). Fitted at typical, the model gives 91.4 mV of VDC2 ripple at 4.5 V and 73.1 mV at 3.0 V in the load step, against 108.2 and 73.9 mV on the transistors in the older `make long` run (netlists of 26e8e90, code 15). The load step of CI, which now trims and starts its step 1.5 us after the settling time, gives 86.4 and 78.7 mV at typical. The sweeps of `make model` (`runs/model.md`) show VDC1 without a whole period at 2.5 and 2.75 V coupling with full loads, and both rails inside their bands from 3.0 to 5.0 V and for each load from 0.2 to 2 times full. These sweep figures are the model's.
 
 The controller's self-checking testbench (`tb/ctrl_bench.sv`) runs it in the model at 6.78 MHz through every state change, the fallback on a silent pol included, and its reset test drives every input from X. `make ctrl` takes it through the stock OpenROAD flow on ihp-sg13g2 and reports 13.85 uW at 6.78 MHz with the activity of its own sequence in the model.
 
@@ -106,13 +107,13 @@ The efficiency bench writes a loss table over one whole VDC1 period, every part 
 
 | part | uW |
 |---|---|
-| tank power | 963.3 |
+| tank power | 963.1 |
 | load power | 597.3 |
-| energy stored in C_O1 and C_O2 | -116.4 |
+| energy stored in C_O1 and C_O2 | -116.6 |
 | MPA conduction | 11.7 |
 | MPB conduction | 5.0 |
 | MN conduction | 25.9 |
-| FW conduction (2 closings in 4.84 us) | 181.5 |
+| FW conduction (2 closings in 4.84 us) | 181.6 |
 | VMAX selector | 18.4 |
 | VMIN selector | 6.3 |
 | driver_p from VDC1 | 2.5 |
@@ -124,7 +125,7 @@ The efficiency bench writes a loss table over one whole VDC1 period, every part 
 | timer and shifters on VDC2 | 1.6 |
 | not accounted for | -20.6 |
 
-The parts add up to the tank power less the load and the stored energy within 4.3 %, which misses the 3 % we aim at. Each switch's part is the mean of the magnitude of its drain-source voltage times its channel current, and each supply part is the trunk current times its rail. The rails end the window 0.56 nJ lower than they began it, because one VDC1 period does not hold a whole number of VDC2 periods, so the loads take 116 uW from the capacitors and the efficiency counts only what the tank delivered. FW still burns the most, about 0.44 nJ at each closing. The controller's 13.85 uW from its routed netlist (`make ctrl`) is not in the table. It is added to the overhead (268.0 uW) and to the tank power in the efficiency figure, 49.2 % (49.9 % without it).
+The parts add up to the tank power less the load and the stored energy within 4.3 %, which misses the 3 % we aim at. Each switch's part is the mean of the magnitude of its drain-source voltage times its channel current, and each supply part is the trunk current times its rail. The rails end the window 0.56 nJ lower than they began it, because one VDC1 period does not hold a whole number of VDC2 periods, so the loads take 117 uW from the capacitors and the efficiency counts only what the tank delivered. FW still burns the most, about 0.44 nJ at each closing. The controller's 13.85 uW from its routed netlist (`make ctrl`) is not in the table. It is added to the overhead (268.0 uW) and to the tank power in the efficiency figure, 49.2 % (49.9 % without it).
 
 ## Set-up and use
 
