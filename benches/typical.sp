@@ -14,26 +14,28 @@ save v(vdc1) v(vdc2) v(xdut.reg1) v(xdut.reg2) v(ac)
 let t_next = 2.5e-06
 stop when time > $&t_next
 run
+let found = 0
 let watching = 1
 while watching > 0
   let points = length(time)
   let level = v(xdut.reg1) gt 0.6
-  let after = time gt 2e-06
+  let after = time gt (2e-06)
   let change = (level[1,points-1] - level[0,points-2]) * after[1,points-1]
   let rises0 = mean(change gt 0.5) * (points-1)
   let falls0 = mean(change lt -0.5) * (points-1)
   let level = v(xdut.reg2) gt 0.6
-  let after = time gt 2e-06
+  let after = time gt (2e-06)
   let change = (level[1,points-1] - level[0,points-2]) * after[1,points-1]
   let rises1 = mean(change gt 0.5) * (points-1)
   let falls1 = mean(change lt -0.5) * (points-1)
   if ((rises0 > 1.5) | (falls0 > 1.5)) & ((rises1 > 1.5) | (falls1 > 1.5))
     let watching = 0
+    let found = 1
   else
     if time[points-1] > 1.275e-05
       let watching = 0
     else
-      if time[points-1] < t_next
+      if time[points-1] < t_next - 1e-09
         let watching = 0
       else
         let t_next = t_next + 5e-07

@@ -158,5 +158,14 @@ Each failure met while building the macro is kept here with its cause and its fi
      - At fast_hot pol_comp still switched with its bias input cut, biased by leakage at 85 C, so the controller never fell back and the bench, which required a fallback, stopped without a figure.
      - The bench judges the rails and the stress whether or not the fallback acts, and prints pol's edges a microsecond after the release and the time to the fallback where there is one.
    * - whole receiver
-     - With ``.option klu`` every operating point at slow_cold failed: dynamic and true gmin stepping, source stepping and the transient operating point all stopped on a singular matrix at an internal node of an rppd unit of the extracted bias core. Sparse finds the same operating point by dynamic gmin stepping. KLU costs 0.83 to 0.89 of Sparse's CPU in the transient, so it is worth keeping where it starts.
-     - A whole-receiver run whose operating point fails with KLU is made again with Sparse, and its log says so.
+     - With ``.option klu`` every operating point at slow_cold failed: dynamic and true gmin stepping, source stepping and the transient operating point all stopped on a singular matrix at an internal node of an rppd unit of the extracted bias core. At fast_hot the load step on VDC2 found an operating point with KLU but stopped at its first time step (1e-13 s) in MN's isolbox, and the same deck with Sparse ran on. KLU costs 0.83 to 0.89 of Sparse's CPU in the transient, so it is worth keeping where it starts.
+     - A whole-receiver run whose operating point fails with KLU, or whose transient stops within its first nanosecond, is made again with Sparse, and its log says so. A failed KLU attempt can first restart the transient and run for up to 3 us before the bench sees the failure, which costs CPU.
+   * - whole receiver
+     - Under the plain 0.2 ns cap the regulation run at typical, 3.6 V and full loads stopped with "timestep too small" in MN's isolbox at 4.74 us, twice on the same deck, while an earlier run of the same netlist, whose precharge sources held constants in place of parameters, had passed.
+     - The whole-receiver decks add chgtol=1e-16, and the same deck then ran past the stop. It costs about a third more time points (design review D16).
+   * - load_step_vdc1
+     - With the step at a fixed 5 us, VDC2 had no whole period before it at slow_cold 3.0 V, slow_cold 4.5 V and fast_hot 4.5 V, because VDC2's periods last up to 5 us while VDC1 starves. Once the step was placed by the control script, pauses off the 0.5 us grid looked like aborted runs, because nscript expands the pause time to six digits.
+     - The step comes at the first pause after VDC2's first whole period, and a pause counts as one within 1 ns of its time.
+   * - adiode_n
+     - In the first MN window after the reset ring-up, AC's trough passed GND by only 26 mV, the window never met the off threshold and MN conducted backwards for 16 ns, so both rails dropped 22.5 mV in 20 ns.
+     - Not fixed (design review D19).

@@ -102,8 +102,9 @@ def run_until(watch, stop, then=()):
     if not watch:
         return ["run", *END]
     first = max(start for _, start in watch) + CHECK
+    after = ["if found > 0", *then, "end"] if then else []
     return [f"let t_next = {first:.9g}", "stop when time > $&t_next", "run",
-            *watch_loop(watch, stop), "if found > 0", *then, "end", *END]
+            *watch_loop(watch, stop), *after, *END]
 
 
 END = ["let t_end = time[length(time)-1]", "print t_end"]
@@ -415,8 +416,7 @@ def load_step_vdc1(env, folder):
     step = [f"alter vstep1 dc = {1 / 5 - 1:g}", "let t_step = time[length(time)-1]",
             "print t_step", f"let t_next = t_step + {CHECK:.9g}", *go_on(),
             *watch_loop([("v(xdut.reg2)", f"t_step + {settle:.9g}")], stop)]
-    control = [f"let t_next = {START + CHECK:.9g}", "stop when time > $&t_next", "run",
-               *watch_loop([("v(xdut.reg2)", START)], stop), "if found > 0", *step, "end", *END]
+    control = run_until([("v(xdut.reg2)", START)], stop, then=step)
     text = deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], conditions(vac_oc, code, 1, 1),
                 stop, RAILS, write_rails(folder), control=control)
     log = run(text, folder, "load_step_vdc1")

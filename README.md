@@ -129,7 +129,7 @@ The parts add up to the tank power less the load and the stored energy within 4.
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first runs the whole receiver at 27 C with the coupled coil model, both loads and the controller in the loop, which takes 5 to 15 minutes on one core. The second installs the Python packages, builds everything from source, runs the tests and signs off every configuration.
+Two commands do all the set-up on a fresh machine. The first runs the whole receiver at 27 C with the coupled coil model, both loads and the controller in the loop, which takes 5 to 15 minutes on one core (10 us of simulated time at 74 s of CPU a simulated us in the CI run of 3d3d0a4, with seven other runs beside it). The second installs the Python packages, builds everything from source, runs the tests and signs off every configuration.
 
 ```
 make typical
