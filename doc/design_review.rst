@@ -110,7 +110,7 @@ Runs of the whole receiver and of single blocks at the corners found the defects
    * - D4
      - With a time-step cap above 0.2 ns the whole receiver stops with 'timestep too small' at regenerative transitions, and nodes such as VMIN, the driver stacks and the level_up set node floated or were driven past their rails.
      - blocks the run cost, so the regulation rows stay outside CI
-     - VMIN, adiode_n's input well, the driver stacks, level_up's set node and adiode_p's p1 have defined states since commit b46a590. The decks now use KLU and run only until each rail they judge has a whole period. Caps of 0.5 and 1 ns with chgtol=1e-16 ran at three corners and kept the rail means within 1.1 mV of the 0.2 ns cap at fast_hot and slow_cold, but moved the stress there by 18 to 56 mV against the 20 mV allowed, so the cap stays at 0.2 ns. The run cost is still over its budget.
+     - VMIN, adiode_n's input well, the driver stacks, level_up's set node and adiode_p's p1 have defined states since commit b46a590. The decks now use KLU and run only until each rail they judge has a whole period. Caps of 0.5 and 1 ns with chgtol=1e-16 ran at three corners. Against the 0.2 ns cap with the same chgtol they agree within 1.8 mV and 11 mV of stress, but against the plain 0.2 ns cap the stress moves by 20 to 80 mV, and the chgtol setting alone accounts for that. The cap stays at 0.2 ns until a lifted cap has run every condition of the rows. The run cost is still over its budget.
      - ``whole_receiver_speed`` in ``signoff/pending`` holds the recorded attempts, and ``make stepcap`` (``runs/stepcap.md``) the cap comparison.
    * - D5
      - At slow_cold, 3.0 V and full loads reg1 asks for the whole 13 us run and VDC1 sinks from 2.96 V to 2.88 V (2.877 V from 10 to 12 us), because the S2 bursts that follow each S3 stretch cannot carry VDC1's load there. The run's operating point had first failed with the trimmed code 30.
@@ -170,7 +170,7 @@ Runs of the whole receiver and of single blocks at the corners found the defects
    * - D16
      - A 30 us regulation run at typical stopped with 'timestep too small' at the falling pol edge after a 0X exit: FW opened in 6 ns at 8.320 us, VMIN and GN rose to 0.17 V, and the tank rang up from rest with AC swinging 0.1 V around VDC2. Under the plain 0.2 ns cap the regulation run at typical, 3.6 V and full loads also stopped at 4.74 us in MN's isolbox, twice on the same deck, after an earlier run of the same netlist had passed.
      - blocks every whole-receiver row
-     - The whole-receiver decks add chgtol=1e-16 to the 0.2 ns cap, so the truncation error sees the few fC of a regenerative edge. The deck that stopped at 4.74 us then ran to its end. A bench whose transient stops fails, and names the stop.
+     - The whole-receiver decks add chgtol=1e-16 to the 0.2 ns cap, so the truncation error sees the few fC of a regenerative edge. The deck that stopped at 4.74 us then ran to its end. A bench whose transient stops fails, and names the stop. The setting misses the agreement of a step-control change: against the plain 0.2 ns cap it moves VDC1 by 8.4 mV at typical and the stress by 20 to 80 mV (``make stepcap``), so the stress row's margin is read with that spread in mind.
      - ``zx_exit`` starts in 0X with the rails above their trip points and leaves it on a request, at 3.0 and 4.5 V at every corner (rows ``zx_exit_pol`` and ``zx_exit_stress``).
    * - D17
      - The efficiency and load-step benches ran at trim code 15 at every corner, while the trim picks code 2 at fast_hot and 30 at slow_cold, so their bias currents were up to 30 % off the trimmed ones.

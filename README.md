@@ -32,7 +32,9 @@ The technique is parallel pulse-frequency modulation. A parallel L_RX C_RX tank 
 
 ## Results
 
-The figures below come from four kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml`, and every CI figure here is from the CI run of commit 3d3d0a4 (81 minutes of wall time on 8 cores). That run judges every row of the specification at its corners, conditions and mismatch samples except the three regulation rows (vdc1_mean, vdc2_mean and device_stress). Every whole-receiver bench runs until each rail it judges has a whole regulation period after 2 us, and prints its CPU seconds per simulated microsecond, 53 to 98 s in that run with eight runs at once. The regulation bench would need 54 runs of 10 to 22 us, 15 to 20 CPU hours, so it stays outside CI in `runs/long.toml`. `make stepcap` (`runs/stepcap.md`) holds its points at one condition a corner on the netlists of this tree, and `runs/long.md` holds older points from the netlists of commit 26e8e90. The real-number model gives the coupling and load sweeps (`make model` in the CI clone of commit 4ad8b25, `runs/model.md`), and its figures say so. `doc/datasheet.rst` is generated from the CI run of commit 3d3d0a4 and those sweeps. Every bench simulates the extracted bias core.
+The figures below come from four kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml`, and every CI figure here is from the CI run of commit 3d3d0a4 (81 minutes of wall time on 8 cores). That run judges every row of the specification at its corners, conditions and mismatch samples except the three regulation rows (vdc1_mean, vdc2_mean and device_stress). Every whole-receiver bench runs until each rail it judges has a whole regulation period after 2 us, and prints its CPU seconds per simulated microsecond, 53 to 98 s in that run with eight runs at once. The regulation bench would need 54 runs of 10 to 22 us, 15 to 20 CPU hours, so it stays outside CI in `runs/long.toml`. `make stepcap` (`runs/stepcap.md`) holds its points at one condition a corner on the netlists of this tree (the regulation and plain 0.2 ns points run on commit 49ebc09, the lifted caps on commit 5b5a843), and `runs/long.md` holds older points from the netlists of commit 26e8e90. The real-number model gives the coupling and load sweeps (`make model` in the CI clone of commit 4ad8b25, `runs/model.md`), and its figures say so. `doc/datasheet.rst` is generated from the CI run of commit 3d3d0a4 and those sweeps. Every bench simulates the extracted bias core.
+
+The whole-receiver decks run under the 0.2 ns cap with chgtol=1e-16. Against the plain 0.2 ns cap (`make stepcap`, one condition a corner) that setting moves the rail means by up to 8.4 mV (VDC1 at typical) and the stress by 20 to 80 mV, so it does not meet the agreement that a change of step control needs. It stays because the plain cap stopped at 4.74 us at typical on the netlist before the VDC1 load-step source was added (design review D16). Under chgtol=1e-16 the 0.5 and 1 ns caps agree with the 0.2 ns cap within 1.8 mV and 11 mV of stress at all three corners, but they have not been run at every condition of the rows.
 
 ### Rows of the specification
 
@@ -40,9 +42,9 @@ The figures below come from four kinds of runs. CI runs `signoff run` on `signof
 |---|---|---|---|---|
 | typical_vdc1 | 2.88 to 3.12 V | 3.0072 V, met | typical, 3.6 V, full loads | CI, typical |
 | typical_vdc2 | 1.152 to 1.248 V | 1.2012 V, met | typical, 3.6 V, full loads | CI, typical |
-| vdc1_mean | 2.88 to 3.12 V | 3.0071 V at typical 3.6 V full loads and 3.0248 V at fast_hot 4.5 V light loads; no whole VDC1 period at slow_cold, 3.6 V, full loads | slow_cold, 3.6 V, full loads | make stepcap, no mismatch |
-| vdc2_mean | 1.152 to 1.248 V | 1.1982 to 1.2149 V at the three points, met there | slow_cold, 3.6 V, full loads | make stepcap, no mismatch |
-| device_stress | 3.6 V | 3.510 V at fast_hot 4.5 V light loads, met at the three points | fast_hot, 4.5 V, light loads | make stepcap, no mismatch |
+| vdc1_mean | 2.88 to 3.12 V | 3.0072 V at typical 3.6 V full loads and 3.0240 V at fast_hot 4.5 V light loads; no whole VDC1 period at slow_cold, 3.6 V, full loads | slow_cold, 3.6 V, full loads | make stepcap, regulation bench, no mismatch |
+| vdc2_mean | 1.152 to 1.248 V | 1.1981 to 1.2145 V at the three points, met there | slow_cold, 3.6 V, full loads | make stepcap, regulation bench, no mismatch |
+| device_stress | 3.6 V | 3.529 V at fast_hot 4.5 V light loads, met at the three points (3.508 V under the plain 0.2 ns cap) | fast_hot, 4.5 V, light loads | make stepcap, regulation bench, no mismatch |
 | vdc2_ripple | 60 mV | 94.0 mV, missed at every point (67.6 to 94.0 mV) | fast_hot, 3.0 V | CI, load_step_vdc2 |
 | vdc2_cross | 10 mV | 11.8 mV, missed (1.3 to 9.8 mV at the other five points) | slow_cold, 4.5 V | CI, load_step_vdc1 |
 | efficiency | 60 % | 49.2 % at typical, 51.2 and 51.9 % at -20 and 85 C, missed (controller's 13.85 uW counted); no whole VDC1 period at slow_cold and fast_hot, so no figure there | slow_cold and fast_hot, 3.6 V, full loads | CI, efficiency |
