@@ -29,8 +29,8 @@ build/flow/figures.txt: rtl/ppfm_ctrl.sv $(wildcard flow/*)
 # WHOLE RECEIVER AND TRIM
 typical: rtl build/layout/bias_core.merged.spice
 	@echo "make typical: the whole receiver at 27 C, 3.6 V coupling and full loads, with the"
-	@echo "controller in the loop, until both rails have a whole period after 2 us: about 10 us"
-	@echo "of simulated time, which takes 5 to 15 minutes on one core"
+	@echo "controller in the loop, until both rails have a whole period after 0.5 us: about 6 to"
+	@echo "10 us of simulated time, which takes 3 to 10 minutes on one core"
 	signoff sim signoff/enkapo.toml typical --corner typical
 
 trim:
@@ -96,8 +96,8 @@ stepcap-record:
 # Every block testbench once at each crossing of runs/crossed.toml. The record in runs/crossed.md
 # is rewritten whole, failures included.
 CROSSINGS := slow_cold_high,slow_hot,fast_hot_low,fast_cold,slow_mos_fast_passives,fast_mos_slow_passives,slow_nmos_fast_pmos,fast_nmos_slow_pmos
-BLOCK_BENCHES := adiode_n adiode_p pol_comp ppfm_comp dwell_timer driver_p driver_n driver_fw \
-	level_up level_down dividers power_stage block_bias_core
+BLOCK_BENCHES := adiode_n adiode_p pol_comp ppfm_comp dwell_timer pol_watch driver_p driver_n \
+	driver_fw level_up level_down dividers power_stage block_bias_core
 
 crossed:
 	mkdir -p build/crossed

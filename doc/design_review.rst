@@ -130,7 +130,7 @@ Runs of the whole receiver and of single blocks at the corners found the defects
    * - D8
      - A receiver whose pol stops switching keeps the controller in the state it was in, because pol is its clock. In S3 with MN armed, VDC2 then charges for as long as VDC1 asks, and MN saw 3.8 V in the slow_cold case of D1.
      - blocks device_stress in a fault
-     - Outside the dwell the dwell timer restarts itself on each expiry, about once a carrier period. When pol holds one level for two to three of these ticks, the controller sets FW and opens it only while reg2 asks.
+     - ``pol_watch`` resets a leaked hold node on each falling pol edge, so its output rises only when pol has made no falling edge for 3.2 to 9.5 carrier periods (over the corners and 10 mismatch samples). While the controller is in RESET, S3 or S2 it takes that output as a silent pol, sets FW and opens it only while reg2 asks. In the dwell and in 0X the controller holds the detector reset.
      - ``pol_silent`` starts the receiver with pol_comp's bias input cut open in a copy of the top netlist, at 4.5 V and light loads (rows ``silent_stress``, ``silent_vdc1`` and ``silent_vdc2`` at every corner). At typical and slow_cold the fallback sets FW about 1.02 us after the reset release. At fast_hot leakage still biases pol_comp, pol switches about 2.6 times a microsecond and the fallback does not act, while the rails and the devices stay inside the rows.
    * - D9
      - At fast_hot the rail comparators chatter at the upper trip point on a slow ramp, and some mismatch dies never switch back, so the regulation of both rails depends on the rate at which the rail moves.

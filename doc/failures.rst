@@ -169,3 +169,9 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - adiode_n
      - In the first MN window after the reset ring-up, AC's trough passed GND by only 26 mV, the window never met the off threshold and MN conducted backwards for 16 ns, so both rails dropped 22.5 mV in 20 ns.
      - Not fixed (design review D19).
+   * - pol_watch
+     - With the pmos gated by POL on the VDC2 side of the reset pair, its switch node lifted pol_b at each falling pol edge and cut the reset pulse short, so SILENT never cleared once pol resumed after a silence.
+     - The switch gated by pol_b sits on the VDC2 side and the one gated by POL on the hold node.
+   * - pol_watch
+     - A capacitive feedback from SILENT to the hold node alone gave SILENT 10 to 90 % edges of about 400 ns. A strong nmos feedback latched SILENT on, and at slow_cold it made SILENT toggle after pol resumed.
+     - A weak nmos (0.15 um by 4 um) from the hold node to GND, gated by SILENT, snaps the slow ramp and is overridden by a reset pulse. The edges take 17 to 50 ns and SILENT clears on the first falling pol edge at every corner.

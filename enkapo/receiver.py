@@ -12,7 +12,7 @@ from enkapo import measure, netlist, trim
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RELEASE = 0.1e-6  # RST_N rises here, once the controller has seen its reset edge
-START = 2e-6  # periods count from here, after the first ring-up
+START = 0.5e-6  # periods count from here; the tanks start rung up (benches/include/coil.sp)
 TRUNKS = {  # supply trunk resistor in the top netlist, the rail it carries and its table label
     "rw_drv_p": ("vdc1", "driver_p from VDC1"),
     "rw_vmax": ("xdut.vmax", "driver_p from VMAX"),
@@ -223,10 +223,14 @@ def simulate(text, folder, name):
 
 
 def conditions(vac_oc, code, load1=1, load2=1, load1_after=None, load2_after=None,
-               t_step=1.0, t_back=2.0, t_rst=RELEASE, vdc1_pre=3.0, vdc2_pre=1.2):
+               t_step=1.0, t_back=2.0, t_rst=RELEASE, vdc1_pre=3.0, vdc2_pre=1.2,
+               swing_start=None):
+    """Deck parameters. The tank starts with the swing of an S2 window, AC from VDC2 less the
+    swing up to VDC1, unless swing_start is given (0 starts it at rest)."""
     return {
         "vdc1_pre": vdc1_pre,
         "vdc2_pre": vdc2_pre,
+        "swing_start": vdc1_pre - vdc2_pre if swing_start is None else swing_start,
         "vac_oc": vac_oc,
         "code": code,
         "load1": load1,
@@ -320,7 +324,8 @@ def start_discharged(env, folder):
     # MN's isolbox, where VMIN follows AC after an MN window.
     stop = 6e-6
     log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                   conditions(vac_oc, 15, t_rst=release), stop, saves, control, initial),
+                   conditions(vac_oc, 15, t_rst=release, swing_start=0), stop, saves, control,
+                   initial),
               folder, "start_discharged")
     time, vectors = measure.read_table(table, ["bias_ok", "arm_p", "arm_n"])
     ready = measure.crossings(time, vectors["bias_ok"], 0.6)
@@ -377,7 +382,7 @@ def pol_silent(env, folder):
     if len(closings):
         figures["fallback_ns"] = (closings[0] - ready) * 1e9
     else:
-        print("# FW was never set after the reset release, so pol was not silent for three ticks")
+        print("# FW was never set after the reset release, so pol_watch never reported pol silent")
     return {
         **figures,
         "stress_v": stress_reading(log, devices),

@@ -41,7 +41,7 @@ def zx_exit(env, folder):
     control = [f"wrdata {table} " + " ".join(LOGIC)] + netlist.stress_control(devices)
     text = receiver.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                          receiver.conditions(vac_oc, code, load, load, vdc1_pre=VDC1_PRE,
-                                             vdc2_pre=VDC2_PRE),
+                                             vdc2_pre=VDC2_PRE, swing_start=0),
                          STOP, saves, control)
     log = receiver.run(text, folder, "zx_exit")
     time, vectors = measure.read_table(table, NAMES)

@@ -40,7 +40,8 @@ module enkapo (
   wire pol = pol_stuck ? pol_stuck_level : pol_out;
   logic done = 1'b0, bias_ok;
   logic mp_on = 1'b0, mn_on = 1'b0, fw_on = 1'b0, fw_latch;
-  logic arm_p, arm_n, arm_fw, set_fw, start;
+  logic arm_p, arm_n, arm_fw, set_fw, start, watch;
+  logic silent = 1'b0;
 
   ppfm_ctrl controller (
       .pol,
@@ -55,7 +56,9 @@ module enkapo (
       .arm_n,
       .arm_fw,
       .set_fw,
-      .start
+      .start,
+      .silent,
+      .watch
   );
 
   // COUPLING
@@ -145,6 +148,36 @@ module enkapo (
     end
   endtask
 
+  // POL WATCH
+  // silent rises once pol has made no edge for pol_watch_ns while WATCH is high, timed from the
+  // later of the last edge and WATCH's rise. It falls on the pol_watch_edges-th edge after that,
+  // or pol_watch_clear_ns after WATCH falls.
+  real pol_quiet_since = 0.0, watch_fell = 0.0;
+  int resumed_edges = 0;
+
+  always @(pol) begin
+    pol_quiet_since = $realtime;
+    if (silent) begin
+      resumed_edges++;
+      if (resumed_edges >= pol_watch_edges) silent = 1'b0;
+    end
+  end
+
+  always @(watch)
+    if (watch === 1'b1) begin
+      pol_quiet_since = $realtime;
+      silent = 1'b0;
+    end else watch_fell = $realtime;
+
+  task watch_pol();
+    if (watch === 1'b1) begin
+      if (!silent && $realtime - pol_quiet_since >= pol_watch_ns) begin
+        silent = 1'b1;
+        resumed_edges = 0;
+      end
+    end else if (silent && $realtime - watch_fell >= pol_watch_clear_ns) silent = 1'b0;
+  endtask
+
   // ONE TIME STEP
   // The loops are advanced by semi-implicit Euler, currents first, so the tanks keep their
   // energy over thousands of steps. The tank node is solved implicitly against the switch
@@ -196,6 +229,7 @@ module enkapo (
       diode(arm_n, -ac, adn_on_v, adn_off_v, adn_on_ns, adn_off_ns, mn_phase, mn_ready, mn_due,
             mn_on);
     run_timer();
+    watch_pol();
     measure();
   endtask
 

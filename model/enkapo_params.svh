@@ -63,6 +63,11 @@
 `PARAM(timer_clear_ns, 2.0)
 `PARAM(bias_ok_ns, 1000.0)
 
+// POL WATCH
+`PARAM(pol_watch_ns, 900.0)     // detection time, plan value
+`PARAM(pol_watch_edges, 2.0)    // pol edges that end a silence
+`PARAM(pol_watch_clear_ns, 20.0) // silent may outlast WATCH by this much
+
 // RUN
 `PARAM(step_ns, 0.05)
 `PARAM(rst_ns, 2000.0)

@@ -24,9 +24,10 @@ Xdivider2 vdc2_ana tap2 GND divider_vdc2
 Xreg1 VREF tap1 vdc1_ana GND ib_reg1 reg1_hv ppfm_comp
 Xreg2 VREF tap2 vdc1_ana GND ib_reg2 reg2_hv ppfm_comp
 
-* BIAS AND DWELL TIMER
+* BIAS, DWELL TIMER AND SILENT-POL WATCH
 Xbias vdc1_bias vdc2_ana GND TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ib_adp ib_adn ib_pol ib_reg1 ib_reg2 ib_tmr IMON ib_ok_hv bias_core
 Xtimer start ib_tmr vdc2_ana GND done dwell_timer
+Xwatch pol watch ib_tmr vdc2_ana GND silent pol_watch
 
 * GATE DRIVERS
 Xdriver_p mp_on arm_p_hv gpa vmax_drv vdc1_drv_p GND driver_p
@@ -50,9 +51,9 @@ Xdown_ok ib_ok_hv bias_ok vdc1_ana vdc2_ana GND level_down
 * standard-cell input and output stages on VDC2, with thresholds at half of 1.2 V.
 * The input bridge has one threshold, because adc_bridge reports an unknown state between two,
 * and Icarus takes 0 to X and X to 1 as two rising edges.
-Actrl_in [pol reg1 reg2 done mp_win mn_win bias_ok RST_N] [d_pol d_reg1 d_reg2 d_done d_mp d_mn d_ok d_rst] ctrl_input
-Actrl [d_pol d_reg1 d_reg2 d_done d_mp d_mn d_ok d_rst] [d_arm_p d_arm_n d_arm_fw d_set_fw d_start] ctrl_logic
-Actrl_out [d_arm_p d_arm_n d_arm_fw d_set_fw d_start] [arm_p arm_n arm_fw set_fw start] ctrl_output
+Actrl_in [pol reg1 reg2 done mp_win mn_win bias_ok RST_N silent] [d_pol d_reg1 d_reg2 d_done d_mp d_mn d_ok d_rst d_silent] ctrl_input
+Actrl [d_pol d_reg1 d_reg2 d_done d_mp d_mn d_ok d_rst d_silent] [d_arm_p d_arm_n d_arm_fw d_set_fw d_start d_watch] ctrl_logic
+Actrl_out [d_arm_p d_arm_n d_arm_fw d_set_fw d_start d_watch] [arm_p arm_n arm_fw set_fw start watch] ctrl_output
 .model ctrl_input adc_bridge(in_low=0.6 in_high=0.6 rise_delay=80p fall_delay=80p)
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ppfm_ctrl.vvp"] delay=300p
 .model ctrl_output dac_bridge(out_low=0 out_high=1.2 out_undef=0 t_rise=200p t_fall=200p input_load=1f)

@@ -12,11 +12,13 @@ module ppfm_ctrl #(
     input  logic mn_win,  // MN conducting
     input  logic bias_ok, // bias currents up
     input  logic rst_n,
+    input  logic silent,  // no pol edge within the detection time
     output logic arm_p,
     output logic arm_n,
     output logic arm_fw,
     output logic set_fw,
-    output logic start
+    output logic start,
+    output logic watch    // pol_watch enable
 );
 
   typedef enum logic [2:0] {
@@ -34,11 +36,8 @@ module ppfm_ctrl #(
   logic [2:0] mp_count;
   logic mn_seen;
   logic done_seen;
-  logic watch;
-  logic pol_hi, pol_lo;
-  logic [1:0] ticks_hi, ticks_lo;
-  logic silent;
   logic dwell_start;
+  logic fallback;
 
   // An unbiased comparator could arm a switch, so reset holds until the bias is up.
   assign run_n    = rst_n & bias_ok;
@@ -64,30 +63,18 @@ module ppfm_ctrl #(
     if (!in_dwell) dwell_start <= 1'b0;
     else dwell_start <= 1'b1;
 
-  // SILENT POL
-  // Outside the dwell the timer restarts itself on each expiry, so it ticks about once a carrier
-  // period while the tank should be swinging. Each level of pol clears the count of the ticks
-  // seen at the other level, so a pol that keeps switching never reaches three, and a pol that
-  // holds one level for two to three ticks sets silent. The arms then fall back to those of 0X:
-  // FW closed, and opened only while VDC2 asks, so neither rail can run away without a clock.
-  assign watch  = run_n && (state == RESET || in_s3 || in_s2);
-  assign pol_hi = watch && pol;
-  assign pol_lo = watch && !pol;
-
-  always_ff @(posedge done or negedge pol_hi)
-    if (!pol_hi) ticks_hi <= '0;
-    else if (ticks_hi != '1) ticks_hi <= ticks_hi + 2'd1;
-
-  always_ff @(posedge done or negedge pol_lo)
-    if (!pol_lo) ticks_lo <= '0;
-    else if (ticks_lo != '1) ticks_lo <= ticks_lo + 2'd1;
-
-  assign silent = (ticks_hi == '1) || (ticks_lo == '1);
-  assign start  = in_dwell ? dwell_start : (watch && !done);
+  assign start = in_dwell && dwell_start;
 
   always_ff @(posedge done or negedge in_dwell)
     if (!in_dwell) done_seen <= 1'b0;
     else done_seen <= 1'b1;
+
+  // SILENT POL
+  // silent is taken only while watch is high, because pol_watch may hold it for up to 20 ns after
+  // watch falls and for a few edges after pol resumes, and it would then arm MN or set FW in the
+  // dwell or in 0X.
+  assign watch    = run_n && (state == RESET || in_s3 || in_s2);
+  assign fallback = watch && silent;
 
   // STATE SEQUENCE
   // Decisions fall on the falling pol edge, between the MP and MN conduction windows and half
@@ -120,14 +107,14 @@ module ppfm_ctrl #(
   // because S3 without a clock would charge VDC2 for as long as VDC1 asks. FW is then set, not
   // armed, since driver_fw closes on an armed pol edge that will not come.
   always_comb begin
-    set_fw = ((state == RESET) && !run_n) || (silent && !reg2);
-    arm_p  = in_s2 && !silent;
-    arm_n  = (silent && reg2)
-          || (!silent && (in_s3 || (state == RESET && run_n)))
+    set_fw = ((state == RESET) && !run_n) || (fallback && !reg2);
+    arm_p  = in_s2 && !fallback;
+    arm_n  = (fallback && reg2)
+          || (!fallback && (in_s3 || (state == RESET && run_n)))
           || (in_dwell && done_seen && request)
           || (state == ZX && request);
     arm_fw = set_fw
-          || (silent && !reg2)
+          || (fallback && !reg2)
           || (in_dwell && !(done_seen && request))
           || (state == ZX && !request);
   end

@@ -5,6 +5,7 @@ module ctrl_bench;
 
   localparam real PERIOD = 1e3 / 6.78;  // ns
   localparam int S2_WINDOWS = 6;
+  localparam real SILENT_MARGIN = 5.0;  // ns past pol_watch_ns for silent and the fallback arms
   localparam int RESET = 0, S3 = 1, S2 = 2, DWELL = 3, ZX = 4;
 
   logic rst_n;
@@ -15,6 +16,8 @@ module ctrl_bench;
   wire arm_n = dut.arm_n;
   wire arm_fw = dut.arm_fw;
   wire set_fw = dut.set_fw;
+  wire watch = dut.watch;
+  wire silent = dut.silent;
   wire request = dut.reg1 | dut.reg2;
   wire run = rst_n & dut.bias_ok;
   int state;
@@ -24,6 +27,7 @@ module ctrl_bench;
   typedef enum int {
     ONE_ARM,
     KNOWN_ARMS,
+    WATCH_STATES,
     RESET_HOLD,
     STATE_ON_POL,
     S3_ARMS,
@@ -79,13 +83,18 @@ module ctrl_bench;
 
   // POL FREEZE
   // The model's pol_comp output is held at one level, as if the comparator had lost its bias.
-  logic frozen = 1'b0;
+  // pol_watch in the model then raises silent after pol_watch_ns.
+  logic frozen = 1'b0, resuming = 1'b0;
   logic frozen_level;
-  real last_pol_edge = 0.0, last_pol_fall = -1.0, thawed_at = -1e9;
+  real last_pol_edge = 0.0, last_pol_fall = -1.0, thawed_at = -1e9, resumed_at = -1e9;
 
   always @(dut.pol) begin
     last_pol_edge = $realtime;
     if (dut.pol === 1'b0) last_pol_fall = $realtime;
+    if (resuming && $realtime > thawed_at) begin
+      resuming   = 1'b0;
+      resumed_at = $realtime;
+    end
   end
 
   task automatic freeze_pol(input logic level, input real periods);
@@ -94,14 +103,17 @@ module ctrl_bench;
     dut.pol_stuck_level = level;
     dut.pol_stuck = 1'b1;
     #(periods * PERIOD);
-    dut.pol_stuck = 1'b0;
     frozen = 1'b0;
+    resuming = 1'b1;
     thawed_at = $realtime;
+    dut.pol_stuck = 1'b0;
   endtask
 
-  // The sequence rules hold again two periods after a freeze ends.
+  // The sequence rules hold again two periods after pol resumes. A fallback that has set FW
+  // keeps the tank, and so pol, dead after the freeze until VDC2 asks, and the step of pol at the
+  // end of the freeze is no sign of a swinging tank.
   function automatic logic regular();
-    return run && !frozen && ($realtime - thawed_at > 2 * PERIOD);
+    return run && !frozen && !resuming && ($realtime - resumed_at > 2 * PERIOD);
   endfunction
 
   // STATE CHANGES
@@ -224,6 +236,8 @@ module ctrl_bench;
         fail(KNOWN_ARMS, $sformatf("arms %b%b%b%b", arm_p, arm_n, arm_fw, set_fw));
       if (arm_p + arm_n + arm_fw > 1)
         fail(ONE_ARM, $sformatf("arm_p %b arm_n %b arm_fw %b", arm_p, arm_n, arm_fw));
+      if (watch !== (run && (state == RESET || state == S3 || state == S2)))
+        fail(WATCH_STATES, $sformatf("watch %b in state %0d", watch, state));
 
       if (rst_n !== 1'b1 || dut.bias_ok !== 1'b1) begin
         if (arm_p || arm_n || !arm_fw || !set_fw || dut.mp_on || dut.mn_on)
@@ -245,36 +259,54 @@ module ctrl_bench;
       end
       if (dwell_phase == IDLE) request_ignored = 1'b0;
 
-      if (frozen && run && $realtime - last_pol_edge > 3.5 * PERIOD
+      if (run && $realtime - last_pol_edge > dut.pol_watch_ns + SILENT_MARGIN
           && (state == S3 || state == S2 || state == RESET)) begin
         if (arm_p || arm_n != dut.reg2 || arm_fw != !dut.reg2)
           fail(FALLBACK_ARMS, "arms are not those of 0X on reg2 with pol silent");
         if (!dut.reg2 && $realtime - reg2_low_since > 2 * dut.fw_on_ns) begin
           if (!dut.fw_on) fail(FALLBACK_ARMS, "FW open with pol silent and VDC2 satisfied");
-          else if (!fallback_closed) begin
+          else if (frozen && !fallback_closed) begin
             fallback_closed = 1'b1;
             hits[frozen_level ? FALLBACK_FW_HIGH : FALLBACK_FW_LOW]++;
           end
         end
       end
       if (!frozen) fallback_closed = 1'b0;
+      if (run && set_fw && !(silent && !dut.reg2 && (state == S3 || state == S2 || state == RESET)))
+        fail(FALLBACK_ARMS, "FW set outside reset without a silent pol");
       #1;
     end
   end
 
-  logic silent_seen = 1'b0;
+  // SILENT AFTER WATCH
+  // silent is held high for pol_watch_clear_ns after every fall of watch, the longest that
+  // pol_watch may keep it, and the arms must not follow it.
+  logic held = 1'b0;
 
-  always @(posedge dut.controller.silent) begin
-    silent_seen = 1'b1;
-    if (!frozen) fail(FALLBACK_TIME, "silent set while pol switches");
-    else if ($realtime - last_pol_edge < 1.8 * PERIOD || $realtime - last_pol_edge > 3.2 * PERIOD)
-      fail(FALLBACK_TIME, $sformatf("silent set %.2f periods after the last pol edge",
-                                    ($realtime - last_pol_edge) / PERIOD));
-    else if (frozen_level) hits[FALLBACK_POL_HIGH]++;
-    else hits[FALLBACK_POL_LOW]++;
+  always @(negedge watch) begin
+    held = 1'b1;
+    force dut.silent = 1'b1;
+    #(dut.pol_watch_clear_ns);
+    release dut.silent;
+    dut.silent = 1'b0;
+    held = 1'b0;
   end
 
-  always @(negedge dut.controller.silent)
+  logic silent_seen = 1'b0;
+
+  always @(posedge silent)
+    if (!held) begin
+      silent_seen = 1'b1;
+      if (!frozen) fail(FALLBACK_TIME, "silent set while pol switches");
+      else if ($realtime - last_pol_edge < dut.pol_watch_ns
+               || $realtime - last_pol_edge > dut.pol_watch_ns + SILENT_MARGIN)
+        fail(FALLBACK_TIME, $sformatf("silent set %.1f ns after the last pol edge",
+                                      $realtime - last_pol_edge));
+      else if (frozen_level) hits[FALLBACK_POL_HIGH]++;
+      else hits[FALLBACK_POL_LOW]++;
+    end
+
+  always @(negedge silent)
     if (silent_seen) begin
       silent_seen = 1'b0;
       if (run && !frozen) hits[FALLBACK_EXIT]++;
@@ -353,7 +385,7 @@ module ctrl_bench;
       #400;
     join_any
     disable fork;
-    #20 freeze_pol(1'b1, 6);
+    #20 freeze_pol(1'b1, dut.pol_watch_ns / PERIOD + 4);
     #1500;
     wait_state(S2, 4000);
     fork
@@ -361,7 +393,7 @@ module ctrl_bench;
       #400;
     join_any
     disable fork;
-    #20 freeze_pol(1'b0, 6);
+    #20 freeze_pol(1'b0, dut.pol_watch_ns / PERIOD + 4);
     #1500;
 
     // Reset during an S2 burst.

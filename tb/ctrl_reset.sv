@@ -14,9 +14,10 @@ module reset_case #(
 
   localparam real PERIOD = 1e3 / 6.78;  // ns
   localparam real DWELL = PERIOD;
+  localparam real SILENT_TIME = 900.0;  // ns, pol_watch detection time
 
-  logic pol, reg1, reg2, done, mp_win, mn_win, bias_ok, rst_n;
-  wire arm_p, arm_n, arm_fw, set_fw, start;
+  logic pol, reg1, reg2, done, mp_win, mn_win, bias_ok, rst_n, silent;
+  wire arm_p, arm_n, arm_fw, set_fw, start, watch;
 
   ppfm_ctrl controller (.*);
 
@@ -30,6 +31,7 @@ module reset_case #(
     done = 1'b0;
     mp_win = 1'b0;
     mn_win = 1'b0;
+    silent = 1'b0;
   endtask
 
   task automatic hold_reset();
@@ -64,9 +66,9 @@ module reset_case #(
     clocked = 1'b1;
     #8000;
 
-    // pol silent for five periods
+    // pol silent for ten periods
     clocked = 1'b0;
-    #(5 * PERIOD) clocked = 1'b1;
+    #(10 * PERIOD) clocked = 1'b1;
     #3000;
 
     // reset again during the run, with the bias dropping out first
@@ -106,6 +108,32 @@ module reset_case #(
 
   always @(negedge start) #2 done = 1'b0;
 
+  // POL WATCH
+  // silent rises once pol has made no edge for SILENT_TIME while watch is high, and falls on the
+  // second edge after that or 20 ns after watch falls.
+  real quiet_since = 0.0;
+  int resumed_edges = 0;
+
+  always @(pol) begin
+    quiet_since = $realtime;
+    if (silent === 1'b1 && ++resumed_edges >= 2) silent = 1'b0;
+  end
+
+  always @(posedge watch) begin
+    quiet_since = $realtime;
+    if (silent === 1'b1) silent = 1'b0;
+  end
+
+  always @(negedge watch) if (silent === 1'b1) silent <= #20 1'b0;
+
+  always begin
+    #0.5;
+    if (watch === 1'b1 && silent === 1'b0 && $realtime - quiet_since >= SILENT_TIME) begin
+      silent = 1'b1;
+      resumed_edges = 0;
+    end
+  end
+
   // CONDUCTION WINDOWS
   always @(posedge pol) begin
     #(PERIOD / 4 - 5);
@@ -129,10 +157,10 @@ module reset_case #(
     forever begin
       if (checking) begin
         if ($isunknown(arm_p) || $isunknown(arm_n) || $isunknown(arm_fw) || $isunknown(set_fw)
-            || $isunknown(start)) begin
+            || $isunknown(start) || $isunknown(watch)) begin
           if (unknowns < 5)
-            $display("%10.1f ns  order %0d: arm_p %b arm_n %b arm_fw %b set_fw %b start %b",
-                     $realtime, ORDER, arm_p, arm_n, arm_fw, set_fw, start);
+            $display("%10.1f ns  order %0d: arms %b%b%b%b start %b watch %b", $realtime, ORDER,
+                     arm_p, arm_n, arm_fw, set_fw, start, watch);
           unknowns++;
         end
       end
@@ -151,7 +179,7 @@ module ctrl_reset;
   reset_case #(.ORDER(2), .SEED(13)) signals_first (.unknowns(unknowns_signals));
 
   initial begin
-    #17000;
+    #18000;
     $display("reset_unknowns = %0d", unknowns_all + unknowns_reset + unknowns_signals);
     $finish;
   end
