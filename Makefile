@@ -79,9 +79,11 @@ long-record:
 
 # STEP-CAP COMPARISON
 # The regulation bench at one condition a corner under its own step control and under the lifted
-# caps of runs/long.toml.
+# caps of runs/long.toml. regulation_plain, the 0.2 ns cap without chgtol, runs on request
+# (STEPCAP_BENCHES).
 STEPCAP_CONDITIONS := typical:vac_oc=3.6,load=1 slow_cold:vac_oc=3.6,load=1 fast_hot:vac_oc=4.5,load=5
-STEPCAP_POINTS := $(foreach bench,regulation regulation_plain regulation_cap05 regulation_cap1,\
+STEPCAP_BENCHES := regulation regulation_cap05 regulation_cap1
+STEPCAP_POINTS := $(foreach bench,$(STEPCAP_BENCHES),\
 	$(foreach condition,$(STEPCAP_CONDITIONS),$(bench)_$(firstword $(subst :, ,$(condition))):$(bench):$(condition)))
 
 stepcap: rtl build/layout/bias_core.merged.spice

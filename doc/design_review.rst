@@ -188,3 +188,13 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - Not fixed. adiode_n's window latch needs a release for a window that opened on a trough shallower than its off threshold.
      - Read from the rails, AC and the gates of the efficiency run at typical, 3.6 V, full loads (largest VDC2 drop in any 20 ns window). No row judges it.
 
+   * - D20
+     - Outside the dwell the silent-pol watch let the dwell timer restart itself on each expiry, so the controller and the timer switched about 27 times a microsecond at times of their own. In side-by-side runs of the first 3 us of the typical deck, with the controller's start term for the watch tied low in a copy, the restarts cost 14 % of the Newton iterations under the 0.2 ns cap and 25 % under a 1 ns cap.
+     - blocks every whole-receiver row in CI through their run cost
+     - ``pol_watch`` (case D8) watches pol without an edge of its own while pol switches, and the dwell timer runs only in the dwell.
+     - ``pol_watch`` at every corner with 10 mismatch samples (rows ``pol_watch_*``), ``ctrl_bench`` (fallback rules with the watch's detection time) and ``pol_silent``.
+   * - D21
+     - Every whole-receiver run started with both tanks at rest. The ring-up took about 1 us, both rails sagged (VDC1 by 70 mV and VDC2 by 56 mV at typical, 3.6 V, full loads), and the means waited for the first whole period after 2 us, so a full-load run lasted 10 to 12 us.
+     - blocks every whole-receiver row in CI through their run cost
+     - The transmitter starts in its steady state, and L_RX carries the peak current of an S2 window's swing through the operating point and the reset, with FW closed as at the end of a dwell. The means count whole periods from 0.5 us. ``start_discharged`` and ``zx_exit`` still start from rest, because the ring-up is what they judge.
+     - Every whole-receiver bench of the sign-off. ``test_coil`` keeps the transmitter's open-circuit amplitude.
