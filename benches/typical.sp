@@ -3,6 +3,7 @@ Enkapo whole receiver at 27 C, 3.6 V coupling, full loads
 .param load1=1 load2=1 load1_after=1 load2_after=1 t_step=1 t_back=2 t_rst=0.1u
 .param vdc1_pre=3.0 vdc2_pre=1.2 swing_start=1.8
 .include $ROOT/benches/include/coil.sp
+.include $ROOT/benches/include/rung_up.sp
 .include $ROOT/benches/include/receiver.sp
 .include $ROOT/netlist/enkapo.sp
 .option klu rshunt=1e12 xtrtol=7 noopiter chgtol=1e-16

@@ -175,3 +175,6 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - pol_watch
      - A capacitive feedback from SILENT to the hold node alone gave SILENT 10 to 90 % edges of about 400 ns. A strong nmos feedback latched SILENT on, and at slow_cold it made SILENT toggle after pol resumed.
      - A weak nmos (0.15 um by 4 um) from the hold node to GND, gated by SILENT, snaps the slow ramp and is overridden by a reset pulse. The edges take 17 to 50 ns and SILENT clears on the first falling pol edge at every corner.
+   * - pol_watch in the whole receiver
+     - With a detection time of 3.2 to 9.5 carrier periods, pol_silent let VDC2 climb to 1.377 V at slow_cold and VDC1 to 3.174 V at typical before the fallback, which came 1.5 and 3.0 us after the release. With pol_comp's bias cut, pol still made a few edges a microsecond, and each falling edge reset the watch.
+     - The leak mirror went from 20 to 9 um of length, which brings the detection time to 1.5 to 3.7 periods over the corners and 10 mismatch samples, close to the two to three ticks of the watch it replaces. A pol with a 70 % duty then leaves the hold node only 49 mV above its trip at fast_hot on one sample, and an 8 um mirror gave a false silent there, because the node is reset on falling edges only.

@@ -12,7 +12,8 @@ from enkapo import measure, netlist, trim
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RELEASE = 0.1e-6  # RST_N rises here, once the controller has seen its reset edge
-START = 0.5e-6  # periods count from here; the tanks start rung up (benches/include/coil.sp)
+START = 0.5e-6  # periods count from here; the tanks start rung up (benches/include/rung_up.sp)
+SETTLED = 2e-6  # VDC1 has climbed into its band, and VDC2's periods no longer share the tank with it
 TRUNKS = {  # supply trunk resistor in the top netlist, the rail it carries and its table label
     "rw_drv_p": ("vdc1", "driver_p from VDC1"),
     "rw_vmax": ("xdut.vmax", "driver_p from VMAX"),
@@ -53,6 +54,7 @@ def deck(header, cells, conditions, stop, saves, after, initial=(), watch=(), st
         f".include {cells}",
         f".param {params}",
         f".include {ROOT}/benches/include/coil.sp",
+        f".include {ROOT}/benches/include/rung_up.sp",
         f".include {ROOT}/benches/include/receiver.sp",
         # inlined, because ngspice does not expand $ROOT in the controller's path
         top_netlist(),
@@ -398,30 +400,30 @@ def pol_silent(env, folder):
 
 def load_step_vdc2(env, folder):
     """VDC2's load steps from light to full and back, VDC1 at full load, after trim. The ripple
-    is read from START, so it spans a light-load stretch, both steps and the recovery."""
+    is read from SETTLED, so it spans a light-load stretch, both steps and the recovery."""
     vac_oc = float(env["SIGNOFF_VAC_OC"])
     code = trimmed_code(env, folder)
-    step, back, stop = START + 1.5e-6, START + 4.5e-6, START + 6.5e-6
+    step, back, stop = SETTLED + 1.5e-6, SETTLED + 4.5e-6, SETTLED + 6.5e-6
     log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                    conditions(vac_oc, code, 1, 5, load2_after=1, t_step=step, t_back=back),
                    stop, RAILS, write_rails(folder)), folder, "load_step_vdc2")
     time, vectors = measure.read_table(rails_table(folder), measure.RAIL_VECTORS)
-    return {"vdc2_ripple_mv": measure.ripple(time, vectors["vdc2"], START, time[-1]) * 1e3,
+    return {"vdc2_ripple_mv": measure.ripple(time, vectors["vdc2"], SETTLED, time[-1]) * 1e3,
             "trim_code": code, **measure.run_cost(log, simulated(log))}
 
 
 def load_step_vdc1(env, folder):
     """VDC1's load steps from full to light, after trim. VDC2's periods last up to 5 us at 3.0 V,
-    so the step falls at the first pause after VDC2's first whole period from START, and the run
+    so the step falls at the first pause after VDC2's first whole period from SETTLED, and the run
     ends once VDC2 has a whole period after the settling time."""
     vac_oc = float(env["SIGNOFF_VAC_OC"])
     code = trimmed_code(env, folder)
-    settle, stop = 1.5e-6, START + 14e-6
+    settle, stop = 1.5e-6, SETTLED + 14e-6
     # The step is a change of Vstep1 on a paused transient, so it is abrupt rather than 1 ns.
     step = [f"alter vstep1 dc = {1 / 5 - 1:g}", "let t_step = time[length(time)-1]",
             "print t_step", f"let t_next = t_step + {CHECK:.9g}", *go_on(),
             *watch_loop([("v(xdut.reg2)", f"t_step + {settle:.9g}")], stop)]
-    control = run_until([("v(xdut.reg2)", START)], stop, then=step)
+    control = run_until([("v(xdut.reg2)", SETTLED)], stop, then=step)
     text = deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], conditions(vac_oc, code, 1, 1),
                 stop, RAILS, write_rails(folder), control=control)
     log = run(text, folder, "load_step_vdc1")
@@ -430,7 +432,7 @@ def load_step_vdc1(env, folder):
         raise BenchError("VDC2 made no whole period before the end of the run, so no step")
     step_at = float(found[-1])
     time, vectors = measure.read_table(rails_table(folder), measure.RAIL_VECTORS)
-    before = measure.either_mean(time, vectors["vdc2"], vectors["reg2"], 0.6, START, step_at)
+    before = measure.either_mean(time, vectors["vdc2"], vectors["reg2"], 0.6, SETTLED, step_at)
     after = measure.either_mean(time, vectors["vdc2"], vectors["reg2"], 0.6, step_at + settle)
     return {"vdc2_shift_mv": abs(after - before) * 1e3, "step_us": step_at * 1e6,
             "trim_code": code, **measure.run_cost(log, simulated(log))}

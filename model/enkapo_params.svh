@@ -64,7 +64,7 @@
 `PARAM(bias_ok_ns, 1000.0)
 
 // POL WATCH
-`PARAM(pol_watch_ns, 900.0)     // detection time, plan value
+`PARAM(pol_watch_ns, 360.0)     // detection time, pol_watch bench at typical
 `PARAM(pol_watch_edges, 2.0)    // pol edges that end a silence
 `PARAM(pol_watch_clear_ns, 20.0) // silent may outlast WATCH by this much
 

@@ -10,7 +10,7 @@ XMIN pol_b POL GND GND sg13_lv_nmos w=0.3u l=0.13u ; fast fall
 
 * HOLD
 XMW hold WATCH VDC2 VDC2 sg13_lv_pmos w=0.5u l=0.5u ; holds the node at VDC2 while WATCH is low
-XML hold IB GND GND sg13_hv_nmos w=0.3u l=20u ; about 23 nA from the 1 uA bias
+XML hold IB GND GND sg13_hv_nmos w=0.3u l=9u ; about 50 nA from the 1 uA bias
 XCH hold GND cap_cmim w=4.3u l=4.3u ; sets the detection time with the leak
 
 * DETECTOR

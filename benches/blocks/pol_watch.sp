@@ -2,7 +2,7 @@ pol_watch detection, switching and clear
 .include $ROOT/benches/blocks/include/fixtures.sp
 .include ../../netlist/pol_watch.sp
 
-.param per={1/6.78e6} t_watch=50n t_first={t_watch+3*per}
+.param per={1/6.78e6} t_watch=50n t_first={t_watch+per}
 .param t_resume={t_first+27*per} t_drop={t_first+46*per}
 
 * SUPPLIES
@@ -26,7 +26,7 @@ Rwatch watch_src watch 1k
 * POL
 * A square wave at 30 % or 70 % duty with 0.3 ns edges. The gate selects the square wave or a
 * held level, and both change only while the wave is at that level, so they add no edge. POL
-* is low while WATCH rises and starts switching three carrier periods later with a rising edge.
+* is low while WATCH rises and starts switching one carrier period later with a rising edge.
 * It switches for 12 periods and stops, resumes for 4 periods after 15 silent periods, and stops
 * again. The 30 % wave stops low after a falling edge and the 70 % wave stops high after a
 * rising edge, 0.3 of a period after the last falling edge, which gives the shortest detection.
@@ -65,7 +65,7 @@ rusage all
 let half = mean(v(vdc2)) / 2
 let tenth = mean(v(vdc2)) / 10
 let per = 1/6.78e6
-let t_first = 50e-9 + 3*per
+let t_first = 50e-9 + per
 let t_resume = t_first + 27*per
 let n = length(time)
 let m = n - 1

@@ -32,7 +32,7 @@
 * A sine of the fundamental stands in for the square wave, whose edges cost the simulator two
 * breakpoints a cycle. The series tank carries the third harmonic at 3 % of the fundamental's
 * current, and the receiver tank shunts it further.
-Vtx tx_drive 0 sin(0 {v_1} {f0})
+Vtx tx_drive 0 sin(0 {v_1} {f0} 0 0 -90)
 Rtx_src tx_drive tx_a {r_src}
 Ctx tx_a tx_b {c_tx}
 Rtx tx_b tx_c {r_tx}
@@ -44,13 +44,3 @@ Rrx tank rx_l {r_rx}
 Crx tank vdc2 {c_rx}
 Vtank tank ac 0
 Klink Ltx Lrx {k_link}
-
-* RUNG-UP START
-* The tanks start as they run, so that the first regulation period follows the reset release
-* instead of a ring-up from rest, which took about 1 us and sagged both rails. C_TX starts at the
-* peak voltage that it holds where the transmitter current crosses zero. L_RX is held at the peak
-* current of a swing of swing_start through the operating point and the reset, while FW shorts
-* the tank, and let go at the release, as it is at the end of a dwell.
-.ic v(tx_a)={-v_1/r_1/(w0*c_tx)}
-.param i_kick={swing_start*w0*(c_rx+c_ac)}
-Ikick rx_l vdc2 pwl(0 {i_kick} {t_rst} {i_kick} {t_rst+10p} 0)
