@@ -130,8 +130,8 @@ Runs of the whole receiver and of single blocks at the corners found the defects
    * - D8
      - A receiver whose pol stops switching keeps the controller in the state it was in, because pol is its clock. In S3 with MN armed, VDC2 then charges for as long as VDC1 asks, and MN saw 3.8 V in the slow_cold case of D1.
      - blocks device_stress in a fault
-     - ``pol_watch`` resets a leaked hold node on each falling pol edge, so its output rises only when pol has made no falling edge for 3.2 to 9.5 carrier periods (over the corners and 10 mismatch samples). While the controller is in RESET, S3 or S2 it takes that output as a silent pol, sets FW and opens it only while reg2 asks. In the dwell and in 0X the controller holds the detector reset.
-     - ``pol_silent`` starts the receiver with pol_comp's bias input cut open in a copy of the top netlist, at 4.5 V and light loads (rows ``silent_stress``, ``silent_vdc1`` and ``silent_vdc2`` at every corner). At typical and slow_cold the fallback sets FW about 1.02 us after the reset release. At fast_hot leakage still biases pol_comp, pol switches about 2.6 times a microsecond and the fallback does not act, while the rails and the devices stay inside the rows.
+     - ``pol_watch`` resets a leaked hold node on each falling pol edge, so its output rises only when pol has made no falling edge for 1.5 to 3.7 carrier periods (over the corners and 10 mismatch samples). While the controller is in RESET, S3 or S2 it takes that output as a silent pol, sets FW and opens it only while reg2 asks. In the dwell and in 0X the controller holds the detector reset.
+     - ``pol_silent`` starts the receiver with pol_comp's bias input cut open in a copy of the top netlist, at 4.5 V and light loads (rows ``silent_stress``, ``silent_vdc1`` and ``silent_vdc2`` at every corner). The fallback sets FW 463 ns after the reset release at typical and 714 ns at slow_cold. At fast_hot leakage still biases pol_comp and pol makes about 2.3 edges a microsecond, so the fallback comes only after 1.19 us. The rails stay within 2.957 to 3.067 V and 1.183 to 1.224 V (``signoff sim`` of this tree, before the CI run). ``pol_watch`` holds the block's own rows, among them its hold margin with a 70 % duty pol, which misses at fast_hot (pending).
    * - D9
      - At fast_hot the rail comparators chatter at the upper trip point on a slow ramp, and some mismatch dies never switch back, so the regulation of both rails depends on the rate at which the rail moves.
      - blocks vdc1_mean and vdc2_mean at fast_hot
@@ -186,7 +186,7 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - In the first ring-up after the reset, AC's trough barely passes GND (-26 mV at typical, 3.6 V, full loads), and MN closes about 4 ns later as AC turns back up. The window does not release at the off threshold, because AC never went below it, so MN conducts backwards from VDC2 to GND for about 16 ns and VDC2 and VDC1 drop 22.5 mV in 20 ns. Every later MN window, the ring-ups after 0X included, drops VDC2 by 4.2 mV in 20 ns at most.
      - loses charge at start-up
      - Not fixed. adiode_n's window latch needs a release for a window that opened on a trough shallower than its off threshold.
-     - Read from the rails, AC and the gates of the efficiency run at typical, 3.6 V, full loads (largest VDC2 drop in any 20 ns window). No row judges it.
+     - Read from the rails, AC and the gates of the efficiency run at typical, 3.6 V, full loads (largest VDC2 drop in any 20 ns window). In the CI run of commit c2398e6, with the tanks started rung up, it comes at 1.333 us: AC's trough reaches -13 mV, MN closes as AC turns back up and conducts backwards for about 12 ns, both rails drop 19.3 mV in 20 ns, and VMIN then follows AC up to 0.28 V (case D15). No row judges it.
 
    * - D20
      - Outside the dwell the silent-pol watch let the dwell timer restart itself on each expiry, so the controller and the timer switched about 27 times a microsecond at times of their own. In side-by-side runs of the first 3 us of the typical deck, with the controller's start term for the watch tied low in a copy, the restarts cost 14 % of the Newton iterations under the 0.2 ns cap and 25 % under a 1 ns cap.
@@ -196,5 +196,5 @@ Runs of the whole receiver and of single blocks at the corners found the defects
    * - D21
      - Every whole-receiver run started with both tanks at rest. The ring-up took about 1 us, both rails sagged (VDC1 by 70 mV and VDC2 by 56 mV at typical, 3.6 V, full loads), and the means waited for the first whole period after 2 us, so a full-load run lasted 10 to 12 us.
      - blocks every whole-receiver row in CI through their run cost
-     - The transmitter starts in its steady state, and L_RX carries the peak current of an S2 window's swing through the operating point and the reset, with FW closed as at the end of a dwell. The means count whole periods from 0.5 us. ``start_discharged`` and ``zx_exit`` still start from rest, because the ring-up is what they judge.
+     - The transmitter starts in its steady state, and L_RX carries the peak current of an S2 window's swing through the operating point and the reset, with FW closed as at the end of a dwell. The means count whole periods from 0.5 us, and the load steps from 2 us, where VDC1 has reached its band. ``start_discharged`` and ``zx_exit`` still start from rest, because the ring-up is what they judge. In the CI run of commit c2398e6 the full-load runs still lasted 11 to 12 us, because VDC1's first whole period ends there, and only the fast_hot light-load runs got shorter (17.5 against 21.5 us at 4.5 V in ``make stepcap``).
      - Every whole-receiver bench of the sign-off. ``test_coil`` keeps the transmitter's open-circuit amplitude.

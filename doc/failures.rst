@@ -178,3 +178,12 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - pol_watch in the whole receiver
      - With a detection time of 3.2 to 9.5 carrier periods, pol_silent let VDC2 climb to 1.377 V at slow_cold and VDC1 to 3.174 V at typical before the fallback, which came 1.5 and 3.0 us after the release. With pol_comp's bias cut, pol still made a few edges a microsecond, and each falling edge reset the watch.
      - The leak mirror went from 20 to 9 um of length, which brings the detection time to 1.5 to 3.7 periods over the corners and 10 mismatch samples, close to the two to three ticks of the watch it replaces. A pol with a 70 % duty then leaves the hold node only 49 mV above its trip at fast_hot on one sample, and an 8 um mirror gave a false silent there, because the node is reset on falling edges only.
+   * - rung-up start
+     - With the transmitter started in its steady state in every whole-receiver deck, zx_exit never entered 0X at typical (3.0 and 4.5 V) and stayed in it for only 134 ns at slow_cold, 3.0 V, because VDC2 no longer sagged below its trip in the first ring-up and S3 did not pass to 0X as the bench expects.
+     - The rung-up start is an include of its own (``benches/include/rung_up.sp``), and with swing_start at zero both tanks start at rest, as zx_exit and start_discharged need. ``zx_exit`` then met its rows at all six points again.
+   * - load_step_vdc1
+     - With the means counted from 0.5 us after the rung-up start, the VDC2 mean before the step took in VDC1's climb into its band, and the shift came out at 24 to 27 mV at slow_cold against 1.3 to 11.8 mV before.
+     - Both load steps count from 2 us (``SETTLED``), where VDC1 has reached its band.
+   * - coil model
+     - test_coil holds the idle amplitude of the receiver tank within 2 % of vac_oc, and at 3.0 V it reads 3.0599 V from 14 to 16 us and 3.0584 V from 32 to 34 us, so the coupling solution sits 1.9 to 2.0 % high. A zero-valued .ic on the transmitter capacitor moved the reading by 0.25 mV and failed the test.
+     - Not fixed. The transmitter's start lives in ``benches/include/rung_up.sp``, which the test does not include. The cause of the 1.9 % is not found.

@@ -14,7 +14,7 @@ The technique is parallel pulse-frequency modulation. A parallel L_RX C_RX tank 
                           +-- FW (isolated p-well) --> VDC2
    adiode_p: X vs VDC1    adiode_n: AC vs GND    pol_comp: AC vs VDC2
    reg1: VDC1/5 vs VREF   reg2: VDC2/2 vs VREF   bias_core on VDC1 -> comparator bias, IMON
-   ppfm_ctrl on VDC2: pol clock, reg1/reg2 in, arm_p/arm_n/arm_fw out, dwell timer
+   ppfm_ctrl on VDC2: pol clock, reg1/reg2 in, arm_p/arm_n/arm_fw out, dwell timer, pol_watch
 ```
 
 ## Pins
@@ -32,45 +32,45 @@ The technique is parallel pulse-frequency modulation. A parallel L_RX C_RX tank 
 
 ## Results
 
-The figures below come from four kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml`, and every CI figure here is from the CI run of commit 3d3d0a4 (81 minutes of wall time on 8 cores). That run judges every row of the specification at its corners, conditions and mismatch samples except the three regulation rows (vdc1_mean, vdc2_mean and device_stress). Every whole-receiver bench runs until each rail it judges has a whole regulation period after 2 us, and prints its CPU seconds per simulated microsecond, 53 to 98 s in that run with eight runs at once. The regulation bench would need 54 runs of 10 to 22 us, 15 to 20 CPU hours, so it stays outside CI in `runs/long.toml`. `make stepcap` (`runs/stepcap.md`) holds its points at one condition a corner on the netlists of this tree (the regulation and plain 0.2 ns points run on commit 49ebc09, the lifted caps on commit 5b5a843), and `runs/long.md` holds older points from the netlists of commit 26e8e90. The real-number model gives the coupling and load sweeps (`make model` in the CI clone of commit 4ad8b25, `runs/model.md`), and its figures say so. `doc/datasheet.rst` is generated from the CI run of commit 3d3d0a4 and those sweeps. Every bench simulates the extracted bias core.
+The figures below come from four kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml`, and every CI figure here is from the CI run of commit c2398e6 (181 minutes of wall time on 8 cores, 167 of them in the spec check of `signoff/enkapo.toml`). That run judges every row of the specification at its corners, conditions and mismatch samples, the three regulation rows included, for the first time. The regulation bench alone took 753.5 simulated us in its 54 runs and 44,509 s of CPU, 42 to 79 s a simulated us with eight runs at once. Every whole-receiver bench runs until each rail it judges has a whole regulation period after 0.5 us (the load steps after 2 us, where VDC1 has reached its band), and prints its CPU seconds per simulated microsecond. `make stepcap` (`runs/stepcap.md`) holds the regulation bench under three step controls at one condition a corner, on the netlists of this tree. The real-number model gives the coupling and load sweeps (`make model` in the CI clone of commit 4ad8b25, `runs/model.md`), and its figures say so. `doc/datasheet.rst` is generated from the CI run of commit c2398e6 and those sweeps. Every bench simulates the extracted bias core.
 
-The whole-receiver decks run under the 0.2 ns cap with chgtol=1e-16. Against the plain 0.2 ns cap (`make stepcap`, one condition a corner) that setting moves the rail means by up to 8.4 mV (VDC1 at typical) and the stress by 20 to 80 mV, so it does not meet the agreement that a change of step control needs. It stays because the plain cap stopped at 4.74 us at typical on the netlist before the VDC1 load-step source was added (design review D16). Under chgtol=1e-16 the 0.5 and 1 ns caps agree with the 0.2 ns cap within 1.8 mV and 11 mV of stress at all three corners, but they have not been run at every condition of the rows.
+The whole-receiver decks start with both tanks rung up (`benches/include/rung_up.sp`): the transmitter in its steady state and L_RX carrying the peak current of an S2 window's swing through the reset, as a dwell leaves it. They run under the 0.2 ns cap with chgtol=1e-16, which against the plain 0.2 ns cap moved VDC1 by 8.4 mV and the stress by 20 to 80 mV on the netlists before this tree (design review D16). On this tree the 1 ns cap agrees with the 0.2 ns cap within 1.6 mV and 6.4 mV of stress at one condition a corner and costs 31 to 53 % less, but the 0.5 ns cap stops with "timestep too small" at 3.99 us at fast_hot, 4.5 V and light loads, and the 1 ns cap stopped at 12.4 us at the same point on the netlists before pol_watch (a `signoff sim` run of `regulation_cap1`, outside `make stepcap`), so no lifted cap is used.
 
 ### Rows of the specification
 
 | row | limit | figure | worst corner and conditions | run |
 |---|---|---|---|---|
-| typical_vdc1 | 2.88 to 3.12 V | 3.0072 V, met | typical, 3.6 V, full loads | CI, typical |
-| typical_vdc2 | 1.152 to 1.248 V | 1.2012 V, met | typical, 3.6 V, full loads | CI, typical |
-| vdc1_mean | 2.88 to 3.12 V | 3.0072 V at typical 3.6 V full loads and 3.0240 V at fast_hot 4.5 V light loads; no whole VDC1 period at slow_cold, 3.6 V, full loads | slow_cold, 3.6 V, full loads | make stepcap, regulation bench, no mismatch |
-| vdc2_mean | 1.152 to 1.248 V | 1.1981 to 1.2145 V at the three points, met there | slow_cold, 3.6 V, full loads | make stepcap, regulation bench, no mismatch |
-| device_stress | 3.6 V | 3.529 V at fast_hot 4.5 V light loads, met at the three points (3.508 V under the plain 0.2 ns cap) | fast_hot, 4.5 V, light loads | make stepcap, regulation bench, no mismatch |
-| vdc2_ripple | 60 mV | 94.0 mV, missed at every point (67.6 to 94.0 mV) | fast_hot, 3.0 V | CI, load_step_vdc2 |
-| vdc2_cross | 10 mV | 11.8 mV, missed (1.3 to 9.8 mV at the other five points) | slow_cold, 4.5 V | CI, load_step_vdc1 |
-| efficiency | 60 % | 49.2 % at typical, 51.2 and 51.9 % at -20 and 85 C, missed (controller's 13.85 uW counted); no whole VDC1 period at slow_cold and fast_hot, so no figure there | slow_cold and fast_hot, 3.6 V, full loads | CI, efficiency |
-| efficiency_typical (stretch) | 75 % | 49.2 %, missed | typical, 3.6 V, full loads | CI, efficiency |
-| overhead_power | 200 uW | 268.0 uW, missed | typical, 3.6 V, full loads | CI, efficiency |
+| typical_vdc1 | 2.88 to 3.12 V | 2.9963 V, met | typical, 3.6 V, full loads | CI, typical |
+| typical_vdc2 | 1.152 to 1.248 V | 1.2078 V, met | typical, 3.6 V, full loads | CI, typical |
+| vdc1_mean | 2.88 to 3.12 V | missed: 18 of 54 points have no whole VDC1 period in the run, so no mean (full loads at 3.0 V at every corner, at 3.6 V at slow_cold and fast_hot and on one die at typical, light loads at fast_hot, 3.0 V on two dies); 2.9926 to 3.0497 V at the other 36 | slow_cold, fast_hot and typical, 3.0 V, full loads | CI, regulation |
+| vdc2_mean | 1.152 to 1.248 V | 1.1652 to 1.2191 V, met at all 54 points | slow_cold, 3.0 V, full loads, die 2 | CI, regulation |
+| device_stress | 3.6 V | 3.529 V, met at all 54 points (adiode_p's inner devices, design review D13) | fast_hot, 3.6 V, light loads, die 1 | CI, regulation |
+| vdc2_ripple | 60 mV | 117.3 mV, missed at every point (86.7 to 117.3 mV); the window from 2 us takes in VDC2's dip while VDC1 climbs into its band after the rung-up start | fast_hot, 4.5 V | CI, load_step_vdc2 |
+| vdc2_cross | 10 mV | 13.4 mV, missed (12.9 mV at slow_cold 3.0 V, 11.1 mV at fast_hot 3.0 V, 0.7 to 3.8 mV at the other three points) | slow_cold, 4.5 V | CI, load_step_vdc1 |
+| efficiency | 60 % | 52.8 % at typical, 51.6 and 49.7 % at -20 and 85 C, missed (controller's 6.8 uW counted); no whole VDC1 period at slow_cold and fast_hot, so no figure there | slow_cold and fast_hot, 3.6 V, full loads | CI, efficiency |
+| efficiency_typical (stretch) | 75 % | 52.8 %, missed | typical, 3.6 V, full loads | CI, efficiency |
+| overhead_power | 200 uW | 285.6 uW, missed | typical, 3.6 V, full loads | CI, efficiency |
 | bias_error | 5 % | 2.46 %, met (0.43 to 2.46 % over 60 dies) | fast_hot, 27 C | CI, bias_trim |
 | bias_startup | 10 us | 2.76 us, met | slow_cold | CI, bias_startup |
 | bias_loop | 0.8 | 0.378, met | fast_hot | CI, bias_loop |
 | bias_line_step (stretch) | 2 % | 240 %, missed (129 to 240 %) | slow_cold | CI, bias_step |
-| model_agreement | 2 % | 0.56 %, met (0.19 % typical, 0.40 % slow_cold) | fast_hot, 3.6 V, full loads | CI, model |
+| model_agreement | 2 % | 0.58 %, met (0.35 % typical, 0.50 % fast_hot) | slow_cold, 3.6 V, full loads | CI, model |
 | ctrl_bench | 0 failures | 0, met | Icarus | CI, ctrl_bench |
 | ctrl_reset | 0 unknowns | 0, met | Icarus | CI, ctrl_bench |
-| ctrl_setup_slack | 0 ns or more | 6.18 ns, met | slow standard cells, 5 % derate | CI, ctrl_flow |
-| ctrl_hold_slack | 0 ns or more | 0.176 ns, met | fast standard cells, 5 % derate | CI, ctrl_flow |
+| ctrl_setup_slack | 0 ns or more | 6.40 ns, met | slow standard cells, 5 % derate | CI, ctrl_flow |
+| ctrl_hold_slack | 0 ns or more | 0.177 ns, met | fast standard cells, 5 % derate | CI, ctrl_flow |
 | ctrl_route | 0 | 0, met | stock OpenROAD flow | CI, ctrl_flow |
 
-At slow_cold, 3.0 V and full loads reg1 asks for the whole run and VDC1 makes no whole period, so that point has no mean (`doc/design_review.rst`, case D5). The VDC2 ripple at 4.5 V is mostly set by the delay of reg2 and by the S2 bursts (case D12). `signoff/pending` lists every open row with its reason.
+With full loads at 3.0 V, and at 3.6 V at slow_cold and fast_hot, reg1 asks for the whole 12 us run and VDC1 makes no whole period, so those points have no mean (`doc/design_review.rst`, cases D5, D9 and D18). The VDC2 ripple at 4.5 V is mostly set by the delay of reg2 and by the S2 bursts (case D12). `signoff/pending` lists every open row with its reason.
 
 ### Rows of the project's own
 
 | rows | limit | figure | worst corner | run |
 |---|---|---|---|---|
-| start_stress, start_hold | 3.6 V, 0 ns or more | 3.439 V and 0.56 ns, met (IB_OK at 0.223 us) | typical, 4.5 V, bias discharged, RST_N at 50 ns | CI, start_discharged |
-| silent_stress, silent_vdc1, silent_vdc2 | 3.6 V, 3.12 V, 1.248 V | 3.516 V, 3.092 V, 1.2416 V, met | fast_hot (stress, VDC1), slow_cold (VDC2), 4.5 V, light loads, pol_comp's bias cut | CI, pol_silent |
+| start_stress, start_hold | 3.6 V, 0 ns or more | 3.439 V and 0.54 ns, met (IB_OK at 0.223 us) | typical, 4.5 V, bias discharged, RST_N at 50 ns | CI, start_discharged |
+| silent_stress, silent_vdc1, silent_vdc2 | 3.6 V, 3.12 V, 1.248 V | 3.449 V, 3.067 V, 1.2238 V, met (fallback 463, 714 and 1186 ns after the release at typical, slow_cold and fast_hot) | fast_hot, 4.5 V, light loads, pol_comp's bias cut | CI, pol_silent |
 | model_vdc2 | 1.152 to 1.248 V | 1.2018 to 1.2035 V, met | every corner | CI, model_fit |
-| zx_exit_pol, zx_exit_stress | 0 periods, 3.6 V | 0 periods without a pol edge in the first 1.5 us after the exit, 3.407 V, met | fast_hot, 4.5 V (stress), every point (pol) | CI, zx_exit |
+| zx_exit_pol, zx_exit_stress | 0 periods, 3.6 V | 0 periods without a pol edge in the first 1.5 us after the exit, 3.406 V, met | fast_hot, 4.5 V (stress), every point (pol) | CI, zx_exit |
 | arm_charge | 1 pC | 0 pC, met (60 samples) | every corner | CI, adiode_p_arm |
 | pol_edges_s2, pol_edges_s3 | exactly 2 a period | 2 and 2, met | every corner | CI, pol_comp |
 | pol_delay_s2, pol_delay_s3 | 2.5 ns | 3.40 and 3.95 ns, missed | fast_hot, mismatch | CI, pol_comp |
@@ -83,7 +83,10 @@ At slow_cold, 3.0 V and full loads reg1 asks for the whole run and VDC1 makes no
 | reg1_hysteresis, reg2_hysteresis | 15 to 45 mV, 5 to 15 mV | 58.9 and 25.1 mV, missed | fast_hot | CI, ppfm_comp |
 | reg1_center, reg2_center | 2.97 to 3.03 V, 1.188 to 1.212 V | 6 and 10 of 30 dies outside, missed | fast_hot, mismatch | CI, ppfm_comp |
 | dwell_period | 132.75 to 162.25 ns | 111.6 to 183.1 ns, missed | fast_hot, slow_cold | CI, dwell_timer |
-| dwell_tick | 73.75 to 295 ns | 103.5 to 163.1 ns, met | fast_hot | CI, dwell_timer |
+| pol_watch_detect_low, pol_watch_detect_high, pol_watch_detect_watch | 184 to 590 ns | 266 to 553, 216 to 448 and 215 to 513 ns, met over 10 dies a corner | fast_hot (shortest), slow_cold (longest) | CI, pol_watch |
+| pol_watch_switching_30, pol_watch_switching_70, pol_watch_resume | 0, 0 and 1 edge | 0, 0 and 1, met | every corner | CI, pol_watch |
+| pol_watch_hold_margin | 50 mV | 49.0 mV, missed (70 % duty pol) | fast_hot, die 6 | CI, pol_watch |
+| pol_watch_clear, pol_watch_supply, pol_watch_rail | 20 ns, 300 nA, 200 mV | 1.9 ns, 190 nA, 117 mV, met | slow_cold, fast_hot, slow_cold | CI, pol_watch |
 | drp_delay, drn_delay, drfw_delay | 1.5, 1.5, 2.5 ns | 0.64, 1.67, 1.09 ns (driver_n missed) | slow_cold | CI, driver benches |
 | drp_charge, drn_charge, drfw_charge | 4, 3, 26 pC | 8.95, 10.0, 47.4 pC, missed | fast_hot | CI, driver benches |
 | lvu_delay, lvd_delay and edges | 5 ns, 2 edges | 1.00 and 0.51 ns, met | slow_cold | CI, level shifters |
@@ -91,7 +94,7 @@ At slow_cold, 3.0 V and full loads reg1 asks for the whole run and VDC1 makes no
 | ron_mp, ron_mn, ron_fw, stage leaks | 8.4, 3.6, 0.6 Ohm, 1.5 uA | 6.55, 2.68, 0.380 Ohm, 0.65 uA, met | slow_cold, fast_hot | CI, power_stage |
 | bias_error_drawn | 5 % | 2.31 %, met | typical, 10 dies, drawn core alone | CI, bias_core.toml |
 
-The planted faults are caught in CI: an unconnected 16-unit trim leg fails bias_error (12.9 % at slow_cold), one rppd segment too many in divider_vdc2 fails the model's own row (1.495 V), a request that releases FW during the dwell fails ctrl_bench (16 failures), and a dropped mirror finger fails LVS of the drawn core.
+The planted faults are caught in CI: an unconnected 16-unit trim leg fails bias_error (12.9 % at slow_cold), one rppd segment too many in divider_vdc2 fails the model's own row (1.495 V), a request that releases FW during the dwell fails ctrl_bench (14 failures), and a dropped mirror finger fails LVS of the drawn core.
 
 The extracted bias core moves more on a VDC1 step than the schematic did (the stretch row bias_line_step, 240 % against 43.5 % on the schematic in the CI run of commit 358f072), because its cascode gate and master nets couple to other nets through the wiring.
 
@@ -99,46 +102,46 @@ The extracted bias core moves more on a VDC1 step than the schematic did (the st
 
 ### Model and controller
 
-The real-number model (`model/enkapo.sv`) runs the coupled tanks as their state equations, each switch as its on-resistance behind its comparator's thresholds and delays, the rails with their capacitors and loads, and `rtl/ppfm_ctrl.sv` itself in Icarus. `model/fit.py` takes the divider ratios, the rail comparators' trip points, hysteresis and delay, the switches' on-resistances, the dwell period and pol's delay from block simulations at the corner. The active diodes' thresholds and delays, the drivers' delays and the overhead current are still the plan's values. At 3.6 V and full loads the model's VDC2 mean agrees with the transistors within 0.56 % at every corner (CI). Fitted at typical, the model gives 91.4 mV of VDC2 ripple at 4.5 V and 73.1 mV at 3.0 V in the load step, against 108.2 and 73.9 mV on the transistors in the older `make long` run (netlists of 26e8e90, code 15). The load step of CI, which now trims and starts its step 1.5 us after the settling time, gives 86.4 and 78.7 mV at typical. The sweeps of `make model` (`runs/model.md`) show VDC1 without a whole period at 2.5 and 2.75 V coupling with full loads, and both rails inside their bands from 3.0 to 5.0 V and for each load from 0.2 to 2 times full. These sweep figures are the model's.
+The real-number model (`model/enkapo.sv`) runs the coupled tanks as their state equations, each switch as its on-resistance behind its comparator's thresholds and delays, the rails with their capacitors and loads, and `rtl/ppfm_ctrl.sv` itself in Icarus. `model/fit.py` takes the divider ratios, the rail comparators' trip points, hysteresis and delay, the switches' on-resistances, the dwell period and pol's delay from block simulations at the corner. The active diodes' thresholds and delays, the drivers' delays and the overhead current are still the plan's values. At 3.6 V and full loads the model's VDC2 mean agrees with the transistors within 0.58 % at every corner (CI). pol_watch enters the model as its detection time, 360 ns, the pol_watch bench's figure at typical. Fitted at typical, the model gives 91.4 mV of VDC2 ripple at 4.5 V and 73.1 mV at 3.0 V in the load step, against 108.2 and 73.9 mV on the transistors in the older `make long` run (netlists of 26e8e90, code 15). The load step of CI, which now trims and starts its step 1.5 us after the settling time, gives 86.4 and 78.7 mV at typical. The sweeps of `make model` (`runs/model.md`) show VDC1 without a whole period at 2.5 and 2.75 V coupling with full loads, and both rails inside their bands from 3.0 to 5.0 V and for each load from 0.2 to 2 times full. These sweep figures are the model's.
 
-The controller's self-checking testbench (`tb/ctrl_bench.sv`) runs it in the model at 6.78 MHz through every state change, the fallback on a silent pol included, and its reset test drives every input from X. `make ctrl` takes it through the stock OpenROAD flow on ihp-sg13g2 and reports 13.85 uW at 6.78 MHz with the activity of its own sequence in the model.
+The controller's self-checking testbench (`tb/ctrl_bench.sv`) runs it in the model at 6.78 MHz through every state change, the fallback on a silent pol included, and its reset test drives every input from X. `make ctrl` takes it through the stock OpenROAD flow on ihp-sg13g2 and reports 6.80 uW at 6.78 MHz with the activity of its own sequence in the model. A silent pol is reported by `pol_watch`, a leaked hold node that each falling pol edge resets, so the controller and the dwell timer make no edge of their own while pol switches.
 
 ### Where the power goes
 
-The efficiency bench writes a loss table over one whole VDC1 period, every part a mean over the same window. In the CI run at typical, 3.6 V, full loads and 27 C (trim code 15), the window is 4.84 us long:
+The efficiency bench writes a loss table over one whole VDC1 period, every part a mean over the same window. In the CI run of commit c2398e6 at typical, 3.6 V, full loads and 27 C (trim code 15), the window is 6.37 us long:
 
 | part | uW |
 |---|---|
-| tank power | 963.1 |
-| load power | 597.3 |
-| energy stored in C_O1 and C_O2 | -116.6 |
-| MPA conduction | 11.7 |
-| MPB conduction | 5.0 |
-| MN conduction | 25.9 |
-| FW conduction (2 closings in 4.84 us) | 181.6 |
-| VMAX selector | 18.4 |
-| VMIN selector | 6.3 |
-| driver_p from VDC1 | 2.5 |
-| driver_p from VMAX | 26.7 |
-| driver_n | 38.8 |
-| driver_fw | 53.8 |
-| bias_core, with the bias currents it sends to the comparators | 47.1 |
-| comparators and shifters on VDC1 | 83.8 |
-| timer and shifters on VDC2 | 1.6 |
-| not accounted for | -20.6 |
+| tank power | 1193.2 |
+| load power | 594.3 |
+| energy stored in C_O1 and C_O2 | 38.8 |
+| MPA conduction | 17.9 |
+| MPB conduction | 7.4 |
+| MN conduction | 27.7 |
+| FW conduction (3 closings in 6.37 us) | 222.6 |
+| VMAX selector | 24.6 |
+| VMIN selector | 7.6 |
+| driver_p from VDC1 | 3.8 |
+| driver_p from VMAX | 40.6 |
+| driver_n | 37.4 |
+| driver_fw | 60.9 |
+| bias_core, with the bias currents it sends to the comparators | 46.9 |
+| comparators and shifters on VDC1 | 88.2 |
+| timer, pol_watch and shifters on VDC2 | 0.9 |
+| not accounted for | -26.5 |
 
-The parts add up to the tank power less the load and the stored energy within 4.3 %, which misses the 3 % we aim at. Each switch's part is the mean of the magnitude of its drain-source voltage times its channel current, and each supply part is the trunk current times its rail. The rails end the window 0.56 nJ lower than they began it, because one VDC1 period does not hold a whole number of VDC2 periods, so the loads take 117 uW from the capacitors and the efficiency counts only what the tank delivered. FW still burns the most, about 0.44 nJ at each closing. The controller's 13.85 uW from its routed netlist (`make ctrl`) is not in the table. It is added to the overhead (268.0 uW) and to the tank power in the efficiency figure, 49.2 % (49.9 % without it).
+The parts add up to the tank power less the load and the stored energy within 4.7 %, which misses the 3 % we aim at. Each switch's part is the mean of the magnitude of its drain-source voltage times its channel current, and each supply part is the trunk current times its rail. This window ends with the rails 0.25 nJ higher than it began, so the capacitors take 38.8 uW and the efficiency counts only what reached the loads. FW still burns the most, about 0.47 nJ at each closing. The controller's 6.8 uW from its routed netlist (`make ctrl`, down from 13.85 uW since the dwell timer no longer ticks outside the dwell) is not in the table. It is added to the overhead (285.6 uW) and to the tank power in the efficiency figure, 52.8 % (53.1 % without it).
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first runs the whole receiver at 27 C with the coupled coil model, both loads and the controller in the loop, which takes 5 to 15 minutes on one core (10 us of simulated time at 74 s of CPU a simulated us in the CI run of 3d3d0a4, with seven other runs beside it). The second installs the Python packages, builds everything from source, runs the tests and signs off every configuration.
+Two commands do all the set-up on a fresh machine. The first runs the whole receiver at 27 C with the coupled coil model, both loads and the controller in the loop, which takes 5 to 15 minutes on one core (12 us of simulated time at 68 s of CPU a simulated us in the CI run of c2398e6, with seven other runs beside it). The second installs the Python packages, builds everything from source, runs the tests and signs off every configuration.
 
 ```
 make typical
 bash .ci/run
 ```
 
-Other targets are `make trim SEED=3` (one mismatch die trimmed at 27 C), `make layout` (the drawn bias core, its DRC, LVS and extraction), `make ctrl` (the controller through the stock OpenROAD flow), `make model` (the model fitted at typical and swept over coupling and load, recorded in `runs/model.md`), `make datasheet` (`doc/datasheet.rst` and its plots from a sign-off run and `runs/model.csv`), `make long` (regulation points outside CI, recorded in `runs/long.md`), `make stepcap` (the regulation bench under three step controls at one point a corner, recorded in `runs/stepcap.md`), `make crossed` (every block bench at the crossed corners, recorded in `runs/crossed.md`), `make test` and `make signoff`.
+Other targets are `make trim SEED=3` (one mismatch die trimmed at 27 C), `make layout` (the drawn bias core, its DRC, LVS and extraction), `make ctrl` (the controller through the stock OpenROAD flow), `make model` (the model fitted at typical and swept over coupling and load, recorded in `runs/model.md`), `make datasheet` (`doc/datasheet.rst` and its plots from a sign-off run and `runs/model.csv`), `make long` (single whole-receiver points outside CI, recorded in `runs/long.md`), `make stepcap` (the regulation bench under three step controls at one point a corner, recorded in `runs/stepcap.md`), `make crossed` (every block bench at the crossed corners, recorded in `runs/crossed.md`), `make test` and `make signoff`.
 
 The project needs these tools on the machine: ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout with its Python module, Magic, Netgen, Python 3 with NumPy, Matplotlib and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` means that everything is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
