@@ -189,7 +189,7 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - Read from the rails, AC and the gates of the efficiency run at typical, 3.6 V, full loads (largest VDC2 drop in any 20 ns window). In the CI run of commit c2398e6, with the tanks started rung up, it comes at 1.333 us: AC's trough reaches -13 mV, MN closes as AC turns back up and conducts backwards for about 12 ns, both rails drop 19.3 mV in 20 ns, and VMIN then follows AC up to 0.28 V (case D15). No row judges it.
 
    * - D20
-     - Outside the dwell the silent-pol watch let the dwell timer restart itself on each expiry, so the controller and the timer switched about 27 times a microsecond at times of their own. In side-by-side runs of the first 3 us of the typical deck, with the controller's start term for the watch tied low in a copy, the restarts cost 14 % of the Newton iterations under the 0.2 ns cap and 25 % under a 1 ns cap.
+     - Outside the dwell the silent-pol watch let the dwell timer restart itself on each expiry, so the controller and the timer switched about 27 times a microsecond at times of their own. In side-by-side scratch runs of the first 3 us of the typical deck, with the controller's start term for the watch tied low in a copy (made by hand, not kept in runs/), the restarts cost 14 % of the Newton iterations under the 0.2 ns cap and 25 % under a 1 ns cap.
      - blocks every whole-receiver row in CI through their run cost
      - ``pol_watch`` (case D8) watches pol without an edge of its own while pol switches, and the dwell timer runs only in the dwell.
      - ``pol_watch`` at every corner with 10 mismatch samples (rows ``pol_watch_*``), ``ctrl_bench`` (fallback rules with the watch's detection time) and ``pol_silent``.

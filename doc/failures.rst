@@ -187,3 +187,9 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - coil model
      - test_coil holds the idle amplitude of the receiver tank within 2 % of vac_oc, and at 3.0 V it reads 3.0599 V from 14 to 16 us and 3.0584 V from 32 to 34 us, so the coupling solution sits 1.9 to 2.0 % high. A zero-valued .ic on the transmitter capacitor moved the reading by 0.25 mV and failed the test.
      - Not fixed. The transmitter's start lives in ``benches/include/rung_up.sp``, which the test does not include. The cause of the 1.9 % is not found.
+   * - step control
+     - On the pol_watch netlist the 0.5 ns cap with chgtol=1e-16 stopped with "timestep too small" at 3.99 us at fast_hot, 4.5 V, light loads (``make stepcap``), and the 1 ns cap had stopped at 12.4 us at the same point on the netlists before pol_watch, in MN's isolbox both times.
+     - Not fixed. Every whole-receiver deck keeps the 0.2 ns cap, although the 1 ns cap agrees with it within 1.6 mV at one condition a corner.
+   * - load_step_vdc2
+     - With the rung-up start, VDC2 dips to about 1.17 V near 2 us while VDC1 climbs into its band, and the ripple window, which opens at 2 us, takes the dip in. The CI run of c2398e6 read 86.7 to 117.3 mV against 67.6 to 94.0 mV with the tanks started at rest.
+     - Not fixed. The window needs to open after VDC1's first whole period, which the bench does not yet find.

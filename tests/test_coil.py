@@ -12,7 +12,7 @@ def idle_amplitude(tmp_path, vac_oc):
     """Amplitude across the receiver tank, macro idle, after the ring-up has settled."""
     deck = tmp_path / f"idle_{vac_oc}.sp"
     deck.write_text(f"""idle open-circuit amplitude
-.param vac_oc={vac_oc} swing_start=0 t_rst=0.1u
+.param vac_oc={vac_oc}
 .include {COIL}
 Cmacro ac vdc2 {{c_ac}}
 Vdc2 vdc2 0 1.2
