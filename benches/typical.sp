@@ -7,7 +7,7 @@ Enkapo whole receiver at 27 C, 3.6 V coupling, full loads
 .include $ROOT/benches/include/receiver.sp
 .include $ROOT/netlist/enkapo.sp
 .option klu rshunt=1e12 xtrtol=7 noopiter chgtol=1e-16
-.tran 1n 13u 0 0.2n
+.tran 1n 13u 0 1n
 .control
 set num_threads=1
 save v(vdc1) v(vdc2) v(xdut.reg1) v(xdut.reg2) v(ac)

@@ -92,7 +92,11 @@ class StepControl:
 
 # A step that lands inside a comparator's regenerative edge, whose charge of a few fC is under
 # the default chgtol of 1e-14 C, stopped runs with 'timestep too small' even under the 0.2 ns cap.
-STEP = StepControl(0.2e-9, 1e-16)
+# The 1 ns cap agrees with the 0.2 ns cap within 1.6 mV on the rail means (runs/stepcap.md) and
+# costs 31 to 53 % less, but it can still stop at such an edge, so a stopped run is made again
+# whole under the 0.2 ns cap.
+STEP = StepControl(1e-9, 1e-16)
+FALLBACK = StepControl(0.2e-9, 1e-16)
 CHECK = 0.5e-6  # interval between checks for whole periods
 PAUSE_SLACK = 1e-9
 
@@ -175,7 +179,7 @@ def top_netlist():
     return text.replace("$ROOT", ROOT).rstrip("\n")
 
 
-def run(text, folder, name):
+def run(text, folder, name, fallback=True):
     link = os.path.join(folder, os.path.basename(CONTROLLER))
     if not os.path.lexists(link):
         os.symlink(os.path.join(ROOT, CONTROLLER), link)
@@ -188,17 +192,37 @@ def run(text, folder, name):
         print(f"# {name}: no start with KLU, run again with Sparse")
         used = f"{name}_sparse"
         log = simulate(text.replace(KLU, ".option "), folder, used)
+    stops = transient_stops(log)
+    tran = tran_line(text)
+    if (fallback and stops and "Timestep too small" in stops[0] and tran is not None
+            and FALLBACK is not None and STEP.cap > FALLBACK.cap):
+        cpu = re.findall(measure.RUSAGE["cpu"], log, re.MULTILINE)
+        print(f"# {name}: {stops[0]} under the {STEP}, after {cpu[-1] if cpu else '(unread)'} "
+              f"CPU s; run again under the {FALLBACK}")
+        text = text.replace(tran, tran.rsplit(" ", 1)[0] + f" {FALLBACK.cap:.9g}")
+        text = text.replace(f"{STEP.options}\n.tran", f"{FALLBACK.options}\n.tran")
+        return run(text, folder, f"{name}_fine", fallback=False)
     # a controller that failed to load shows only as a warning on its port counts
     if "Error" in log or "error:" in log or "mismatched" in log:
         raise BenchError(f"ngspice failed, see {os.path.join(folder, used + '.log')}")
-    # A pause can be reported as 'Too many iterations without convergence' when it falls on a
-    # rejected step, and the transient then goes on, so only these two mark a stop.
-    stops = [line.strip() for line in log.splitlines()
-             if "Timestep too small" in line or "simulation aborted" in line]
     if stops:
         raise BenchError(f"the transient stopped: {stops[0]}; see "
                          f"{os.path.join(folder, used + '.log')}")
     return log
+
+
+def transient_stops(log):
+    """Lines that mark a transient that stopped short. A pause can be reported as 'Too many
+    iterations without convergence' when it falls on a rejected step, and the transient then goes
+    on, so only these two count."""
+    return [line.strip() for line in log.splitlines()
+            if "Timestep too small" in line or "simulation aborted" in line]
+
+
+def tran_line(text):
+    """The deck's .tran line, which ends with its step cap."""
+    lines = [line for line in text.splitlines() if line.startswith(".tran ")]
+    return lines[0] if len(lines) == 1 else None
 
 
 KLU = ".option klu "
@@ -578,9 +602,11 @@ def main(argv=None):
     parser.add_argument("--cap", type=float, help="step cap of the transient, s")
     parser.add_argument("--chgtol", type=float, help="ngspice chgtol with that cap, C")
     args = parser.parse_args(argv)
-    global STEP
+    global STEP, FALLBACK
+    # a comparison of step caps must see each cap's own stops
     if args.cap is not None:
         STEP = StepControl(args.cap, args.chgtol)
+        FALLBACK = None
     print(f"# step control: {STEP}")
     return report(args.bench, BENCHES[args.bench])
 

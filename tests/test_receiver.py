@@ -88,3 +88,46 @@ def test_a_later_stop_is_no_start_failure():
     assert not receiver.stopped_at_start(log)
     assert not receiver.stopped_at_start("Transient timepoints = 100\n")
 
+
+
+# STEP-CAP FALLBACK
+
+STOPPED = ("doAnalyses: TRAN:  Timestep too small; time = 3.99e-06, timestep = 6.25e-22\n"
+           "Total analysis time (seconds) = 12.5\n")
+FINISHED = "Total analysis time (seconds) = 40\nt_end = 1.2e-05\n"
+
+
+def fake_simulator(monkeypatch, logs):
+    decks = []
+
+    def simulate(text, folder, name):
+        decks.append((name, text))
+        return logs[len(decks) - 1]
+
+    monkeypatch.setattr(receiver, "simulate", simulate)
+    return decks
+
+
+def lifted_deck():
+    return f".option klu rshunt=1e12{receiver.STEP.options}\n.tran 1n 1.2e-05 0 1e-09\n"
+
+
+def test_stopped_run_is_made_again_under_the_fine_cap(monkeypatch, tmp_path):
+    decks = fake_simulator(monkeypatch, [STOPPED, FINISHED])
+    log = receiver.run(lifted_deck(), str(tmp_path), "regulation")
+    assert log == FINISHED
+    assert [name for name, _ in decks] == ["regulation", "regulation_fine"]
+    assert decks[1][1].splitlines()[-1] == ".tran 1n 1.2e-05 0 2e-10"
+
+
+def test_second_stop_fails(monkeypatch, tmp_path):
+    decks = fake_simulator(monkeypatch, [STOPPED, STOPPED, FINISHED])
+    with pytest.raises(receiver.BenchError, match="Timestep too small"):
+        receiver.run(lifted_deck(), str(tmp_path), "regulation")
+    assert len(decks) == 2
+
+
+def test_clean_run_is_made_once(monkeypatch, tmp_path):
+    decks = fake_simulator(monkeypatch, [FINISHED, FINISHED])
+    receiver.run(lifted_deck(), str(tmp_path), "regulation")
+    assert len(decks) == 1
