@@ -189,7 +189,10 @@ Each failure met while building the macro is kept here with its cause and its fi
      - Not fixed. The transmitter's start lives in ``benches/include/rung_up.sp``, which the test does not include. The cause of the 1.9 % is not found.
    * - step control
      - On the pol_watch netlist the 0.5 ns cap with chgtol=1e-16 stopped with "timestep too small" at 3.99 us at fast_hot, 4.5 V, light loads (``make stepcap``), and the 1 ns cap had stopped at 12.4 us at the same point on the netlists before pol_watch, in MN's isolbox both times.
-     - Not fixed. Every whole-receiver deck keeps the 0.2 ns cap, although the 1 ns cap agrees with it within 1.6 mV at one condition a corner.
+     - Every whole-receiver deck runs under the 1 ns cap. A run of the Python benches that stops is made again whole under the 0.2 ns cap, so a stop costs the time up to it and no figure. The typical deck has no second run.
    * - load_step_vdc2
      - With the rung-up start, VDC2 dips to about 1.17 V near 2 us while VDC1 climbs into its band, and the ripple window, which opens at 2 us, takes the dip in. The CI run of c2398e6 read 86.7 to 117.3 mV against 67.6 to 94.0 mV with the tanks started at rest.
      - Not fixed. The window needs to open after VDC1's first whole period, which the bench does not yet find.
+   * - CI time
+     - With the 54 regulation runs in the sign-off, the spec check of ``signoff/enkapo.toml`` took 167 minutes on 8 cores in the CI run of c2398e6, and the project's CI stopped it at its limit of two hours. The whole-receiver runs took 64,400 CPU s, 44,500 of them in regulation, at 42 to 96 s a simulated us under the 0.2 ns cap.
+     - The whole-receiver benches run under the 1 ns cap, and the regulation bench runs outside CI (``make regulation``), so its three rows stand in the pending list.

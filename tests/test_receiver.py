@@ -120,6 +120,14 @@ def test_stopped_run_is_made_again_under_the_fine_cap(monkeypatch, tmp_path):
     assert decks[1][1].splitlines()[-1] == ".tran 1n 1.2e-05 0 2e-10"
 
 
+def test_note_of_a_stop_does_not_quote_the_simulator(monkeypatch, tmp_path, capsys):
+    fake_simulator(monkeypatch, [STOPPED, FINISHED])
+    receiver.run(lifted_deck(), str(tmp_path), "regulation")
+    out = capsys.readouterr().out
+    assert "Timestep too small" not in out
+    assert "stopped at 3.99e-06 s" in out and "after 12.5 CPU s" in out
+
+
 def test_second_stop_fails(monkeypatch, tmp_path):
     decks = fake_simulator(monkeypatch, [STOPPED, STOPPED, FINISHED])
     with pytest.raises(receiver.BenchError, match="Timestep too small"):

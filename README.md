@@ -32,29 +32,29 @@ The technique is parallel pulse-frequency modulation. A parallel L_RX C_RX tank 
 
 ## Results
 
-The figures below come from four kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml`, and every CI figure here is from the CI run of commit c2398e6 (181 minutes of wall time on 8 cores, 167 of them in the spec check of `signoff/enkapo.toml`). That run judges every row of the specification at its corners, conditions and mismatch samples, the three regulation rows included, for the first time. The regulation bench alone took 753.5 simulated us in its 54 runs and 44,509 s of CPU, 42 to 79 s a simulated us with eight runs at once. Every whole-receiver bench runs until each rail it judges has a whole regulation period after 0.5 us (the load steps after 2 us, where VDC1 has reached its band), and prints its CPU seconds per simulated microsecond. `make stepcap` (`runs/stepcap.md`) holds the regulation bench under three step controls at one condition a corner, on the netlists of this tree. The real-number model gives the coupling and load sweeps (`make model` in the CI clone of commit 4ad8b25, `runs/model.md`), and its figures say so. `doc/datasheet.rst` is generated from the CI run of commit c2398e6 and those sweeps. Every bench simulates the extracted bias core.
+The figures below come from four kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml`. CI figures here are from the CI run of commit 7182fef (75 minutes of wall time on 8 cores, 59 of them in the spec check of `signoff/enkapo.toml`), except the three regulation rows. Their bench runs 54 times over corners, coupling, load and mismatch and took 44,509 s of CPU in the CI run of commit c2398e6, which lasted 181 minutes, so it now runs outside CI (`make regulation`, `runs/long.toml`) and its figures below are from that run of c2398e6 under the 0.2 ns cap. Every whole-receiver bench runs until each rail it judges has a whole regulation period after 0.5 us (the load steps after 2 us, where VDC1 has reached its band), and prints its CPU seconds per simulated microsecond. `make stepcap` (`runs/stepcap.md`) holds the regulation bench under three step controls at one condition a corner. The real-number model gives the coupling and load sweeps (`make model` in the CI clone of commit 4ad8b25, `runs/model.md`), and its figures say so. `doc/datasheet.rst` is generated from the CI run of commit c2398e6 and those sweeps. Every bench simulates the extracted bias core.
 
-The whole-receiver decks start with both tanks rung up (`benches/include/rung_up.sp`): the transmitter in its steady state and L_RX carrying the peak current of an S2 window's swing through the reset, as a dwell leaves it. They run under the 0.2 ns cap with chgtol=1e-16, which against the plain 0.2 ns cap moved VDC1 by 8.4 mV and the stress by 20 to 80 mV on the netlists before this tree (design review D16). On this tree the 1 ns cap agrees with the 0.2 ns cap within 1.6 mV and 6.4 mV of stress at one condition a corner and costs 31 to 53 % less, but the 0.5 ns cap stops with "timestep too small" at 3.99 us at fast_hot, 4.5 V and light loads, and the 1 ns cap stopped at 12.4 us at the same point on the netlists before pol_watch (a `signoff sim` run of `regulation_cap1`, outside `make stepcap`), so no lifted cap is used.
+The whole-receiver decks start with both tanks rung up (`benches/include/rung_up.sp`): the transmitter in its steady state and L_RX carrying the peak current of an S2 window's swing through the reset, as a dwell leaves it. They run under the 1 ns cap with chgtol=1e-16, which agreed with the 0.2 ns cap within 1.6 mV and 6.4 mV of stress at one condition a corner and cost 31 to 53 % less (`make stepcap` on commit ab0d9e8). A run that stops with "timestep too small" under it is made again whole under the 0.2 ns cap. In the CI run of 7182fef 8 of the 26 whole-receiver runs did so, and none stopped twice. The typical deck runs under the 1 ns cap alone (43.0 s of CPU a simulated us with nothing beside it, 2.9956 and 1.2074 V).
 
 ### Rows of the specification
 
 | row | limit | figure | worst corner and conditions | run |
 |---|---|---|---|---|
-| typical_vdc1 | 2.88 to 3.12 V | 2.9963 V, met | typical, 3.6 V, full loads | CI, typical |
-| typical_vdc2 | 1.152 to 1.248 V | 1.2078 V, met | typical, 3.6 V, full loads | CI, typical |
-| vdc1_mean | 2.88 to 3.12 V | missed: 18 of 54 points have no whole VDC1 period in the run, so no mean (full loads at 3.0 V at every corner, at 3.6 V at slow_cold and fast_hot and on one die at typical, light loads at fast_hot, 3.0 V on two dies); 2.9926 to 3.0497 V at the other 36 | slow_cold, fast_hot and typical, 3.0 V, full loads | CI, regulation |
-| vdc2_mean | 1.152 to 1.248 V | 1.1652 to 1.2191 V, met at all 54 points | slow_cold, 3.0 V, full loads, die 2 | CI, regulation |
-| device_stress | 3.6 V | 3.529 V, met at all 54 points (adiode_p's inner devices, design review D13) | fast_hot, 3.6 V, light loads, die 1 | CI, regulation |
-| vdc2_ripple | 60 mV | 117.3 mV, missed at every point (86.7 to 117.3 mV); the window from 2 us takes in VDC2's dip while VDC1 climbs into its band after the rung-up start | fast_hot, 4.5 V | CI, load_step_vdc2 |
-| vdc2_cross | 10 mV | 13.4 mV, missed (12.9 mV at slow_cold 3.0 V, 11.1 mV at fast_hot 3.0 V, 0.7 to 3.8 mV at the other three points) | slow_cold, 4.5 V | CI, load_step_vdc1 |
-| efficiency | 60 % | 52.8 % at typical, 51.6 and 49.7 % at -20 and 85 C, missed (controller's 6.8 uW counted); no whole VDC1 period at slow_cold and fast_hot, so no figure there | slow_cold and fast_hot, 3.6 V, full loads | CI, efficiency |
-| efficiency_typical (stretch) | 75 % | 52.8 %, missed | typical, 3.6 V, full loads | CI, efficiency |
-| overhead_power | 200 uW | 285.6 uW, missed | typical, 3.6 V, full loads | CI, efficiency |
+| typical_vdc1 | 2.88 to 3.12 V | 2.9956 V, met | typical, 3.6 V, full loads | CI, typical |
+| typical_vdc2 | 1.152 to 1.248 V | 1.2075 V, met | typical, 3.6 V, full loads | CI, typical |
+| vdc1_mean | 2.88 to 3.12 V | not judged in CI; in the CI run of c2398e6 18 of 54 points had no whole VDC1 period in the run, so no mean (full loads at 3.0 V at every corner, at 3.6 V at slow_cold and fast_hot and on one die at typical, light loads at fast_hot, 3.0 V on two dies), and 2.9926 to 3.0497 V at the other 36 | slow_cold, fast_hot and typical, 3.0 V, full loads | regulation, CI run of c2398e6 |
+| vdc2_mean | 1.152 to 1.248 V | not judged in CI; 1.1652 to 1.2191 V, met at all 54 points in the CI run of c2398e6 | slow_cold, 3.0 V, full loads, die 2 | regulation, CI run of c2398e6 |
+| device_stress | 3.6 V | not judged in CI; 3.529 V, met at all 54 points in the CI run of c2398e6 (adiode_p's inner devices, design review D13) | fast_hot, 3.6 V, light loads, die 1 | regulation, CI run of c2398e6 |
+| vdc2_ripple | 60 mV | 99.0 mV, missed at every point (84.0 to 99.0 mV); the window from 2 us takes in VDC2's dip while VDC1 climbs into its band after the rung-up start | fast_hot, 3.0 V | CI, load_step_vdc2 |
+| vdc2_cross | 10 mV | 13.4 mV, missed (12.9 mV at slow_cold 3.0 V, 11.1 mV at fast_hot 3.0 V, 1.7 to 3.9 mV at the other three points) | slow_cold, 4.5 V | CI, load_step_vdc1 |
+| efficiency | 60 % | 51.3 % at typical, 52.0 and 49.7 % at -20 and 85 C, 52.2 % at fast_hot -20 C, missed (controller's 6.8 uW counted); no whole VDC1 period at slow_cold and at fast_hot 85 C, so no figure there | typical 85 C, slow_cold and fast_hot | CI, efficiency |
+| efficiency_typical (stretch) | 75 % | 51.3 %, missed | typical, 3.6 V, full loads | CI, efficiency |
+| overhead_power | 200 uW | 283.7 uW, missed | typical, 3.6 V, full loads | CI, efficiency |
 | bias_error | 5 % | 2.46 %, met (0.43 to 2.46 % over 60 dies) | fast_hot, 27 C | CI, bias_trim |
 | bias_startup | 10 us | 2.76 us, met | slow_cold | CI, bias_startup |
 | bias_loop | 0.8 | 0.378, met | fast_hot | CI, bias_loop |
 | bias_line_step (stretch) | 2 % | 240 %, missed (129 to 240 %) | slow_cold | CI, bias_step |
-| model_agreement | 2 % | 0.58 %, met (0.35 % typical, 0.50 % fast_hot) | slow_cold, 3.6 V, full loads | CI, model |
+| model_agreement | 2 % | 0.32 %, met (0.27 % slow_cold, 0.22 % fast_hot) | typical, 3.6 V, full loads | CI, model |
 | ctrl_bench | 0 failures | 0, met | Icarus | CI, ctrl_bench |
 | ctrl_reset | 0 unknowns | 0, met | Icarus | CI, ctrl_bench |
 | ctrl_setup_slack | 0 ns or more | 6.40 ns, met | slow standard cells, 5 % derate | CI, ctrl_flow |
@@ -68,7 +68,7 @@ With full loads at 3.0 V, and at 3.6 V at slow_cold and fast_hot, reg1 asks for 
 | rows | limit | figure | worst corner | run |
 |---|---|---|---|---|
 | start_stress, start_hold | 3.6 V, 0 ns or more | 3.439 V and 0.54 ns, met (IB_OK at 0.223 us) | typical, 4.5 V, bias discharged, RST_N at 50 ns | CI, start_discharged |
-| silent_stress, silent_vdc1, silent_vdc2 | 3.6 V, 3.12 V, 1.248 V | 3.449 V, 3.067 V, 1.2238 V, met (fallback 463, 714 and 1186 ns after the release at typical, slow_cold and fast_hot) | fast_hot, 4.5 V, light loads, pol_comp's bias cut | CI, pol_silent |
+| silent_stress, silent_vdc1, silent_vdc2 | 3.6 V, 3.12 V, 1.248 V | 3.529 V, 3.082 V, 1.2478 V, met, with 0.2 mV left on VDC2 (3.449, 3.067 and 1.2238 V under the 0.2 ns cap in the CI run of c2398e6) | fast_hot, 4.5 V, light loads, pol_comp's bias cut | CI, pol_silent |
 | model_vdc2 | 1.152 to 1.248 V | 1.2018 to 1.2035 V, met | every corner | CI, model_fit |
 | zx_exit_pol, zx_exit_stress | 0 periods, 3.6 V | 0 periods without a pol edge in the first 1.5 us after the exit, 3.406 V, met | fast_hot, 4.5 V (stress), every point (pol) | CI, zx_exit |
 | arm_charge | 1 pC | 0 pC, met (60 samples) | every corner | CI, adiode_p_arm |
@@ -134,14 +134,14 @@ The parts add up to the tank power less the load and the stored energy within 4.
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first runs the whole receiver at 27 C with the coupled coil model, both loads and the controller in the loop, which takes 5 to 15 minutes on one core (12 us of simulated time at 68 s of CPU a simulated us in the CI run of c2398e6, with seven other runs beside it). The second installs the Python packages, builds everything from source, runs the tests and signs off every configuration.
+Two commands do all the set-up on a fresh machine. The first runs the whole receiver at 27 C with the coupled coil model, both loads and the controller in the loop, which takes 5 to 15 minutes on one core (12 us of simulated time at 43.0 s of CPU a simulated us alone on the machine, and 53.0 s with seven other runs beside it in the CI run of 7182fef). The second installs the Python packages, builds everything from source, runs the tests and signs off every configuration.
 
 ```
 make typical
 bash .ci/run
 ```
 
-Other targets are `make trim SEED=3` (one mismatch die trimmed at 27 C), `make layout` (the drawn bias core, its DRC, LVS and extraction), `make ctrl` (the controller through the stock OpenROAD flow), `make model` (the model fitted at typical and swept over coupling and load, recorded in `runs/model.md`), `make datasheet` (`doc/datasheet.rst` and its plots from a sign-off run and `runs/model.csv`), `make long` (single whole-receiver points outside CI, recorded in `runs/long.md`), `make stepcap` (the regulation bench under three step controls at one point a corner, recorded in `runs/stepcap.md`), `make crossed` (every block bench at the crossed corners, recorded in `runs/crossed.md`), `make test` and `make signoff`.
+Other targets are `make trim SEED=3` (one mismatch die trimmed at 27 C), `make layout` (the drawn bias core, its DRC, LVS and extraction), `make ctrl` (the controller through the stock OpenROAD flow), `make model` (the model fitted at typical and swept over coupling and load, recorded in `runs/model.md`), `make datasheet` (`doc/datasheet.rst` and its plots from a sign-off run and `runs/model.csv`), `make regulation` (the regulation bench at every point and sample of its rows under the 1 ns cap, recorded in `runs/regulation.md`, which has not been run yet), `make long` (single whole-receiver points outside CI, recorded in `runs/long.md`), `make stepcap` (the regulation bench under three step controls at one point a corner, recorded in `runs/stepcap.md`), `make crossed` (every block bench at the crossed corners, recorded in `runs/crossed.md`), `make test` and `make signoff`.
 
 The project needs these tools on the machine: ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout with its Python module, Magic, Netgen, Python 3 with NumPy, Matplotlib and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` means that everything is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -157,7 +157,7 @@ The project needs these tools on the machine: ngspice 45 with the Icarus co-simu
 | `flow/` | the controller's script through the stock OpenROAD flow, its constraints and activity stimulus |
 | `benches/` | testbenches of the specification rows, `blocks/` for each block at the carrier rate, `include/` for the coil model and the receiver bench |
 | `enkapo/` | product code: trim procedure, rail measurements, whole-receiver benches, the controller bench's runner |
-| `runs/` | records of the runs outside CI (`make long`, `make stepcap`, `make crossed`, `make model`) |
+| `runs/` | records of the runs outside CI (`make regulation`, `make long`, `make stepcap`, `make crossed`, `make model`) |
 | `tests/` | unit tests of the product code and the coil model |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet and its generator, design review, design failure notes and the layout view |
