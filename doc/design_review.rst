@@ -110,7 +110,7 @@ Runs of the whole receiver and of single blocks at the corners found the defects
    * - D4
      - With a time-step cap above 0.2 ns the whole receiver stops with 'timestep too small' at regenerative transitions, and nodes such as VMIN, the driver stacks and the level_up set node floated or were driven past their rails.
      - blocks the run cost, so the regulation rows stay outside CI
-     - VMIN, adiode_n's input well, the driver stacks, level_up's set node and adiode_p's p1 have defined states since commit b46a590. The decks now use KLU and run only until each rail they judge has a whole period. Caps of 0.5 and 1 ns with chgtol=1e-16 ran at three corners. Against the 0.2 ns cap with the same chgtol they agree within 1.8 mV and 11 mV of stress, but against the plain 0.2 ns cap the stress moves by 20 to 80 mV, and the chgtol setting alone accounts for that. Since commit 7182fef every whole-receiver deck runs under the 1 ns cap, and a Python bench makes a stopped run again whole under the 0.2 ns cap (8 of 26 runs in the CI run of 7182fef). The regulation bench runs outside CI. The run cost is still over its budget.
+     - VMIN, adiode_n's input well, the driver stacks, level_up's set node and adiode_p's p1 have defined states since commit b46a590. The decks now use KLU and run only until each rail they judge has a whole period. Caps of 0.5 and 1 ns with chgtol=1e-16 ran at three corners. Against the 0.2 ns cap with the same chgtol they agree within 1.8 mV and 11 mV of stress, but against the plain 0.2 ns cap the stress moves by 20 to 80 mV, and the chgtol setting alone accounts for that. Since commit 7182fef every whole-receiver deck runs under the 1 ns cap, and a Python bench makes a stopped run again whole under the 0.2 ns cap (8 of 32 runs in the CI run of 7182fef). The regulation bench runs outside CI. The run cost is still over its budget.
      - ``whole_receiver_speed`` in ``signoff/pending`` holds the recorded attempts, and ``make stepcap`` (``runs/stepcap.md``) the cap comparison.
    * - D5
      - At slow_cold, 3.0 V and full loads reg1 asks for the whole 13 us run and VDC1 sinks from 2.96 V to 2.88 V (2.877 V from 10 to 12 us), because the S2 bursts that follow each S3 stretch cannot carry VDC1's load there. The run's operating point had first failed with the trimmed code 30.
