@@ -19,7 +19,7 @@ V2 vdc2 0 {vdd2}
 * controller's output bridge drives it, through its level shifter.
 Varm arm_source 0 pwl(0 0 20n 0 20.2n {vdd2})
 Rarm arm_source arm_low 1k
-Xup arm_low arm vdc1 vdc2 0 level_up
+Xup arm_low arm vdc1 vdc2 0 0 level_up
 
 * X AND MPA
 * X sits 1.3 V below VDC1, where it is when an S2 burst starts. Whenever OUT is high, MPA's

@@ -42,20 +42,24 @@ class BenchError(Exception):
 # DECKS
 
 def deck(header, cells, conditions, stop, saves, after, initial=(), watch=(), step=None,
-         control=None):
+         control=None, power_up=False):
     """A whole-receiver deck. With watch, the run ends at the first check after which every
     watched comparator has made a whole period after its start time, or at stop. control, where
-    given, replaces the lines that run the transient; after follows them."""
+    given, replaces the lines that run the transient; after follows them. With power_up, the
+    supply of benches/include/power_up.sp takes the place of the rail precharge, the reset pulse,
+    the fixed trim pins and the transmitter that starts at once."""
     step = step or globals()["STEP"]
     params = " ".join(f"{name}={value}" for name, value in conditions.items())
+    includes = [f".include {ROOT}/benches/include/{name}.sp"
+                for name in ("coil", "rung_up", "receiver")]
+    if power_up:
+        includes = swap_elements(includes, f"{ROOT}/benches/include/power_up.sp")
     lines = [
         "Enkapo whole receiver",
         f".include {header}",
         f".include {cells}",
         f".param {params}",
-        f".include {ROOT}/benches/include/coil.sp",
-        f".include {ROOT}/benches/include/rung_up.sp",
-        f".include {ROOT}/benches/include/receiver.sp",
+        *includes,
         # inlined, because ngspice does not expand $ROOT in the controller's path
         top_netlist(),
         *initial,
@@ -72,6 +76,28 @@ def deck(header, cells, conditions, stop, saves, after, initial=(), watch=(), st
     ]
     text = "\n".join(lines) + "\n"
     return text.replace("$ROOT", ROOT)
+
+
+# elements of coil.sp and receiver.sp that the power-up supply replaces
+POWER_UP_SWAPS = ["vtx", "vprecharge", "bprecharge1", "bprecharge2", "vrst", "rrst", "vimon",
+                  *[f"vtrim{bit}" for bit in range(5)]]
+
+
+def swap_elements(includes, replacement):
+    """The bench includes inlined without the elements of POWER_UP_SWAPS, each of which must be
+    found once, followed by the include of the replacement."""
+    lines, found = [], []
+    for include in includes:
+        with open(include.split(" ", 1)[1]) as handle:
+            for line in handle.read().splitlines():
+                name = line.split()[0].lower() if line.strip() else ""
+                if name in POWER_UP_SWAPS:
+                    found.append(name)
+                else:
+                    lines.append(line)
+    if sorted(found) != sorted(POWER_UP_SWAPS):
+        raise BenchError(f"the bench includes hold {sorted(found)} of {sorted(POWER_UP_SWAPS)}")
+    return lines + [f".include {replacement}"]
 
 
 class StepControl:
@@ -373,6 +399,51 @@ def start_discharged(env, folder):
     }
 
 
+FIELD = 2e-6  # the power-up supply lets go and the transmitter starts
+
+
+def power_up(env, folder):
+    """The rails charged from 0 V on a supply, RST_N following VDC2, and the field switched on
+    once the supply lets go; the rails are judged over whole periods after the field comes."""
+    vac_oc = float(env["SIGNOFF_VAC_OC"])
+    load = float(env["SIGNOFF_LOAD"])
+    code = trimmed_code(env, folder)
+    devices = hv_devices(env)
+    logic = ["v(xdut.bias_ok)", "v(xdut.arm_p)", "v(xdut.arm_n)", "v(xdut.set_fw)",
+             "v(xdut.ib_ok_hv)", "v(xdut.ib_adn)", "v(xdut.gn)", "v(xdut.gfw)", "v(rst_n)",
+             "v(ac)", "v(xdut.gpa)"]
+    saves = sorted(set(RAILS + logic) | {f"v({node})" for node in netlist.saved_nodes(devices)})
+    table = os.path.join(folder, "power_up.txt")
+    control = [f"wrdata {table} " + " ".join(RAILS + logic)] + netlist.stress_control(devices)
+    params = {**conditions(vac_oc, code, load, load, swing_start=0), "t_field": FIELD}
+    watch = [("v(xdut.reg1)", FIELD), ("v(xdut.reg2)", FIELD)]
+    log = run(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], params, FIELD + 14e-6, saves,
+                   control, watch=watch, power_up=True), folder, "power_up")
+    names = ["vdc1", "vdc2", "reg1", "reg2", "bias_ok", "arm_p", "arm_n", "set_fw", "ib_ok_hv",
+             "ib_adn", "gn", "gfw", "rst_n", "ac", "gpa"]
+    time, vectors = measure.read_table(table, names)
+    figures, errors = measure.each_rail_mean(time, vectors, FIELD, 0.6)
+    for error in errors:
+        print(f"# not measured: {error}")
+    ready = measure.crossings(time, vectors["bias_ok"], 0.6)
+    arms = np.sort(np.concatenate([measure.crossings(time, vectors["arm_p"], 0.6),
+                                   measure.crossings(time, vectors["arm_n"], 0.6)]))
+    if len(ready):
+        figures["bias_ok_us"] = ready[0] * 1e6
+    if len(arms):
+        figures["first_arm_us"] = arms[0] * 1e6
+        figures["adn_bias_at_arm_v"] = float(np.interp(arms[0], time, vectors["ib_adn"]))
+        figures["vdc2_at_arm_v"] = float(np.interp(arms[0], time, vectors["vdc2"]))
+    return {
+        **figures,
+        "vdc1_end_v": float(vectors["vdc1"][-1]),
+        "vdc2_end_v": float(vectors["vdc2"][-1]),
+        "stress_v": stress_reading(log, devices),
+        "trim_code": code,
+        **measure.run_cost(log, simulated(log)),
+    }
+
+
 POL_BIAS = "Xpol AC vdc2_ana vdc1_ana GND ib_pol pol_hv vmax pol_comp"
 
 
@@ -596,6 +667,7 @@ BENCHES = {
     "efficiency": efficiency,
     "start_discharged": start_discharged,
     "pol_silent": pol_silent,
+    "power_up": power_up,
 }
 
 

@@ -213,7 +213,7 @@ for bit in range(5):
     mos(row, "nmosHV", 2 ** bit, 0.5, 0.5, alternate(2 ** bit, f"dac_trim{bit}", "master"), f"TRIM{bit}")
 mos(row, "nmosHV", 1, 4, 2, ["GND", "kick"], "ngate")        # XMSR
 mos(row, "nmosHV", 1, 2, 1, ["ngate", "pgate"], "kick")      # XMSK
-mos(row, "nmosHV", 1, 0.5, 2, ["GND", "IB_OK"], "kick")      # XOKN
+mos(row, "nmosHV", 1, 1, 10, ["GND", "IB_OK"], "ngate")      # XOKN
 mos(row, "nmosHV", 1, 6.25, 10, ["GND", "casc"], "ngate")    # XMNB
 _, right = mos(row, "nmosHV", 1, 0.5, 0.5, None, "GND", dummy=True)
 tap(row, "ptap1", left, right, "GND", 7.35)

@@ -15,12 +15,15 @@ XMSR kick ngate GND GND sg13_hv_nmos w=4u l=2u ; sinks about twice the pull-up a
 XMSK pgate kick ngate GND sg13_hv_nmos w=2u l=1u ; pulls pgate down and lifts ngate within 100 ns
 
 * READY FLAG
-* The pull-up of IB_OK is starved by a small master leg, so IB_OK rises only once the master current flows.
-* The starved device drives IB_OK itself. With the kick switch on that side, the charge that the
-* node between them held while kick was high lifted IB_OK past the shifter's threshold at once.
+* IB_OK sets a fifth of a master unit against two reference units, so it is high only while the
+* master current is above about two fifths of its trimmed value. The reference runs from VDC1
+* alone, so IB_OK also falls when VDC2 drops too low for the trim switches to carry the master
+* current. The starved device drives IB_OK itself. With the kick switch on that side, the charge
+* that the node between them held while kick was high lifted IB_OK past the shifter's threshold
+* at once.
 XOKP ok_supply kick VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; short, so it adds little to the starved leg
 XOKM IB_OK master ok_supply VDC1 sg13_hv_pmos w=0.4u l=8u ; a fifth of a master unit, so IB_OK rises some 300 ns after the master current
-XOKN IB_OK kick GND GND sg13_hv_nmos w=0.5u l=2u ; weak, so a 10 ns kick glitch cannot pull IB_OK low
+XOKN IB_OK ngate GND GND sg13_hv_nmos w=1u l=10u ; two reference units, 40 nA, against the master copy of XOKM
 
 * TRIM UNITS
 XMU_fixed dac_fixed ngate GND GND sg13_hv_nmos w=17.5u l=10u ng=35 ; 35 units of 20 nA, always on

@@ -29,22 +29,28 @@ Xbias vdc1_bias vdc2_ana GND TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ib_adp ib_adn ib_pol 
 Xtimer start ib_tmr vdc2_ana GND done dwell_timer
 Xwatch pol watch ib_tmr vdc2_ana GND silent pol_watch
 
+* BIAS READY
+* IB_OK read on VDC1 feeds the controller's reset hold and holds the arms of MP, MN and FW low
+* until the bias is up. The set of FW is not held, because FW shorting the tank is the state of
+* the reset, which keeps a field that comes before the bias from ringing the tank up.
+Xready ib_ok_hv ok_hv ok_b_hv vdc1_ana GND bias_ready
+
 * GATE DRIVERS
 Xdriver_p mp_on arm_p_hv gpa vmax_drv vdc1_drv_p GND driver_p
 Xdriver_n mn_on arm_n_hv gn vdc1_drv_n VDC2 vmin GND driver_n
 Xdriver_fw pol_hv arm_fw_hv set_fw_hv gfw vdc1_drv_fw VDC2 vmin GND driver_fw
 
 * LEVEL SHIFTERS
-Xup_p arm_p arm_p_hv vdc1_ana vdc2_ana GND level_up
-Xup_n arm_n arm_n_hv vdc1_ana vdc2_ana GND level_up
-Xup_fw arm_fw arm_fw_hv vdc1_ana vdc2_ana GND level_up
-Xup_set set_fw set_fw_hv vdc1_ana vdc2_ana GND level_up
+Xup_p arm_p arm_p_hv vdc1_ana vdc2_ana GND ok_b_hv level_up
+Xup_n arm_n arm_n_hv vdc1_ana vdc2_ana GND ok_b_hv level_up
+Xup_fw arm_fw arm_fw_hv vdc1_ana vdc2_ana GND ok_b_hv level_up
+Xup_set set_fw set_fw_hv vdc1_ana vdc2_ana GND GND level_up
 Xdown_pol pol_hv pol vdc1_ana vdc2_ana GND level_down
 Xdown_reg1 reg1_hv reg1 vdc1_ana vdc2_ana GND level_down
 Xdown_reg2 reg2_hv reg2 vdc1_ana vdc2_ana GND level_down
 Xdown_mp mp_on mp_win vdc1_ana vdc2_ana GND level_down
 Xdown_mn mn_on mn_win vdc1_ana vdc2_ana GND level_down
-Xdown_ok ib_ok_hv bias_ok vdc1_ana vdc2_ana GND level_down
+Xdown_ok ok_hv bias_ok vdc1_ana vdc2_ana GND level_down
 
 * CONTROLLER
 * The synthesised controller runs in Icarus through d_cosim. Its bridges stand for the

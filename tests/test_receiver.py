@@ -139,3 +139,42 @@ def test_clean_run_is_made_once(monkeypatch, tmp_path):
     decks = fake_simulator(monkeypatch, [FINISHED, FINISHED])
     receiver.run(lifted_deck(), str(tmp_path), "regulation")
     assert len(decks) == 1
+
+
+# POWER-UP DECK
+
+def power_up_deck(**options):
+    return receiver.deck("header.spice", "cells.spice", {"code": 15, "t_field": 2e-6}, 4e-6,
+                         ["v(vdc1)"], [], **options)
+
+
+def elements(text):
+    return [line.split()[0].lower() for line in text.splitlines()
+            if line.strip() and line[0] not in "*.+"]
+
+
+def test_power_up_deck_leaves_out_every_replaced_element():
+    names = elements(power_up_deck(power_up=True))
+    for name in receiver.POWER_UP_SWAPS:
+        assert name not in names
+    assert "lrx" in names and "vload1" in names and "itx_kick" in names
+
+
+def test_power_up_deck_includes_the_supply_after_the_bench():
+    text = power_up_deck(power_up=True)
+    include = text.index("benches/include/power_up.sp")
+    assert include > text.index("Vload1")
+    assert ".include" in text[text.rindex("\n", 0, include):include]
+
+
+def test_other_decks_include_the_bench_files_unchanged():
+    text = power_up_deck()
+    assert "power_up.sp" not in text
+    for name in ("coil", "rung_up", "receiver"):
+        assert f"benches/include/{name}.sp" in text
+
+
+def test_power_up_deck_fails_when_an_element_is_missing(monkeypatch):
+    monkeypatch.setattr(receiver, "POWER_UP_SWAPS", receiver.POWER_UP_SWAPS + ["vmissing"])
+    with pytest.raises(receiver.BenchError, match="vmissing"):
+        power_up_deck(power_up=True)

@@ -34,7 +34,7 @@ Xpower ac vdc1 vdc2 0 gpa gn gfw x vmax vmin power_stage
 * arm from the controller's output stage
 Varm arm_src 0 {vdd2}
 Rarm arm_src arm 1k
-Xup arm arm_hv vdc1_ana vdc2_ana 0 level_up
+Xup arm arm_hv vdc1_ana vdc2_ana 0 0 level_up
 
 Xbias vbias ib bias_mirror current=4u
 Xadiode x vdc1_ana vdc2_ana 0 ib arm_hv out adiode_p

@@ -16,7 +16,7 @@ Rw_ana2 vdc2_src vdc2 1
 .param period={1/6.78e6}
 Vin in_src 0 pulse(0 {vdd2} 20n 0.2n 0.2n {period/2-0.2n} {period})
 Rin in_src in 1k
-X1 in out vdc1 vdc2 0 level_up
+X1 in out vdc1 vdc2 0 0 level_up
 
 * NEXT STAGE
 * arm_p_hv drives the ARM inputs of driver_p and adiode_p. Both are idle, with no window.
