@@ -26,6 +26,9 @@ LOAD_STEP_NS = 10000.0
 LOAD_STEP_STOP_NS = 16000.0
 LOAD_STEP_COUPLINGS = (3.0, 4.5)
 DPI = 100
+FIELD_LOSS = ("After a loss of the field long enough for VDC2 to sag well below its band, the "
+              "receiver can stay off when the field returns, until the rails are precharged again.")
+MISSED = "missed: "  # a pending reason that opens so gives its row as missed
 
 
 class DatasheetError(Exception):
@@ -415,8 +418,14 @@ def results(rows, sources, pending):
         else:
             status, figure, where, margin_text, run_text = "not run", "not run", "", "", ""
         key = f"{spec['configuration']}:spec:{spec['name']}"
-        if key in pending:
-            notes.append("pending: " + first_clause(pending[key]))
+        reason = pending.get(key)
+        if reason is not None and reason.startswith(MISSED):
+            # a row that runs outside this run and that the pending list gives as missed
+            if not entries:
+                status = "missed"
+            notes.append(MISSED + first_clause(reason[len(MISSED):]))
+        elif reason is not None:
+            notes.append("pending: " + first_clause(reason))
         lines.append([spec["name"], limit_text(spec), figure, where, margin_text, status, run_text,
                       "; ".join(notes)])
     return lines
@@ -746,6 +755,10 @@ def build(args):
         "whole receiver makes its own rails, so there the corner's supplies set only the "
         "precharge.",
         "",
+        "VDC1 and VDC2 must be precharged before the field reaches the coil. The receiver does "
+        "not start from empty rails, and the tank then drives sg13_hv devices beyond their 3.6 V "
+        "rating. " + FIELD_LOSS,
+        "",
     ]
     corner_rows = []
     for name, corner in corners.items():
@@ -773,8 +786,9 @@ def build(args):
         f"{missed} missed and {not_run} not run. The worst figure is the one with the least "
         "margin over every corner, condition and mismatch sample of its run, and a negative "
         "margin is a miss. A row without a figure in the run is marked not run, except the model's "
-        "own row, which make datasheet measures when the fit of make model is present. Pending "
-        "rows carry the first clause of their reason.",
+        "own row, which make datasheet measures when the fit of make model is present, and a row "
+        "whose pending reason gives it as missed. Pending rows carry the first clause of their "
+        "reason.",
         "",
     ]
     text += rst_table(["Row", "Limit", "Worst", "Where", "Margin", "Status", "Run", "Notes"],

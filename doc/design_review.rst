@@ -198,3 +198,8 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - blocks every whole-receiver row in CI through their run cost
      - The transmitter starts in its steady state, and L_RX carries the peak current of an S2 window's swing through the operating point and the reset, with FW closed as at the end of a dwell. The means count whole periods from 0.5 us, and the load steps from 2 us, where VDC1 has reached its band. ``start_discharged`` and ``zx_exit`` still start from rest, because the ring-up is what they judge. In the CI run of commit c2398e6 the full-load runs still lasted 11 to 12 us, because VDC1's first whole period ends there, and only the fast_hot light-load runs got shorter (17.5 against 21.5 us at 4.5 V in ``make stepcap``).
      - Every whole-receiver bench of the sign-off. ``test_coil`` keeps the transmitter's open-circuit amplitude.
+   * - D22
+     - From 0 V rails, a ramp-dragged IB_OK released the reset unbiased; MN shorted VDC2 and latched.
+     - blocks power-up
+     - IB_OK compares master with reference current; ``bias_ready`` reads it at half VDC1 and holds the arms.
+     - ``power_up``

@@ -27,3 +27,26 @@ def test_log_figures(tmp_path):
         datasheet.log_figures(str(log), "a log")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.log_figures(str(tmp_path / "missing.log"), "a log")
+
+
+ROW = {"name": "vdc1_mean", "configuration": "enkapo", "min": 2.88, "max": 3.12, "unit": "V"}
+
+
+def no_source(spec):
+    return None
+
+
+def test_row_without_figure_is_not_run_unless_pending_gives_it_missed():
+    key = "enkapo:spec:vdc1_mean"
+    line, = datasheet.results([ROW], [no_source], {key: "not judged here; see the long runs"})
+    assert line[5] == "not run" and line[7] == "pending: not judged here"
+    line, = datasheet.results([ROW], [no_source],
+                              {key: "missed: VDC1 stays below its band; not judged here"})
+    assert line[5] == "missed" and line[7] == "missed: VDC1 stays below its band"
+
+
+def test_row_with_figure_keeps_its_own_status_when_pending_gives_it_missed():
+    def source(spec):
+        return "a run", [{"where": "typical", "value": 3.0, "netlist": "schematic"}]
+    line, = datasheet.results([ROW], [source], {"enkapo:spec:vdc1_mean": "missed: elsewhere"})
+    assert line[5] == "met" and line[7] == "missed: elsewhere"

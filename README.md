@@ -2,7 +2,9 @@
 
 Enkapo is a hard macro for IHP SG13G2. It is a single-stage, dual-output regulating voltage doubler that receives 6.78 MHz inductive power for a battery-free implanted sensor chip and regulates its 3.0 V (VDC1) and 1.2 V (VDC2) rails. The bias current has a 5-bit production trim.
 
-The technique is parallel pulse-frequency modulation. A parallel L_RX C_RX tank sits between the pad AC and VDC2. MP charges VDC1 from AC, MN clamps AC to GND and charges VDC2, and the freewheel switch FW shorts the tank when both rails are satisfied. Two hysteresis comparators tell a small controller on VDC2 which rail needs charge, and the controller arms one switch at a time. Every switch edge comes from a comparator through a gated driver, so the controller only arms and never times a switch.
+The technique is parallel pulse-frequency modulation. A parallel L_RX C_RX tank sits between the pad AC and VDC2. MP charges VDC1 from AC, MN clamps AC to GND and charges VDC2, and the freewheel switch FW shorts the tank when both rails are satisfied. Two hysteresis comparators tell a small controller on VDC2 which rail needs charge, and the controller arms one switch at a time. Every switch edge comes from a comparator through a gated driver, so the controller only arms and never times a switch. The bias core reports its currents up on IB_OK, which compares a fraction of the master current with the reference. Until IB_OK passes half of VDC1, the controller stays in its reset with FW closed and no arm of MP, MN or FW reaches its driver, whatever the level shifters hold while VDC2 is too low for them.
+
+VDC1 and VDC2 must be precharged before the field reaches the coil. The receiver does not start from empty rails, and the tank then drives sg13_hv devices beyond their 3.6 V rating. After a loss of the field long enough for VDC2 to sag well below its band, the receiver can stay off when the field returns, until the rails are precharged again.
 
 ```
             TX coil --k-- L_RX 540 nH (Q 40) || C_RX 1 nF
@@ -13,7 +15,8 @@ The technique is parallel pulse-frequency modulation. A parallel L_RX C_RX tank 
                           +-- MN (isolated p-well) --> GND
                           +-- FW (isolated p-well) --> VDC2
    adiode_p: X vs VDC1    adiode_n: AC vs GND    pol_comp: AC vs VDC2
-   reg1: VDC1/5 vs VREF   reg2: VDC2/2 vs VREF   bias_core on VDC1 -> comparator bias, IMON
+   reg1: VDC1/5 vs VREF   reg2: VDC2/2 vs VREF   bias_core on VDC1 -> comparator bias, IMON, IB_OK
+   bias_ready: IB_OK at half of VDC1 -> reset hold of ppfm_ctrl, hold of the MP, MN and FW arms
    ppfm_ctrl on VDC2: pol clock, reg1/reg2 in, arm_p/arm_n/arm_fw out, dwell timer, pol_watch
 ```
 
@@ -21,56 +24,57 @@ The technique is parallel pulse-frequency modulation. A parallel L_RX C_RX tank 
 
 | pin | function |
 |---|---|
-| AC | tank connection, swings from about -0.7 V to 3.1 V |
+| AC | tank connection, swings from about -0.7 V to 3.1 V at typical and 3.6 V coupling, and further at the corners |
 | VDC1 | 3.0 V rail, 10 nF to VDC2 off chip |
 | VDC2 | 1.2 V rail and the tank's other end, 10 nF to GND off chip |
 | GND | ground |
 | VREF | 0.6 V reference from the chip |
 | TRIM0 to TRIM4 | bias trim code, VDC2 logic levels, 15 is nominal |
-| RST_N | reset, VDC2 logic level, active low (FW on, MP and MN off) |
+| RST_N | reset, VDC2 logic level, active low (FW on, MP and MN off); the macro holds its own reset until the bias is up, so RST_N may follow VDC2 |
 | IMON | bias monitor current (1 uA at the trimmed point) to a test pin |
 
 ## Results
 
-The figures below come from four kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml`. CI figures here are from the CI run of commit 7182fef (75 minutes of wall time on 8 cores, 59 of them in the spec check of `signoff/enkapo.toml`), except the three regulation rows. Their bench runs 54 times over corners, coupling, load and mismatch and took 44,509 s of CPU in the CI run of commit c2398e6, which lasted 181 minutes, so it now runs outside CI (`make regulation`, `runs/long.toml`) and its figures below are from that run of c2398e6 under the 0.2 ns cap. Every whole-receiver bench runs until each rail it judges has a whole regulation period after 0.5 us (the load steps after 2 us, where VDC1 has reached its band), and prints its CPU seconds per simulated microsecond. `make stepcap` (`runs/stepcap.md`) holds the regulation bench under three step controls at one condition a corner. The real-number model gives the coupling and load sweeps (`make model` in the CI clone of commit 4ad8b25, `runs/model.md`), and its figures say so. `doc/datasheet.rst` is generated from the CI run of commit c2398e6 and those sweeps. Every bench simulates the extracted bias core.
+The figures below come from four kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml`. CI figures here are from the CI run of commit fd0132f (47 minutes of wall time on 8 cores, 37 of them in the spec check of `signoff/enkapo.toml`), except the three regulation rows. Their bench runs 54 times over corners, coupling, load and mismatch and took 44,509 s of CPU in the CI run of commit c2398e6, which lasted 181 minutes, so it now runs outside CI (`make regulation`, `runs/long.toml`) and its figures below are from that run of c2398e6 under the 0.2 ns cap, on the netlists before the power-up mend. Every whole-receiver bench runs until each rail it judges has a whole regulation period after 0.5 us (the load steps after 2 us, where VDC1 has reached its band, and the power-up after the field comes at 2 us), and prints its CPU seconds per simulated microsecond. `make stepcap` (`runs/stepcap.md`) holds the regulation bench under three step controls at one condition a corner. The real-number model gives the coupling and load sweeps (`make model` in the CI clone of commit 4ad8b25, `runs/model.md`), and its figures say so. `doc/datasheet.rst` is generated from the CI run of commit fd0132f and those sweeps. Every bench simulates the extracted bias core.
 
-The whole-receiver decks start with both tanks rung up (`benches/include/rung_up.sp`): the transmitter in its steady state and L_RX carrying the peak current of an S2 window's swing through the reset, as a dwell leaves it. They run under the 1 ns cap with chgtol=1e-16, which agreed with the 0.2 ns cap within 1.6 mV and 6.4 mV of stress at one condition a corner and cost 31 to 53 % less (`make stepcap` on commit ab0d9e8). A run that stops with "timestep too small" under it is made again whole under the 0.2 ns cap. In the CI run of 7182fef 8 of the 32 whole-receiver runs of the Python benches did so, and none stopped twice. The typical deck runs under the 1 ns cap alone (`make typical` on the tree of 7182fef: 43.0 s of CPU a simulated us with nothing beside it, 2.9956 and 1.2074 V).
+The whole-receiver decks start with both tanks rung up (`benches/include/rung_up.sp`): the transmitter in its steady state and L_RX carrying the peak current of an S2 window's swing through the reset, as a dwell leaves it. `power_up` instead charges the rails from 0 V on a supply and starts the transmitter from rest (`benches/include/power_up.sp`). They run under the 1 ns cap with chgtol=1e-16, which agreed with the 0.2 ns cap within 1.6 mV and 6.4 mV of stress at one condition a corner and cost 31 to 53 % less (`make stepcap` on commit ab0d9e8). A run that stops with "timestep too small" under it is made again whole under the 0.2 ns cap. In the CI run of fd0132f 4 of the 41 whole-receiver runs of the Python benches did so, and none stopped twice. The typical deck runs under the 1 ns cap alone (`make typical` on the tree of 7182fef: 43.0 s of CPU a simulated us with nothing beside it, 2.9956 and 1.2074 V; 31.1 s/us with seven other runs beside it in the CI run of fd0132f).
 
 ### Rows of the specification
 
 | row | limit | figure | worst corner and conditions | run |
 |---|---|---|---|---|
-| typical_vdc1 | 2.88 to 3.12 V | 2.9956 V, met | typical, 3.6 V, full loads | CI, typical |
-| typical_vdc2 | 1.152 to 1.248 V | 1.2075 V, met | typical, 3.6 V, full loads | CI, typical |
-| vdc1_mean | 2.88 to 3.12 V | not judged in CI; in the CI run of c2398e6 18 of 54 points had no whole VDC1 period in the run, so no mean (full loads at 3.0 V at every corner, at 3.6 V at slow_cold and fast_hot and on one die at typical, light loads at fast_hot, 3.0 V on two dies), and 2.9926 to 3.0497 V at the other 36 | slow_cold, fast_hot and typical, 3.0 V, full loads | regulation, CI run of c2398e6 |
+| typical_vdc1 | 2.88 to 3.12 V | 2.9955 V, met | typical, 3.6 V, full loads | CI, typical |
+| typical_vdc2 | 1.152 to 1.248 V | 1.2074 V, met | typical, 3.6 V, full loads | CI, typical |
+| vdc1_mean | 2.88 to 3.12 V | missed: with full loads VDC1 stays below its band at slow_cold at 3.0 and 3.6 V and at fast_hot at 3.0 V; not judged in CI; in the CI run of c2398e6 18 of 54 points had no whole VDC1 period in the run, so no mean (full loads at 3.0 V at every corner, at 3.6 V at slow_cold and fast_hot and on one die at typical, light loads at fast_hot, 3.0 V on two dies), and 2.9926 to 3.0497 V at the other 36 | slow_cold, fast_hot and typical, 3.0 V, full loads | regulation, CI run of c2398e6 |
 | vdc2_mean | 1.152 to 1.248 V | not judged in CI; 1.1652 to 1.2191 V, met at all 54 points in the CI run of c2398e6 | slow_cold, 3.0 V, full loads, die 2 | regulation, CI run of c2398e6 |
 | device_stress | 3.6 V | not judged in CI; 3.529 V, met at all 54 points in the CI run of c2398e6 (adiode_p's inner devices, design review D13) | fast_hot, 3.6 V, light loads, die 1 | regulation, CI run of c2398e6 |
-| vdc2_ripple | 60 mV | 99.0 mV, missed at every point (84.0 to 99.0 mV); the window from 2 us takes in VDC2's dip while VDC1 climbs into its band after the rung-up start | fast_hot, 3.0 V | CI, load_step_vdc2 |
-| vdc2_cross | 10 mV | 13.4 mV, missed (12.9 mV at slow_cold 3.0 V, 11.1 mV at fast_hot 3.0 V, 1.7 to 3.9 mV at the other three points) | slow_cold, 4.5 V | CI, load_step_vdc1 |
-| efficiency | 60 % | 51.3 % at typical, 52.0 and 49.7 % at -20 and 85 C, 52.2 % at fast_hot -20 C, missed (controller's 6.8 uW counted); no whole VDC1 period at slow_cold and at fast_hot 85 C, so no figure there | typical 85 C, slow_cold and fast_hot | CI, efficiency |
-| efficiency_typical (stretch) | 75 % | 51.3 %, missed | typical, 3.6 V, full loads | CI, efficiency |
+| vdc2_ripple | 60 mV | 98.8 mV, missed at every point (81.4 to 98.8 mV); the window from 2 us takes in VDC2's dip while VDC1 climbs into its band after the rung-up start | fast_hot, 3.0 V | CI, load_step_vdc2 |
+| vdc2_cross | 10 mV | 10.5 mV, missed (0.6 to 4.0 mV at four other points); at slow_cold 3.0 V VDC2 makes no whole period after the step in the run, so no figure | fast_hot, 3.0 V; slow_cold, 3.0 V | CI, load_step_vdc1 |
+| efficiency | 60 % | 51.2 % at typical, 57.9 % at -20 C (over a 3.1 us VDC1 period without an FW closing), 53.7 % at fast_hot -20 C, missed (controller's 6.8 uW counted); no whole VDC1 period in the 13 us run at typical 85 C, at slow_cold and at fast_hot 85 C, so no figure there | typical 27 C; typical 85 C, slow_cold and fast_hot 85 C | CI, efficiency |
+| efficiency_typical (stretch) | 75 % | 51.2 %, missed | typical, 3.6 V, full loads | CI, efficiency |
 | overhead_power | 200 uW | 283.7 uW, missed | typical, 3.6 V, full loads | CI, efficiency |
-| bias_error | 5 % | 2.46 %, met (0.43 to 2.46 % over 60 dies) | fast_hot, 27 C | CI, bias_trim |
-| bias_startup | 10 us | 2.76 us, met | slow_cold | CI, bias_startup |
+| bias_error | 5 % | 2.46 %, met (0.36 to 2.46 % over 60 dies) | fast_hot, 27 C | CI, bias_trim |
+| bias_startup | 10 us | 2.49 us, met | slow_cold | CI, bias_startup |
 | bias_loop | 0.8 | 0.378, met | fast_hot | CI, bias_loop |
-| bias_line_step (stretch) | 2 % | 240 %, missed (129 to 240 %) | slow_cold | CI, bias_step |
-| model_agreement | 2 % | 0.32 %, met (0.27 % slow_cold, 0.22 % fast_hot) | typical, 3.6 V, full loads | CI, model |
+| bias_line_step (stretch) | 2 % | 238 %, missed (131 to 238 %) | slow_cold | CI, bias_step |
+| model_agreement | 2 % | 0.32 %, met (0.26 % slow_cold, 0.30 % fast_hot) | typical, 3.6 V, full loads | CI, model |
 | ctrl_bench | 0 failures | 0, met | Icarus | CI, ctrl_bench |
 | ctrl_reset | 0 unknowns | 0, met | Icarus | CI, ctrl_bench |
 | ctrl_setup_slack | 0 ns or more | 6.40 ns, met | slow standard cells, 5 % derate | CI, ctrl_flow |
 | ctrl_hold_slack | 0 ns or more | 0.177 ns, met | fast standard cells, 5 % derate | CI, ctrl_flow |
 | ctrl_route | 0 | 0, met | stock OpenROAD flow | CI, ctrl_flow |
 
-With full loads at 3.0 V, and at 3.6 V at slow_cold and fast_hot, reg1 asks for the whole 12 us run and VDC1 makes no whole period, so those points have no mean (`doc/design_review.rst`, cases D5, D9 and D18). The VDC2 ripple at 4.5 V is mostly set by the delay of reg2 and by the S2 bursts (case D12). `signoff/pending` lists every open row with its reason.
+With full loads at 3.0 V, and at 3.6 V at slow_cold and fast_hot, reg1 asks for the whole 12 us run and VDC1 makes no whole period, so those points have no mean; at slow_cold at 3.0 and 3.6 V and at fast_hot at 3.0 V VDC1 stays below its band (`doc/design_review.rst`, cases D5, D9 and D18). The VDC2 ripple at 4.5 V is mostly set by the delay of reg2 and by the S2 bursts (case D12). `signoff/pending` lists every open row with its reason.
 
 ### Rows of the project's own
 
 | rows | limit | figure | worst corner | run |
 |---|---|---|---|---|
-| start_stress, start_hold | 3.6 V, 0 ns or more | 3.439 V and 0.54 ns, met (IB_OK at 0.223 us) | typical, 4.5 V, bias discharged, RST_N at 50 ns | CI, start_discharged |
-| silent_stress, silent_vdc1, silent_vdc2 | 3.6 V, 3.12 V, 1.248 V | 3.529 V, 3.082 V, 1.2478 V, met, with 0.2 mV left on VDC2 (3.449, 3.067 and 1.2238 V under the 0.2 ns cap in the CI run of c2398e6) | fast_hot, 4.5 V, light loads, pol_comp's bias cut | CI, pol_silent |
+| start_stress, start_hold | 3.6 V, 0 ns or more | 3.479 V and 0.50 ns, met (bias_ok at 0.441 us) | typical, 4.5 V, bias discharged, RST_N at 50 ns | CI, start_discharged |
+| power_up_vdc1, power_up_vdc2, power_up_stress, and the same on two dies | 2.88 to 3.12 V, 1.152 to 1.248 V, 3.6 V | 2.962 to 2.983 V, 1.186 to 1.198 V, 3.523 V, met at every corner on the nominal die and two dies (bias_ok 1.8 to 2.4 us after the field) | typical die 1 (VDC1, stress), fast_hot die 1 (VDC2), 4.5 V, full loads | CI, power_up |
+| silent_stress, silent_vdc1, silent_vdc2 | 3.6 V, 3.12 V, 1.248 V | 3.529 V, 3.082 V, 1.24785 V, met, with 0.15 mV left on VDC2 (3.449, 3.067 and 1.2238 V under the 0.2 ns cap in the CI run of c2398e6) | fast_hot, 4.5 V, light loads, pol_comp's bias cut | CI, pol_silent |
 | model_vdc2 | 1.152 to 1.248 V | 1.2018 to 1.2035 V, met | every corner | CI, model_fit |
-| zx_exit_pol, zx_exit_stress | 0 periods, 3.6 V | 0 periods without a pol edge in the first 1.5 us after the exit, 3.406 V, met | fast_hot, 4.5 V (stress), every point (pol) | CI, zx_exit |
+| zx_exit_pol, zx_exit_stress | 0 periods, 3.6 V | 0 periods without a pol edge in the first 1.5 us after the exit, 3.403 V, met | fast_hot, 4.5 V (stress), every point (pol) | CI, zx_exit |
 | arm_charge | 1 pC | 0 pC, met (60 samples) | every corner | CI, adiode_p_arm |
 | pol_edges_s2, pol_edges_s3 | exactly 2 a period | 2 and 2, met | every corner | CI, pol_comp |
 | pol_delay_s2, pol_delay_s3 | 2.5 ns | 3.40 and 3.95 ns, missed | fast_hot, mismatch | CI, pol_comp |
@@ -89,12 +93,12 @@ With full loads at 3.0 V, and at 3.6 V at slow_cold and fast_hot, reg1 asks for 
 | pol_watch_clear, pol_watch_supply, pol_watch_rail | 20 ns, 300 nA, 200 mV | 1.9 ns, 190 nA, 117 mV, met | slow_cold, fast_hot, slow_cold | CI, pol_watch |
 | drp_delay, drn_delay, drfw_delay | 1.5, 1.5, 2.5 ns | 0.64, 1.67, 1.09 ns (driver_n missed) | slow_cold | CI, driver benches |
 | drp_charge, drn_charge, drfw_charge | 4, 3, 26 pC | 8.95, 10.0, 47.4 pC, missed | fast_hot | CI, driver benches |
-| lvu_delay, lvd_delay and edges | 5 ns, 2 edges | 1.00 and 0.51 ns, met | slow_cold | CI, level shifters |
+| lvu_delay, lvd_delay and edges | 5 ns, 2 edges | 1.08 and 0.51 ns, met | slow_cold | CI, level shifters |
 | divider ratios and currents | 0.25 %, 1.5 to 2.5 uA | met over 10 dies a corner | every corner | CI, dividers |
 | ron_mp, ron_mn, ron_fw, stage leaks | 8.4, 3.6, 0.6 Ohm, 1.5 uA | 6.55, 2.68, 0.380 Ohm, 0.65 uA, met | slow_cold, fast_hot | CI, power_stage |
-| bias_error_drawn | 5 % | 2.31 %, met | typical, 10 dies, drawn core alone | CI, bias_core.toml |
+| bias_error_drawn | 5 % | 1.49 %, met | typical, 10 dies, drawn core alone | CI, bias_core.toml |
 
-The planted faults are caught in CI: an unconnected 16-unit trim leg fails bias_error (12.9 % at slow_cold), one rppd segment too many in divider_vdc2 fails the model's own row (1.495 V), a request that releases FW during the dwell fails ctrl_bench (14 failures), and a dropped mirror finger fails LVS of the drawn core.
+The planted faults are caught in CI: an unconnected 16-unit trim leg fails bias_error (12.7 % at slow_cold), one rppd segment too many in divider_vdc2 fails the model's own row (1.495 V), a request that releases FW during the dwell fails ctrl_bench (14 failures), and a dropped mirror finger fails LVS of the drawn core.
 
 The extracted bias core moves more on a VDC1 step than the schematic did (the stretch row bias_line_step, 240 % against 43.5 % on the schematic in the CI run of commit 358f072), because its cascode gate and master nets couple to other nets through the wiring.
 
@@ -108,29 +112,29 @@ The controller's self-checking testbench (`tb/ctrl_bench.sv`) runs it in the mod
 
 ### Where the power goes
 
-The efficiency bench writes a loss table over one whole VDC1 period, every part a mean over the same window. In the CI run of commit c2398e6 at typical, 3.6 V, full loads and 27 C (trim code 15), the window is 6.37 us long:
+The efficiency bench writes a loss table over one whole VDC1 period, every part a mean over the same window. In the CI run of commit fd0132f at typical, 3.6 V, full loads and 27 C (trim code 15), the window is 6.34 us long:
 
 | part | uW |
 |---|---|
-| tank power | 1193.2 |
-| load power | 594.3 |
-| energy stored in C_O1 and C_O2 | 38.8 |
-| MPA conduction | 17.9 |
-| MPB conduction | 7.4 |
-| MN conduction | 27.7 |
-| FW conduction (3 closings in 6.37 us) | 222.6 |
-| VMAX selector | 24.6 |
-| VMIN selector | 7.6 |
+| tank power | 1152.9 |
+| load power | 593.9 |
+| energy stored in C_O1 and C_O2 | 0.3 |
+| MPA conduction | 16.4 |
+| MPB conduction | 6.8 |
+| MN conduction | 27.9 |
+| FW conduction (3 closings in 6.34 us) | 223.4 |
+| VMAX selector | 24.5 |
+| VMIN selector | 7.4 |
 | driver_p from VDC1 | 3.8 |
-| driver_p from VMAX | 40.6 |
-| driver_n | 37.4 |
-| driver_fw | 60.9 |
-| bias_core, with the bias currents it sends to the comparators | 46.9 |
-| comparators and shifters on VDC1 | 88.2 |
+| driver_p from VMAX | 40.5 |
+| driver_n | 37.7 |
+| driver_fw | 60.8 |
+| bias_core, with the bias currents it sends to the comparators | 47.0 |
+| comparators and shifters on VDC1 | 86.2 |
 | timer, pol_watch and shifters on VDC2 | 0.9 |
-| not accounted for | -26.5 |
+| not accounted for | -24.7 |
 
-The parts add up to the tank power less the load and the stored energy within 4.7 %, which misses the 3 % we aim at. Each switch's part is the mean of the magnitude of its drain-source voltage times its channel current, and each supply part is the trunk current times its rail. This window ends with the rails 0.25 nJ higher than it began, so the capacitors take 38.8 uW and the efficiency counts only what reached the loads. FW still burns the most, about 0.47 nJ at each closing. The controller's 6.8 uW from its routed netlist (`make ctrl`, down from 13.85 uW since the dwell timer no longer ticks outside the dwell) is not in the table. It is added to the overhead (285.6 uW) and to the tank power in the efficiency figure, 52.8 % (53.1 % without it).
+The parts add up to the tank power less the load and the stored energy within 4.4 %, which misses the 3 % we aim at. Each switch's part is the mean of the magnitude of its drain-source voltage times its channel current, and each supply part is the trunk current times its rail. FW still burns the most, about 0.47 nJ at each closing. The controller's 6.8 uW from its routed netlist (`make ctrl`) is not in the table. It is added to the overhead (283.7 uW) and to the tank power in the efficiency figure, 51.2 % (51.5 % without it).
 
 ## Set-up and use
 
