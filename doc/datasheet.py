@@ -814,20 +814,22 @@ def build(args):
                            f"run{'s' if len(centre_points) > 1 else ''} at typical")
     transistor_text = (f"against {' and '.join(transistors)} ({ci})" if transistors else
                        f"and {ci} has no transistor figure there")
+    if regulation_points:
+        points_text = ("The transistor points are the regulation testbench at every corner, "
+                       "coupling, load and mismatch sample of the run. Those at slow_cold and "
+                       "fast_hot and at light loads lie off the model line, so they show the "
+                       "spread rather than the model's error.")
+    else:
+        points_text = ("The run has no figure of the regulation testbench, so the plots hold no "
+                       "point of it.")
     text += [
         "The model is fitted at typical from block simulations and swept over the coupling and "
-        "over each load alone (make model). The transistor points are the regulation testbench "
-        "at every corner, coupling, load and mismatch sample of the run. Those at slow_cold and "
-        "fast_hot and at light loads lie off the model line, so they show the spread rather "
-        "than the model's error.",
+        "over each load alone (make model). " + points_text,
         "",
         f"At 3.6 V and full loads the model's VDC2 mean is {model_centre} ({model_run}), "
         f"{transistor_text}.",
         "",
     ]
-    if not regulation_points:
-        text += ["The run has no figure of the regulation testbench, so the plots hold no "
-                 "point of it.", ""]
     missing = [f"{row['vac_oc_v']:g}" for row in sweep
                if row["load1_x_full"] == 1 and row["load2_x_full"] == 1
                and not math.isfinite(row["vdc1_mean_v"])]

@@ -44,7 +44,7 @@ The whole-receiver decks start with both tanks rung up (`benches/include/rung_up
 | row | limit | figure | worst corner and conditions | run |
 |---|---|---|---|---|
 | typical_vdc1 | 2.88 to 3.12 V | 2.9955 V, met | typical, 3.6 V, full loads | CI, typical |
-| typical_vdc2 | 1.152 to 1.248 V | 1.2074 V, met | typical, 3.6 V, full loads | CI, typical |
+| typical_vdc2 | 1.152 to 1.248 V | 1.20735 V, met | typical, 3.6 V, full loads | CI, typical |
 | vdc1_mean | 2.88 to 3.12 V | missed: with full loads VDC1 stays below its band at slow_cold at 3.0 and 3.6 V and at fast_hot at 3.0 V; not judged in CI; in the CI run of c2398e6 18 of 54 points had no whole VDC1 period in the run, so no mean (full loads at 3.0 V at every corner, at 3.6 V at slow_cold and fast_hot and on one die at typical, light loads at fast_hot, 3.0 V on two dies), and 2.9926 to 3.0497 V at the other 36 | slow_cold, fast_hot and typical, 3.0 V, full loads | regulation, CI run of c2398e6 |
 | vdc2_mean | 1.152 to 1.248 V | not judged in CI; 1.1652 to 1.2191 V, met at all 54 points in the CI run of c2398e6 | slow_cold, 3.0 V, full loads, die 2 | regulation, CI run of c2398e6 |
 | device_stress | 3.6 V | not judged in CI; 3.529 V, met at all 54 points in the CI run of c2398e6 (adiode_p's inner devices, design review D13) | fast_hot, 3.6 V, light loads, die 1 | regulation, CI run of c2398e6 |
