@@ -16,8 +16,9 @@ XMP2 set set_b VDC1 VDC1 sg13_hv_pmos w=0.3u l=0.8u ; same as XMP1
 * OUT = not set_b and not HOLD. HOLD is high on VDC1 while the bias does not report its currents
 * up, so no arm reaches a driver whose comparator is unbiased, whatever the latch holds when VDC2
 * is too low for its pull-downs.
-* XMPH sits on VDC1, so the falling HOLD edge drives the node between the pair up to VDC1. Below
-* XMPO, that edge coupled the floating node 0.5 V under GND, 3.7 V from VDC1.
+* XMPH sits on VDC1, so the falling HOLD edge turns it on and drives the node between the pair to
+* VDC1. Between XMPO and OUT, that node would float while both are off, and the edge would couple
+* it below GND, beyond 3.6 V from VDC1.
 XMPH hold_p HOLD VDC1 VDC1 sg13_hv_pmos w=4u l=0.4u ; twice XMPO, so the series pair slows the edge little
 XMPO OUT set_b hold_p VDC1 sg13_hv_pmos w=2u l=0.4u ; 1 ns edge into 20 fF
 XMNO OUT set_b GND GND sg13_hv_nmos w=1u l=0.45u ; 1 ns edge into 20 fF

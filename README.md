@@ -37,7 +37,7 @@ VDC1 and VDC2 must be precharged before the field reaches the coil. The receiver
 
 The figures below come from four kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml`. CI figures here are from the CI run of commit fd0132f (47 minutes of wall time on 8 cores, 37 of them in the spec check of `signoff/enkapo.toml`), except the three regulation rows. Their bench runs 54 times over corners, coupling, load and mismatch and took 44,509 s of CPU in the CI run of commit c2398e6, which lasted 181 minutes, so it now runs outside CI (`make regulation`, `runs/long.toml`) and its figures below are from that run of c2398e6 under the 0.2 ns cap, on the netlists before the power-up mend. Every whole-receiver bench runs until each rail it judges has a whole regulation period after 0.5 us (the load steps after 2 us, where VDC1 has reached its band, and the power-up after the field comes at 2 us), and prints its CPU seconds per simulated microsecond. `make stepcap` (`runs/stepcap.md`) holds the regulation bench under three step controls at one condition a corner. The real-number model gives the coupling and load sweeps (`make model` in the CI clone of commit 4ad8b25, `runs/model.md`), and its figures say so. `doc/datasheet.rst` is generated from the CI run of commit fd0132f and those sweeps. Every bench simulates the extracted bias core.
 
-The whole-receiver decks start with both tanks rung up (`benches/include/rung_up.sp`): the transmitter in its steady state and L_RX carrying the peak current of an S2 window's swing through the reset, as a dwell leaves it. `power_up` instead charges the rails from 0 V on a supply and starts the transmitter from rest (`benches/include/power_up.sp`). They run under the 1 ns cap with chgtol=1e-16, which agreed with the 0.2 ns cap within 1.6 mV and 6.4 mV of stress at one condition a corner and cost 31 to 53 % less (`make stepcap` on commit ab0d9e8). A run that stops with "timestep too small" under it is made again whole under the 0.2 ns cap. In the CI run of fd0132f 4 of the 41 whole-receiver runs of the Python benches did so, and none stopped twice. The typical deck runs under the 1 ns cap alone (`make typical` on the tree of 7182fef: 43.0 s of CPU a simulated us with nothing beside it, 2.9956 and 1.2074 V; 31.1 s/us with seven other runs beside it in the CI run of fd0132f).
+The whole-receiver decks start with both tanks rung up (`benches/include/rung_up.sp`): the transmitter in its steady state and L_RX carrying the peak current of an S2 window's swing through the reset, as a dwell leaves it. `power_up` instead charges the rails from 0 V on a supply and starts the transmitter from rest (`benches/include/power_up.sp`). They run under the 1 ns cap with chgtol=1e-16, which agreed with the 0.2 ns cap within 1.6 mV and 6.4 mV of stress at one condition a corner and cost 31 to 53 % less (`make stepcap` on commit ab0d9e8). A run that stops with "timestep too small" under it is made again whole under the 0.2 ns cap. In the CI run of fd0132f 3 of the 41 whole-receiver runs of the Python benches did so, and none stopped twice. The typical deck runs under the 1 ns cap alone (`make typical` on the tree of 7182fef: 43.0 s of CPU a simulated us with nothing beside it, 2.9956 and 1.2074 V; 31.1 s/us with seven other runs beside it in the CI run of fd0132f).
 
 ### Rows of the specification
 
