@@ -197,7 +197,7 @@ Each failure met while building the macro is kept here with its cause and its fi
      - With the 54 regulation runs in the sign-off, the spec check of ``signoff/enkapo.toml`` took 167 minutes on 8 cores in the CI run of c2398e6, and the project's CI stopped it at its limit of two hours. The whole-receiver runs took 64,400 CPU s, 44,500 of them in regulation, at 42 to 96 s a simulated us under the 0.2 ns cap.
      - The whole-receiver benches run under the 1 ns cap, and the regulation bench runs outside CI (``make regulation``), so its three rows stand in the pending list.
    * - power-up on a supply
-     - With the rails charged from 0 V through 10 Ohm over 1 us and RST_N following VDC2, the start-up never regulated at typical and fast_hot, nor on one slow_cold die. Until the start-up kick, nothing held IB_OK down, and the rail ramp dragged it up through the wiring to about 0.58 of VDC2. The level_down on VDC2 read it at about half a volt, so the controller left its reset at 0.69 us with the comparators unbiased. adiode_n's output rests high without bias, so MN closed and shorted VDC2 through L_RX. With VDC2 gone, the shifters' pull-downs and the trim switches had no gate drive, so MN stayed closed.
+     - With the rails charged from 0 V through 10 Ohm over 1 us and RST_N following VDC2, the start-up at typical, 4.5 V and full loads never regulated, and VDC2 ended at 0.01 V (``power_up`` on the netlists of c96a97a). Until the start-up kick, nothing held IB_OK down, and the rail ramp dragged it up through the wiring to about 0.58 of VDC2. The level_down on VDC2 read it at about half a volt, so the controller left its reset at 0.69 us with the comparators unbiased. adiode_n's output rests high without bias, so MN closed and shorted VDC2 through L_RX. With VDC2 gone, the shifters' pull-downs and the trim switches had no gate drive, so MN stayed closed.
      - IB_OK is a current comparison: a fifth of a master unit against two reference units (40 nA), so it falls when the master current does, VDC2 collapse included. ``bias_ready`` reads it on VDC1 at about half of VDC1 and holds the arm shifters of MP, MN and FW low until then. The ``power_up`` bench holds the case at every corner and on mismatch samples.
    * - level_up hold
      - With the hold device below the set_b pull-up, the falling HOLD edge coupled the node between the two PMOS 0.5 V below GND, where nothing drove it, and the pull-up saw 3.71 V in ``start_discharged`` at typical, 4.5 V.

@@ -22,7 +22,7 @@ XMSK pgate kick ngate GND sg13_hv_nmos w=2u l=1u ; pulls pgate down and lifts ng
 * that the node between them held while kick was high lifted IB_OK past the shifter's threshold
 * at once.
 XOKP ok_supply kick VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; short, so it adds little to the starved leg
-XOKM IB_OK master ok_supply VDC1 sg13_hv_pmos w=0.4u l=8u ; a fifth of a master unit, so IB_OK rises some 300 ns after the master current
+XOKM IB_OK master ok_supply VDC1 sg13_hv_pmos w=0.4u l=8u ; a fifth of a master unit, 60 nA over XOKN, so IB_OK passes half of VDC1 about 0.3 us after the bias currents settle at typical and slow_cold (bias_startup bench)
 XOKN IB_OK ngate GND GND sg13_hv_nmos w=1u l=10u ; two reference units, 40 nA, against the master copy of XOKM
 
 * TRIM UNITS
