@@ -117,7 +117,7 @@ stepcap-record:
 # is rewritten whole, failures included.
 CROSSINGS := slow_cold_high,slow_hot,fast_hot_low,fast_cold,slow_mos_fast_passives,fast_mos_slow_passives,slow_nmos_fast_pmos,fast_nmos_slow_pmos
 BLOCK_BENCHES := adiode_n adiode_p pol_comp ppfm_comp dwell_timer pol_watch driver_p driver_n \
-	driver_fw level_up level_down dividers power_stage block_bias_core
+	driver_fw level_up level_down bias_ready dividers power_stage block_bias_core
 
 crossed:
 	mkdir -p build/crossed

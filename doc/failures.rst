@@ -202,3 +202,6 @@ Each failure met while building the macro is kept here with its cause and its fi
    * - level_up hold
      - With the hold device below the set_b pull-up, the falling HOLD edge coupled the node between the two PMOS 0.5 V below GND, where nothing drove it, and the pull-up saw 3.71 V in ``start_discharged`` at typical, 4.5 V.
      - The hold device sits on VDC1, so the same edge turns it on and drives that node to VDC1 (3.48 V).
+   * - adiode_n testbench
+     - At the crossing of slow transistors, -20 C and VDC1 at 3.12 V (``make crossed``), the operating point failed in MN's isolbox after gmin and source stepping both, and the run gave no figure. With MP and MN open, only junction leakage sets X, VMAX and VMIN, and at -20 C there is almost none.
+     - The bench gives Newton a start for those three nodes where the receiver holds them. The figures at the crossings that converged before moved by less than 0.1 %, and the row ``adn_reverse_cold_high`` keeps the case in CI.
