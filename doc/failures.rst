@@ -137,8 +137,8 @@ Each failure met while building the macro is kept here with its cause and its fi
      - Magic's extraction holds every matched unit of the drawn core as a device of its own, 312 against the schematic's 50, so every whole-receiver run evaluated twice the transistors. Its dummies, with every terminal on one net, also had no stress reading, and the regulation bench stopped on the count.
      - ``layout/merge.py`` merges units that share all their nets into one device with a finger a unit (62 devices), and a dummy reads 0 V of stress.
    * - ppfm_comp
-     - At fast_hot the output chatters on a slow ramp through the upper trip point, with a period of about 115 ns. The stage node settles at the threshold of the first output inverter, so OUT and its inverse both sit half-way and both steering switches are half on, which leaves no hysteresis at that point. With the testbench's 200 ns step cap the same run stalled with the internal nodes frozen, and the trip point moved with the ramp rate, so the bench counted two edges.
-     - The bench caps its step at 20 ns and gives the rails some of their capacitance, so the chatter shows as edges. The chatter itself is not fixed. A Schmitt trigger as the first output inverter removed the chatter in the block bench, but the whole receiver's operating point then failed at slow_cold and at typical with light loads, and a fast_hot run stopped at 0.91 us, so it was taken out again.
+     - At fast_hot the output chatters on a slow ramp through the upper trip point, with a period of about 115 ns. A DC sweep showed a stable state up to 15 mV past the trip: the stage node at the threshold of the first output inverter, OUT and its inverse both part way, and both NMOS steering switches on. Through their common source they tied left to right, XMSL carrying 6.5 nA backwards, and that negative feedback held the stage node at the threshold. With the testbench's 200 ns step cap the same run stalled with the internal nodes frozen, and the trip point moved with the ramp rate, so the bench counted two edges. A Schmitt trigger as the first output inverter removed the chatter in the block bench, but the whole receiver's operating point then failed at slow_cold and at typical with light loads, and a fast_hot run stopped at 0.91 us, so it was taken out again.
+     - The bench caps its step at 20 ns and gives the rails some of their capacitance, so the chatter shows as edges. Both steering switches now take their gate from the inverse of OUT, an NMOS to the left and a PMOS to the right, so they are never on together, and the slice is 5 % of the input current. Two edges at every corner and at the eight crossings, and the hysteresis is inside its rows there too.
    * - power_stage
      - After each MP window driver_p charges GPA from the VMAX reservoir while X still sits near VDC1, where neither selector conducts. VMAX sagged about 0.4 V, MPA was left 0.38 V on, and at fast_hot it returned up to half of the window's charge from VDC1.
      - The reservoir went from 20 to 60 pF. The reverse share at fast_hot fell to 5.9 % at 3.0 V coupling and 4.2 % at 4.5 V.
