@@ -203,5 +203,8 @@ Each failure met while building the macro is kept here with its cause and its fi
      - With the hold device below the set_b pull-up, the falling HOLD edge coupled the node between the two PMOS 0.5 V below GND, where nothing drove it, and the pull-up saw 3.71 V in ``start_discharged`` at typical, 4.5 V.
      - The hold device sits on VDC1, so the same edge turns it on and drives that node to VDC1 (3.48 V).
    * - adiode_n testbench
-     - At the crossing of slow transistors, -20 C and VDC1 at 3.12 V (``make crossed``), the operating point failed in MN's isolbox after gmin and source stepping both, and the run gave no figure. With MP and MN open, only junction leakage sets X, VMAX and VMIN, and at -20 C there is almost none.
-     - The bench gives Newton a start for those three nodes where the receiver holds them. The figures at the crossings that converged before moved by less than 0.1 %, and the row ``adn_reverse_cold_high`` keeps the case in CI.
+     - At the crossing of slow transistors, -20 C and VDC1 at 3.12 V (``make crossed``), the operating point failed in MN's isolbox after gmin and source stepping both, and the run gave no figure. With MP and MN open, only junction leakage sets X, VMAX and VMIN, and at -20 C there is almost none. A Newton start for those three nodes cured that crossing, but the same failure came back at slow transistors, 27 C and 3.12 V.
+     - The bench sets gmin to 10 pS, which carries 30 pA across a junction at 3 V. Every crossing of ``make crossed`` now converges, the figures at those that converged before moved by less than 0.1 %, and the row ``adn_reverse_cold_high`` keeps the first case in CI.
+   * - adiode_p
+     - At fast transistors, -20 C and VDC1 at 3.12 V (``make crossed``) MPA returned up to 9.1 % of its forward charge, and at slow transistors with the same rail it opened at -5.61 mA. The static balance of the off comparison sits about 20 mV above VDC1, but off_raw crossed half 3.7 ns later, with X already 11 to 22 mV below VDC1. The falls of on_raw and off_raw at the start of a window pulled the load gate down through the overlap capacitance of the loads, XM3 alone restored it slowly, and the off loads carried 18 to 21 uA instead of 10 and 12 uA early in the window and sagged back while X fell. At fast_hot the same boost lifted the off threshold close to the window's peak current, so MP opened at +11 mA and OUT fired a second time.
+     - A 150 fF capacitor holds the load gate to VDC1. The reverse charge is at most 3.9 % at the three corners and the cold crossings, and OUT fires once a period at fast_hot. MP still opens at up to +6.6 mA at fast_hot with 3.0 V coupling. The load gate now takes about 80 ns to settle after ARM instead of 30 ns, and ``arm_charge`` read 0 pC on 20 dies at each corner.

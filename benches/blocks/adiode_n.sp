@@ -56,13 +56,12 @@ Vbias vbias 0 {vdd}
 Xweak vbias s3_state vac_oc=3.0
 Xstrong vbias s3_state vac_oc=4.5
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
 
-* The operating point failed in MN's isolbox at ss, -20 C and VDC1 3.12 V, gmin and source
-* stepping both, because only junction leakage sets X, VMAX and VMIN with MP and MN open.
-* Newton starts them where the receiver holds them.
-.nodeset v(xweak.x)={vdd} v(xweak.vmax)={vdd} v(xweak.vmin)=0
-.nodeset v(xstrong.x)={vdd} v(xstrong.vmax)={vdd} v(xstrong.vmin)=0
+* With MP and MN open, only junction leakage sets X, VMAX and VMIN, and at slow transistors
+* with VDC1 at 3.12 V the operating point failed in MN's isolbox, gmin and source stepping
+* both, at -20 C and at 27 C. A 10 pS gmin across each junction carries 30 pA at 3 V, far below
+* any current the bench reads.
 .tran 20p 1.33u 0 50p
 .control
 set num_threads=1
