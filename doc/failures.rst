@@ -138,7 +138,7 @@ Each failure met while building the macro is kept here with its cause and its fi
      - ``layout/merge.py`` merges units that share all their nets into one device with a finger a unit (62 devices), and a dummy reads 0 V of stress.
    * - ppfm_comp
      - At fast_hot the output chatters on a slow ramp through the upper trip point, with a period of about 115 ns. A DC sweep showed a stable state up to 15 mV past the trip: the stage node at the threshold of the first output inverter, OUT and its inverse both part way, and both NMOS steering switches on. Through their common source they tied left to right, XMSL carrying 6.5 nA backwards, and that negative feedback held the stage node at the threshold. With the testbench's 200 ns step cap the same run stalled with the internal nodes frozen, and the trip point moved with the ramp rate, so the bench counted two edges. A Schmitt trigger as the first output inverter removed the chatter in the block bench, but the whole receiver's operating point then failed at slow_cold and at typical with light loads, and a fast_hot run stopped at 0.91 us, so it was taken out again.
-     - The bench caps its step at 20 ns and gives the rails some of their capacitance, so the chatter shows as edges. Both steering switches now take their gate from the inverse of OUT, an NMOS to the left and a PMOS to the right, so they are never on together, and the slice is 5 % of the input current. Two edges at every corner and at the eight crossings, and the hysteresis is inside its rows there too.
+     - The bench caps its step at 20 ns and gives the rails some of their capacitance, so the chatter shows as edges. Steering switches that both take their gate from the inverse of OUT, an NMOS to the left and a PMOS to the right, gave two edges at every corner and crossing in the block bench (commit 6836000), but with them and the adiode_p capacitor below the whole-receiver runs of the CI run of commit a458882 stopped, so the chatter is not fixed in this tree.
    * - power_stage
      - After each MP window driver_p charges GPA from the VMAX reservoir while X still sits near VDC1, where neither selector conducts. VMAX sagged about 0.4 V, MPA was left 0.38 V on, and at fast_hot it returned up to half of the window's charge from VDC1.
      - The reservoir went from 20 to 60 pF. The reverse share at fast_hot fell to 5.9 % at 3.0 V coupling and 4.2 % at 4.5 V.
@@ -207,4 +207,4 @@ Each failure met while building the macro is kept here with its cause and its fi
      - The bench sets gmin to 10 pS, which carries 30 pA across a junction at 3 V. Every crossing of ``make crossed`` now converges, the figures at those that converged before moved by less than 0.1 %, and the row ``adn_reverse_cold_high`` keeps the first case in CI.
    * - adiode_p
      - At fast transistors, -20 C and VDC1 at 3.12 V (``make crossed``) MPA returned up to 9.1 % of its forward charge, and at slow transistors with the same rail it opened at -5.61 mA. The static balance of the off comparison sits about 20 mV above VDC1, but off_raw crossed half 3.7 ns later, with X already 11 to 22 mV below VDC1. The falls of on_raw and off_raw at the start of a window pulled the load gate down through the overlap capacitance of the loads, XM3 alone restored it slowly, and the off loads carried 18 to 21 uA instead of 10 and 12 uA early in the window and sagged back while X fell. At fast_hot the same boost lifted the off threshold close to the window's peak current, so MP opened at +11 mA and OUT fired a second time.
-     - A 150 fF capacitor holds the load gate to VDC1. The reverse charge is at most 3.9 % at the three corners and the cold crossings, and OUT fires once a period at fast_hot. MP still opens at up to +6.6 mA at fast_hot with 3.0 V coupling. The load gate now takes about 80 ns to settle after ARM instead of 30 ns, and ``arm_charge`` read 0 pC on 20 dies at each corner.
+     - A 150 fF capacitor from the load gate to VDC1 (commit 4d763fa) brought the reverse charge to at most 3.9 % at the three corners and the cold crossings in the block bench, with ``arm_charge`` at 0 pC on 20 dies a corner, but in the CI run of commit a458882, with the ppfm_comp mend above, the typical whole-receiver deck stopped at 1.85 us in MN's isolbox, so the capacitor was taken out again and the case stays open.

@@ -81,11 +81,10 @@ With full loads at 3.0 V, and at 3.6 V at slow_cold and fast_hot, reg1 asks for 
 | pol_rail, pol_well, pol_power | 100 mV, 1 nA, 28 uW | 71.5 mV, 0.11 pA, 22.5 uW, met | slow_cold, fast_hot | CI, pol_comp |
 | adn_edges, adn_open_current, adn_reverse, adn_disarmed | 2, 5.6 mA, 5 %, 0 | 2, -2.68 mA, 3.53 %, 0, met | slow_cold | CI, adiode_n and adiode_p |
 | adn_delay | 1.5 ns | 3.55 ns, missed | slow_cold | CI, adiode_n |
-| adp_edges, adp_reverse | 2, 5 % | 2, 3.23 %, met (3.87 % at the cold crossings) | slow_cold | signoff sim on the netlists of commit 4d763fa, adiode_p |
-| adp_delay, adp_open_current | 1.5 ns, 5.6 mA | 2.93 ns and +6.57 mA, missed | fast_hot, 3.0 V | signoff sim on the netlists of commit 4d763fa, adiode_p |
+| adp_edges, adp_delay, adp_open_current, adp_reverse | 2, 1.5 ns, 5.6 mA, 5 % | 4, 8.10 ns, 11.0 mA, 6.44 %, missed | fast_hot, slow_cold | CI, adiode_p |
 | reg1_edges_ripple, reg2_edges_ripple | exactly 2 | 2 and 2, met | every corner | CI, ppfm_comp |
-| reg1_edges_slow, reg2_edges_slow, reg_edges_hot_low | exactly 2 | 2 and 2, met | every corner and fast_hot at 2.88 V | signoff sim of commit 6836000, ppfm_comp |
-| reg1_hysteresis, reg2_hysteresis | 15 to 45 mV, 5 to 15 mV | 21.2 to 27.7 mV and 8.9 to 11.6 mV, met | slow_cold, fast_hot | signoff sim of commit 6836000, ppfm_comp |
+| reg1_edges_slow, reg2_edges_slow | exactly 2 | 24 and 16, missed (chatter) | fast_hot | CI, ppfm_comp |
+| reg1_hysteresis, reg2_hysteresis | 15 to 45 mV, 5 to 15 mV | 58.9 and 25.1 mV, missed | fast_hot | CI, ppfm_comp |
 | reg1_center, reg2_center | 2.97 to 3.03 V, 1.188 to 1.212 V | 6 and 10 of 30 dies outside, missed | fast_hot, mismatch | CI, ppfm_comp |
 | dwell_period | 132.75 to 162.25 ns | 111.6 to 183.1 ns, missed | fast_hot, slow_cold | CI, dwell_timer |
 | pol_watch_detect_low, pol_watch_detect_high, pol_watch_detect_watch | 184 to 590 ns | 266 to 553, 216 to 448 and 215 to 513 ns, met over 10 dies a corner | fast_hot (shortest), slow_cold (longest) | CI, pol_watch |
@@ -95,7 +94,6 @@ With full loads at 3.0 V, and at 3.6 V at slow_cold and fast_hot, reg1 asks for 
 | drp_delay, drn_delay, drfw_delay | 1.5, 1.5, 2.5 ns | 0.64, 1.67, 1.09 ns (driver_n missed) | slow_cold | CI, driver benches |
 | drp_charge, drn_charge, drfw_charge | 4, 3, 26 pC | 8.95, 10.0, 47.4 pC, missed | fast_hot | CI, driver benches |
 | lvu_delay, lvd_delay and edges | 5 ns, 2 edges | 1.08 and 0.51 ns, met | slow_cold | CI, level shifters |
-| ready_trip, hold_trip, hold_edges | 0.4 to 0.6 of VDC1, 2 edges | 0.485 to 0.521 of VDC1, 2, met | slow_cold, fast_hot | signoff sim of commit 54acd84, bias_ready |
 | divider ratios and currents | 0.25 %, 1.5 to 2.5 uA | met over 10 dies a corner | every corner | CI, dividers |
 | ron_mp, ron_mn, ron_fw, stage leaks | 8.4, 3.6, 0.6 Ohm, 1.5 uA | 6.55, 2.68, 0.380 Ohm, 0.65 uA, met | slow_cold, fast_hot | CI, power_stage |
 | bias_error_drawn | 5 % | 1.49 %, met | typical, 10 dies, drawn core alone | CI, bias_core.toml |
@@ -104,7 +102,7 @@ The planted faults are caught in CI: an unconnected 16-unit trim leg fails bias_
 
 The extracted bias core moves more on a VDC1 step than the schematic did (the stretch row bias_line_step, 240 % against 43.5 % on the schematic in the CI run of commit 358f072), because its cascode gate and master nets couple to other nets through the wiring.
 
-`make crossed` runs every block bench once at eight crossings of process, temperature, supply and passives beyond the three sign-off corners, and at the supply or temperature of each row that names its own (`runs/crossed.md`, on the block netlists of commit 7c250fa). Every block switches at the carrier rate at every crossing. Three blocks failed there first and were mended: the adiode_n bench's operating point failed at slow transistors with VDC1 at 3.12 V, reg1 chattered at fast transistors, 85 C and 2.88 V (28 edges), and adiode_p returned 9.1 % of its forward charge at fast transistors and -20 C and opened at -5.61 mA at slow transistors, -20 C and 3.12 V. The rows adn_reverse_cold_high, reg_edges_hot_low, adp_reverse_fast_cold and adp_open_current_cold_high keep those four cases in CI. The rows still missed at the crossings are those missed at the sign-off corners: adiode_n, adiode_p and pol_comp are slowest at slow transistors and 85 C (4.4, 3.3 and 3.9 ns), driver_n takes 1.76 ns there, the drivers' charge is highest at fast transistors with slow passives, and the dwell spans 112 to 181 ns. bias_ready trips at 0.48 to 0.53 of VDC1 at every crossing.
+`make crossed` runs every block bench once at eight crossings of process, temperature, supply and passives beyond the three sign-off corners, and at the supply or temperature of each row that names its own. The record in `runs/crossed.md` was made on the netlists of commit 7c250fa, whose ppfm_comp and adiode_p differ from this tree's. Those two mends removed reg1's chatter at fast transistors, 85 C and 2.88 V (28 edges) and adiode_p's 9.1 % reverse charge at fast transistors and -20 C in the block benches, but in the CI run of commit a458882 the typical whole-receiver deck stopped at 1.85 us in MN's isolbox and zx_exit and efficiency runs stopped at fast_hot and slow_cold, so both blocks are back as they were and their crossing misses stand under their pending rows. The adiode_n bench's operating point, which failed at slow transistors with VDC1 at 3.12 V, converges with a 10 pS gmin, and the row adn_reverse_cold_high keeps that case in CI. The other misses at the crossings are those of the sign-off corners: adiode_n, adiode_p and pol_comp are slowest at slow transistors and 85 C, driver_n takes 1.76 ns there, the drivers' charge is highest at fast transistors with slow passives, and the dwell spans 112 to 181 ns.
 
 ### Model and controller
 
