@@ -206,5 +206,5 @@ Each failure met while building the macro is kept here with its cause and its fi
      - At the crossing of slow transistors, -20 C and VDC1 at 3.12 V (``make crossed``), the operating point failed in MN's isolbox after gmin and source stepping both, and the run gave no figure. With MP and MN open, only junction leakage sets X, VMAX and VMIN, and at -20 C there is almost none. A Newton start for those three nodes cured that crossing, but the same failure came back at slow transistors, 27 C and 3.12 V.
      - The bench sets gmin to 10 pS, which carries 30 pA across a junction at 3 V. Every crossing of ``make crossed`` now converges, the figures at those that converged before moved by less than 0.1 %, and the row ``adn_reverse_cold_high`` keeps the first case in CI.
    * - adiode_p
-     - At fast transistors, -20 C and VDC1 at 3.12 V (``make crossed``) MPA returned up to 9.1 % of its forward charge, and at slow transistors with the same rail it opened at -5.61 mA. The static balance of the off comparison sits about 20 mV above VDC1, but off_raw crossed half 3.7 ns later, with X already 11 to 22 mV below VDC1. The falls of on_raw and off_raw at the start of a window pulled the load gate down through the overlap capacitance of the loads, XM3 alone restored it slowly, and the off loads carried 18 to 21 uA instead of 10 and 12 uA early in the window and sagged back while X fell. At fast_hot the same boost lifted the off threshold close to the window's peak current, so MP opened at +11 mA and OUT fired a second time.
+     - At fast transistors, -20 C and VDC1 at 3.12 V (``make crossed``) MPA returned up to 9.1 % of its forward charge, and at slow transistors with the same rail it opened at -5.61 mA. In the adiode_p bench at ff, -20 C and 3.12 V on the netlists of a60eb51, the static balance of the off comparison sits about 20 mV above VDC1, but off_raw crossed half 3.7 ns later, with X already 11 to 22 mV below VDC1. The falls of on_raw and off_raw at the start of a window pulled the load gate down through the overlap capacitance of the loads, XM3 alone restored it slowly, and the off loads carried 18 to 21 uA instead of 10 and 12 uA early in the window and sagged back while X fell. At fast_hot the same boost lifted the off threshold close to the window's peak current, so MP opened at +11 mA and OUT fired a second time.
      - A 150 fF capacitor from the load gate to VDC1 (commit 4d763fa) brought the reverse charge to at most 3.9 % at the three corners and the cold crossings in the block bench, with ``arm_charge`` at 0 pC on 20 dies a corner, but in the CI run of commit a458882, with the ppfm_comp mend above, the typical whole-receiver deck stopped at 1.85 us in MN's isolbox, so the capacitor was taken out again and the case stays open.
