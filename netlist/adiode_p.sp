@@ -8,6 +8,10 @@ XSW arm_source ARM GND GND sg13_hv_nmos w=8u l=0.45u ; cuts every leg but the re
 XM2 gate gate VDC1 VDC1 sg13_hv_pmos w=8u l=0.4u ; weak inversion, matches the input density
 XM3 load load VDC1 VDC1 sg13_hv_pmos w=1u l=0.4u ; 2 uA per um for compact loads
 XCG gate VDC1 cap_cmim w=8u l=8u ; holds the gate against coupling from X
+* The falls of on_raw and off_raw at the start of a window pull load down through the overlap
+* capacitance of the loads, and XM3 alone took several ns to restore it. The loads nearly doubled,
+* so the off comparison released at blanking near a low peak and late while X fell.
+XCL VDC1 load VDC1 VDC1 sg13_hv_pmos w=6u l=5u ; gate capacitor, 114 fF at 0.8 V below VDC1 at typical, about 1.5 times the gate load on load
 
 * COMMON-GATE INPUT
 * The input n-well sits on VDC1, not on X, so the well capacitance does not couple X into the

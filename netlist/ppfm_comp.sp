@@ -8,9 +8,13 @@ Cw_ib IB GND 10f ; wire estimate
 
 * HYSTERESIS
 * A slice of the INP device is steered to the side that holds the present decision.
-XMHYS steer INP IB IB sg13_hv_pmos w=0.73u l=1u ; 7.3% of XMINP gives about 5.5 mV of hysteresis
-XMSL left inverted steer GND sg13_hv_nmos w=0.5u l=0.45u ; minimum switch for the 35 nA slice
-XMSR right OUT steer GND sg13_hv_nmos w=0.5u l=0.45u ; matched to XMSL
+* Both switches take their gate from inverted, an NMOS to the left and a PMOS to the right, so
+* they are never on together. NMOS switches on inverted and OUT were both on near the inverter
+* threshold and tied left to right, which held the stage node there and let the output chatter
+* at fast corners.
+XMHYS steer INP IB IB sg13_hv_pmos w=0.4u l=1.2u ; 5% of the XMINP current, about 5 mV of hysteresis at the input
+XMSL left inverted steer GND sg13_hv_nmos w=0.5u l=0.45u ; on once inverted passes 1.0 to 1.5 V
+XMSR right inverted steer IB sg13_hv_pmos w=0.5u l=0.45u ; off once inverted passes 0.8 V, in the well of the pair
 
 * LOAD
 XMDL left left GND GND sg13_hv_nmos w=1u l=3u ; long diode load, offset set by area
