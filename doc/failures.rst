@@ -138,7 +138,7 @@ Each failure met while building the macro is kept here with its cause and its fi
      - ``layout/merge.py`` merges units that share all their nets into one device with a finger a unit (62 devices), and a dummy reads 0 V of stress.
    * - ppfm_comp
      - At fast_hot the output chatters on a slow ramp through the upper trip point, with a period of about 115 ns. A DC sweep showed a stable state up to 15 mV past the trip: the stage node at the threshold of the first output inverter, OUT and its inverse both part way, and both NMOS steering switches on. Through their common source they tied left to right, XMSL carrying 6.5 nA backwards, and that negative feedback held the stage node at the threshold. With the testbench's 200 ns step cap the same run stalled with the internal nodes frozen, and the trip point moved with the ramp rate, so the bench counted two edges. A Schmitt trigger as the first output inverter removed the chatter in the block bench, but the whole receiver's operating point then failed at slow_cold and at typical with light loads, and a fast_hot run stopped at 0.91 us, so it was taken out again.
-     - The bench caps its step at 20 ns and gives the rails some of their capacitance, so the chatter shows as edges. Steering switches that both take their gate from the inverse of OUT, an NMOS to the left and a PMOS to the right, gave two edges at every corner and crossing in the block bench (commit 6836000), but with them and the adiode_p capacitor below the whole-receiver runs of the CI run of commit a458882 stopped, so the chatter is not fixed in this tree.
+     - The bench caps its step at 20 ns and gives the rails some of their capacitance, so the chatter shows as edges. Both steering switches now take their gate from the inverse of OUT, an NMOS to the left and a PMOS to the right, so they are never on together. That gave two edges at the three corners over 10 mismatch samples each and at fast transistors, 85 C and 2.88 V, with 21.2 to 27.7 mV of hysteresis on VDC1 and 8.9 to 11.6 mV on VDC2 (``signoff sim`` of the ppfm_comp bench on commit f23adfd). The first try of this mend, with the MIM capacitor of adiode_p below, was taken out after the CI run of commit a458882. With ppfm_comp alone mended, the typical deck and zx_exit at fast_hot ran whole (``signoff sim`` before commit f23adfd).
    * - power_stage
      - After each MP window driver_p charges GPA from the VMAX reservoir while X still sits near VDC1, where neither selector conducts. VMAX sagged about 0.4 V, MPA was left 0.38 V on, and at fast_hot it returned up to half of the window's charge from VDC1.
      - The reservoir went from 20 to 60 pF. The reverse share at fast_hot fell to 5.9 % at 3.0 V coupling and 4.2 % at 4.5 V.
@@ -207,4 +207,10 @@ Each failure met while building the macro is kept here with its cause and its fi
      - The bench sets gmin to 10 pS, which carries 30 pA across a junction at 3 V. Every crossing of ``make crossed`` now converges, the figures at those that converged before moved by less than 0.1 %, and the row ``adn_reverse_cold_high`` keeps the first case in CI.
    * - adiode_p
      - At fast transistors, -20 C and VDC1 at 3.12 V (``make crossed``) MPA returned up to 9.1 % of its forward charge, and at slow transistors with the same rail it opened at -5.61 mA. In the adiode_p bench at ff, -20 C and 3.12 V on the netlists of a60eb51, the static balance of the off comparison sits about 20 mV above VDC1, but off_raw crossed half 3.7 ns later, with X already 11 to 22 mV below VDC1. The falls of on_raw and off_raw at the start of a window pulled the load gate down through the overlap capacitance of the loads, XM3 alone restored it slowly, and the off loads carried 18 to 21 uA instead of 10 and 12 uA early in the window and sagged back while X fell. At fast_hot the same boost lifted the off threshold close to the window's peak current, so MP opened at +11 mA and OUT fired a second time.
-     - A 150 fF capacitor from the load gate to VDC1 (commit 4d763fa) brought the reverse charge to at most 3.9 % at the three corners and the cold crossings in the block bench, with ``arm_charge`` at 0 pC on 20 dies a corner, but in the CI run of commit a458882, with the ppfm_comp mend above, the typical whole-receiver deck stopped at 1.85 us in MN's isolbox, so the capacitor was taken out again and the case stays open.
+     - A capacitor from the load gate to VDC1 holds it through the start of the window. A 150 fF MIM capacitor (commit 4d763fa) brought the reverse charge to at most 3.9 % in the block bench, but stopped whole-receiver runs (next row). A 6 um by 5 um PMOS gate, 114 fF at typical, now does it: 2 edges a period, reverse charge at most 3.67 % at the three corners, 3.92 % at fast transistors and -20 C and 4.40 % at slow transistors, -20 C and 3.12 V, and -4.81 mA of opening current at the last (``signoff sim`` of the adiode_p bench before commit f23adfd). MP still opens at up to +7.12 mA at fast_hot (pending).
+   * - adiode_p in the whole receiver
+     - With the 150 fF MIM capacitor on the load gate, the typical whole-receiver deck stopped at 1.85 us with "timestep too small" in the pwell diode of MN's isolbox, and both zx_exit runs at fast_hot stopped under both step caps, the last at its first time point (CI run of commit a458882, and again with ``signoff sim`` on that netlist with the ppfm_comp mend alone beside it). A run of the same deck to 1.86 us with more nodes saved went through, with GPA, OUT and the load gate as in the block bench, so no wrong firing of MP was seen. The kit's MIM capacitor has a 55 mOhm series resistor, which with 150 fF is a pole at femtoseconds; that it set off the failure is a guess that was not tested on its own.
+     - The MIM capacitor is replaced by the gate of a PMOS with source, drain and well on VDC1. With it, the typical deck (3.0014 and 1.1952 V, 17.5 s of CPU a simulated us) and both zx_exit runs at fast_hot ran whole (``signoff sim`` before commit f23adfd).
+   * - power_up bench
+     - In the CI run of commit f23adfd, the power-up run at fast_hot, 4.5 V, on the nominal die gave 5.68 V of stress across XPO2 of driver_n within its first picoseconds. The operating point of the unpowered macro, which gmin stepping found, held VMIN and the gates of MN and FW at -1.08 V and VDC2 at -77 mV with 7.7 mA circulating in L_RX, and GN then swung to -1.68 V. The other eight power-up runs of that CI run started from 0 V. The unpowered macro has no defined operating point, since most of its nodes float at 0 V of supply.
+     - The power-up deck starts its transient with uic, from every node at 0 V and no coil current, as a chip does. The same decks then gave 3.32 V of stress at fast_hot and 3.38 V at typical (ngspice by hand on the CI decks of f23adfd, the typical figure within 3 mV of CI's).

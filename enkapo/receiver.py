@@ -64,7 +64,10 @@ def deck(header, cells, conditions, stop, saves, after, initial=(), watch=(), st
         top_netlist(),
         *initial,
         f".option klu rshunt=1e12 xtrtol=7 noopiter{step.options}",
-        f".tran 1n {stop:.9g} 0 {step.cap:.9g}",
+        # a chip at power-up has every node at 0 V and no coil current, which uic starts from;
+        # the operating point of the unpowered macro is not unique, and at fast_hot it found
+        # VMIN and the gates of MN and FW at -1.08 V with 7.7 mA in L_RX
+        f".tran 1n {stop:.9g} 0 {step.cap:.9g}" + (" uic" if power_up else ""),
         ".control",
         "set num_threads=1",
         "save " + " ".join(saves),
@@ -228,7 +231,7 @@ def run(text, folder, name, fallback=True):
         print(f"# {name}: the transient stopped at {at.group(1) if at else '(unread)'} s under "
               f"the {STEP}, after {cpu[-1] if cpu else '(unread)'} CPU s; run again under the "
               f"{FALLBACK}")
-        text = text.replace(tran, tran.rsplit(" ", 1)[0] + f" {FALLBACK.cap:.9g}")
+        text = text.replace(tran, with_cap(tran, FALLBACK.cap))
         text = text.replace(f"{STEP.options}\n.tran", f"{FALLBACK.options}\n.tran")
         return run(text, folder, f"{name}_fine", fallback=False)
     # a controller that failed to load shows only as a warning on its port counts
@@ -249,9 +252,16 @@ def transient_stops(log):
 
 
 def tran_line(text):
-    """The deck's .tran line, which ends with its step cap."""
+    """The deck's .tran line, which ends with its step cap, or with uic after it."""
     lines = [line for line in text.splitlines() if line.startswith(".tran ")]
     return lines[0] if len(lines) == 1 else None
+
+
+def with_cap(tran, cap):
+    """The .tran line with its step cap replaced, uic kept."""
+    words = tran.split()
+    words[-2 if words[-1].lower() == "uic" else -1] = f"{cap:.9g}"
+    return " ".join(words)
 
 
 KLU = ".option klu "

@@ -120,6 +120,20 @@ def test_stopped_run_is_made_again_under_the_fine_cap(monkeypatch, tmp_path):
     assert decks[1][1].splitlines()[-1] == ".tran 1n 1.2e-05 0 2e-10"
 
 
+def test_fine_cap_keeps_the_power_up_start_from_zero(monkeypatch, tmp_path):
+    decks = fake_simulator(monkeypatch, [STOPPED, FINISHED])
+    receiver.run(lifted_deck().replace("1e-09\n", "1e-09 uic\n"), str(tmp_path), "power_up")
+    assert decks[1][1].splitlines()[-1] == ".tran 1n 1.2e-05 0 2e-10 uic"
+
+
+def test_power_up_deck_starts_from_zero():
+    text = receiver.deck("header.spice", "cells.spice", {"code": 15}, 1e-05, [], [],
+                         control=[], power_up=True)
+    assert receiver.tran_line(text).split()[-1] == "uic"
+    text = receiver.deck("header.spice", "cells.spice", {"code": 15}, 1e-05, [], [], control=[])
+    assert receiver.tran_line(text).split()[-1] != "uic"
+
+
 def test_note_of_a_stop_does_not_quote_the_simulator(monkeypatch, tmp_path, capsys):
     fake_simulator(monkeypatch, [STOPPED, FINISHED])
     receiver.run(lifted_deck(), str(tmp_path), "regulation")
