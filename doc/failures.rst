@@ -180,7 +180,7 @@ Each failure met while building the macro is kept here with its cause and its fi
      - The leak mirror went from 20 to 9 um of length, which brings the detection time to 1.5 to 3.7 periods over the corners and 10 mismatch samples, close to the two to three ticks of the watch it replaces. A pol with a 70 % duty then leaves the hold node only 49 mV above its trip at fast_hot on one sample, and an 8 um mirror gave a false silent there, because the node is reset on falling edges only.
    * - pol_watch
      - A second reset on each rising pol edge, first with switches of 3 and 1 um by 0.3 um, drew up to 317 nA from VDC2 at fast_hot against 300 nA, since every fF of gate on pol_b and pol_d costs about 8 nA at the carrier rate. With switches of 0.5 um by 0.13 um the pulse was too short to restore the hold node, so after a silence SILENT cleared on the first rising edge, set again and cleared on the falling one (3 edges at fast_hot), and with 1 um switches a small pol_d was kicked 222 mV below GND by the fall of pol_b at slow_cold.
-     - XMS2 of 2 um by 0.13 um, XMC2 of 1 um by 0.13 um and a pull-up of 0.15 um by 2.5 um: the hold margin is at least 280 mV over 10 samples a corner, the supply at most 269 nA, the excursion at most 182 mV, and the detection times 250 to 563 ns (``signoff sim`` of the pol_watch bench before the commit that added it).
+     - XMS2 of 2 um by 0.13 um, XMC2 of 1 um by 0.13 um and a pull-up of 0.15 um by 2.5 um: the hold margin is at least 280 mV over 10 samples a corner, the supply at most 269 nA, the excursion at most 182 mV, and the detection times 250 to 563 ns (``signoff sim`` of the pol_watch bench before commit fd9dc4f). In the CI run of fd9dc4f, however, the operating point of both zx_exit runs at slow_cold failed under gmin, source and gmin-step options alike, and converged on the same deck with the old block in place, and the typical deck stopped at 6.38 us with "timestep too small". The rising-edge reset was taken out again, and the hold margin stays pending.
    * - rung-up start
      - With the transmitter started in its steady state in every whole-receiver deck, zx_exit never entered 0X at typical (3.0 and 4.5 V) and stayed in it for only 134 ns at slow_cold, 3.0 V, because VDC2 no longer sagged below its trip in the first ring-up and S3 did not pass to 0X as the bench expects.
      - The rung-up start is an include of its own (``benches/include/rung_up.sp``), and with swing_start at zero both tanks start at rest, as zx_exit and start_discharged need. ``zx_exit`` then met its rows at all six points again.

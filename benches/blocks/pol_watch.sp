@@ -59,7 +59,7 @@ Xload_high silent_high 0 cap_cmim w=2.6u l=2.6u ; 10 fF controller input
 .control
 set num_threads=1
 save v(watch) v(pol30) v(pol70) v(silent30) v(silent70) v(silent_low) v(silent_high)
-+ v(x1.hold) v(x2.hold) v(x1.top) v(x2.top) v(x1.pol_b) v(x2.pol_b) v(x1.top2) v(x2.top2) v(x1.pol_d) v(x2.pol_d) i(v2_low) i(v2_high) v(vdc2)
++ v(x1.hold) v(x2.hold) v(x1.top) v(x2.top) v(x1.pol_b) v(x2.pol_b) i(v2_low) i(v2_high) v(vdc2)
 run
 rusage all
 let half = mean(v(vdc2)) / 2
@@ -173,7 +173,7 @@ echo "clear_ns = $&clear_high"
 * RAILS
 * Largest excursion of an inner node above VDC2 or below GND over the whole run.
 let rail = 0
-foreach node x1.hold x2.hold x1.top x2.top x1.pol_b x2.pol_b x1.top2 x2.top2 x1.pol_d x2.pol_d
+foreach node x1.hold x2.hold x1.top x2.top x1.pol_b x2.pol_b
   let over = maximum(v($node) - v(vdc2))
   let under = -minimum(v($node))
   if over gt rail

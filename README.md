@@ -35,29 +35,29 @@ VDC1 and VDC2 must be precharged before the field reaches the coil. The receiver
 
 ## Results
 
-The figures below come from four kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml`. CI figures here are from the CI run of commit fd0132f (47 minutes of wall time on 8 cores, 37 of them in the spec check of `signoff/enkapo.toml`), except the three regulation rows. Their bench runs 54 times over corners, coupling, load and mismatch and took 44,509 s of CPU in the CI run of commit c2398e6, which lasted 181 minutes, so it now runs outside CI (`make regulation`, `runs/long.toml`) and its figures below are from that run of c2398e6 under the 0.2 ns cap, on the netlists before the power-up mend. Every whole-receiver bench runs until each rail it judges has a whole regulation period after 0.5 us (the load steps after 2 us, where VDC1 has reached its band, and the power-up after the field comes at 2 us), and prints its CPU seconds per simulated microsecond. `make stepcap` (`runs/stepcap.md`) holds the regulation bench under three step controls at one condition a corner. The real-number model gives the coupling and load sweeps (`make model` in the CI clone of commit 4ad8b25, `runs/model.md`), and its figures say so. `doc/datasheet.rst` is generated from the CI run of commit fd0132f and those sweeps. Every bench simulates the extracted bias core.
+The figures below come from four kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml`. CI figures here are from the CI run of commit f23adfd (36 minutes of wall time on 8 cores, 28 of them in the spec check of `signoff/enkapo.toml`), whose netlists are this tree's, except the three regulation rows. That run's power_up_stress at fast_hot, 5.68 V, came from the operating point of the unpowered macro (`doc/failures.rst`); the power-up deck now starts from every node at 0 V, and the figure given for it is that of the same deck so started, by hand. Their bench runs 54 times over corners, coupling, load and mismatch and took 44,509 s of CPU in the CI run of commit c2398e6, which lasted 181 minutes, so it now runs outside CI (`make regulation`, `runs/long.toml`) and its figures below are from that run of c2398e6 under the 0.2 ns cap, on the netlists before the power-up mend. Every whole-receiver bench runs until each rail it judges has a whole regulation period after 0.5 us (the load steps after 2 us, where VDC1 has reached its band, and the power-up after the field comes at 2 us), and prints its CPU seconds per simulated microsecond. `make stepcap` (`runs/stepcap.md`) holds the regulation bench under three step controls at one condition a corner. The real-number model gives the coupling and load sweeps (`make model` in the CI clone of commit 4ad8b25, `runs/model.md`), and its figures say so. `doc/datasheet.rst` is generated from the CI run of commit fd0132f and those sweeps. Every bench simulates the extracted bias core.
 
-The whole-receiver decks start with both tanks rung up (`benches/include/rung_up.sp`): the transmitter in its steady state and L_RX carrying the peak current of an S2 window's swing through the reset, as a dwell leaves it. `power_up` instead charges the rails from 0 V on a supply and starts the transmitter from rest (`benches/include/power_up.sp`). They run under the 1 ns cap with chgtol=1e-16, which agreed with the 0.2 ns cap within 1.6 mV and 6.4 mV of stress at one condition a corner and cost 31 to 53 % less (`make stepcap` on commit ab0d9e8). A run that stops with "timestep too small" under it is made again whole under the 0.2 ns cap. In the CI run of fd0132f 3 of the 41 whole-receiver runs of the Python benches did so, and none stopped twice. The typical deck runs under the 1 ns cap alone (`make typical` on the tree of 7182fef: 43.0 s of CPU a simulated us with nothing beside it, 2.9956 and 1.2074 V; 31.1 s/us with seven other runs beside it in the CI run of fd0132f).
+The whole-receiver decks start with both tanks rung up (`benches/include/rung_up.sp`): the transmitter in its steady state and L_RX carrying the peak current of an S2 window's swing through the reset, as a dwell leaves it. `power_up` instead charges the rails from 0 V on a supply and starts the transmitter from rest (`benches/include/power_up.sp`). They run under the 1 ns cap with chgtol=1e-16, which agreed with the 0.2 ns cap within 1.6 mV and 6.4 mV of stress at one condition a corner and cost 31 to 53 % less (`make stepcap` on commit ab0d9e8). A run that stops with "timestep too small" under it is made again whole under the 0.2 ns cap. In the CI run of f23adfd 11 of the 41 whole-receiver runs of the Python benches did so, and one, load_step_vdc1 at fast_hot and 3.0 V, failed again under the 0.2 ns cap. The typical deck runs under the 1 ns cap alone (`make typical` on the tree of 7182fef: 43.0 s of CPU a simulated us with nothing beside it, 2.9956 and 1.2074 V; 19.9 s/us with seven other runs beside it in the CI run of f23adfd).
 
 ### Rows of the specification
 
 | row | limit | figure | worst corner and conditions | run |
 |---|---|---|---|---|
-| typical_vdc1 | 2.88 to 3.12 V | 2.9955 V, met | typical, 3.6 V, full loads | CI, typical |
-| typical_vdc2 | 1.152 to 1.248 V | 1.20735 V, met | typical, 3.6 V, full loads | CI, typical |
+| typical_vdc1 | 2.88 to 3.12 V | 3.0014 V, met | typical, 3.6 V, full loads | CI, typical |
+| typical_vdc2 | 1.152 to 1.248 V | 1.1952 V, met | typical, 3.6 V, full loads | CI, typical |
 | vdc1_mean | 2.88 to 3.12 V | missed: with full loads VDC1 stays below its band at slow_cold at 3.0 and 3.6 V and at fast_hot at 3.0 V; not judged in CI; in the CI run of c2398e6 18 of 54 points had no whole VDC1 period in the run, so no mean (full loads at 3.0 V at every corner, at 3.6 V at slow_cold and fast_hot and on one die at typical, light loads at fast_hot, 3.0 V on two dies), and 2.9926 to 3.0497 V at the other 36 | slow_cold, fast_hot and typical, 3.0 V, full loads | regulation, CI run of c2398e6 |
 | vdc2_mean | 1.152 to 1.248 V | not judged in CI; 1.1652 to 1.2191 V, met at all 54 points in the CI run of c2398e6 | slow_cold, 3.0 V, full loads, die 2 | regulation, CI run of c2398e6 |
 | device_stress | 3.6 V | not judged in CI; 3.529 V, met at all 54 points in the CI run of c2398e6 (adiode_p's inner devices, design review D13) | fast_hot, 3.6 V, light loads, die 1 | regulation, CI run of c2398e6 |
-| vdc2_ripple | 60 mV | 98.8 mV, missed at every point (81.4 to 98.8 mV); the window from 2 us takes in VDC2's dip while VDC1 climbs into its band after the rung-up start | fast_hot, 3.0 V | CI, load_step_vdc2 |
-| vdc2_cross | 10 mV | 10.5 mV, missed (0.6 to 4.0 mV at four other points); at slow_cold 3.0 V VDC2 makes no whole period after the step in the run, so no figure | fast_hot, 3.0 V; slow_cold, 3.0 V | CI, load_step_vdc1 |
-| efficiency | 60 % | 51.2 % at typical, 57.9 % at -20 C (over a 3.1 us VDC1 period without an FW closing), 53.7 % at fast_hot -20 C, missed (controller's 6.8 uW counted); no whole VDC1 period in the 13 us run at typical 85 C, at slow_cold and at fast_hot 85 C, so no figure there | typical 27 C; typical 85 C, slow_cold and fast_hot 85 C | CI, efficiency |
-| efficiency_typical (stretch) | 75 % | 51.2 %, missed | typical, 3.6 V, full loads | CI, efficiency |
-| overhead_power | 200 uW | 283.7 uW, missed | typical, 3.6 V, full loads | CI, efficiency |
+| vdc2_ripple | 60 mV | 87.0 mV, missed at every point (76.6 to 87.0 mV); the window from 2 us takes in VDC2's dip while VDC1 climbs into its band after the rung-up start | typical, 4.5 V | CI, load_step_vdc2 |
+| vdc2_cross | 10 mV | 12.0 mV, missed (0.3 to 9.0 mV at four other points); at fast_hot 3.0 V the run stopped under both step caps, so no figure | slow_cold, 3.0 V; fast_hot, 3.0 V | CI, load_step_vdc1 |
+| efficiency | 60 % | 47.5 % at typical, 48.1 % at -20 C, 48.0 % at 85 C, 52.6 % at fast_hot -20 C, missed (controller's 6.8 uW counted); no whole VDC1 period in the 13 us run at slow_cold and at fast_hot 85 C, so no figure there | typical 27 C; slow_cold and fast_hot 85 C | CI, efficiency |
+| efficiency_typical (stretch) | 75 % | 47.5 %, missed | typical, 3.6 V, full loads | CI, efficiency |
+| overhead_power | 200 uW | 276.5 uW, missed | typical, 3.6 V, full loads | CI, efficiency |
 | bias_error | 5 % | 2.46 %, met (0.36 to 2.46 % over 60 dies) | fast_hot, 27 C | CI, bias_trim |
 | bias_startup | 10 us | 2.49 us, met | slow_cold | CI, bias_startup |
 | bias_loop | 0.8 | 0.378, met | fast_hot | CI, bias_loop |
 | bias_line_step (stretch) | 2 % | 238 %, missed (131 to 238 %) | slow_cold | CI, bias_step |
-| model_agreement | 2 % | 0.32 %, met (0.26 % slow_cold, 0.30 % fast_hot) | typical, 3.6 V, full loads | CI, model |
+| model_agreement | 2 % | 1.27 %, met (0.38 to 1.27 %) | slow_cold, 3.6 V, full loads | CI, model |
 | ctrl_bench | 0 failures | 0, met | Icarus | CI, ctrl_bench |
 | ctrl_reset | 0 unknowns | 0, met | Icarus | CI, ctrl_bench |
 | ctrl_setup_slack | 0 ns or more | 6.40 ns, met | slow standard cells, 5 % derate | CI, ctrl_flow |
@@ -71,21 +71,23 @@ With full loads at 3.0 V, and at 3.6 V at slow_cold and fast_hot, reg1 asks for 
 | rows | limit | figure | worst corner | run |
 |---|---|---|---|---|
 | start_stress, start_hold | 3.6 V, 0 ns or more | 3.479 V and 0.50 ns, met (bias_ok at 0.441 us) | typical, 4.5 V, bias discharged, RST_N at 50 ns | CI, start_discharged |
-| power_up_vdc1, power_up_vdc2, power_up_stress, and the same on two dies | 2.88 to 3.12 V, 1.152 to 1.248 V, 3.6 V | 2.962 to 2.983 V, 1.186 to 1.198 V, 3.523 V, met at every corner on the nominal die and two dies (bias_ok 1.8 to 2.4 us after the field) | typical die 1 (VDC1, stress), fast_hot die 1 (VDC2), 4.5 V, full loads | CI, power_up |
-| silent_stress, silent_vdc1, silent_vdc2 | 3.6 V, 3.12 V, 1.248 V | 3.529 V, 3.082 V, 1.24785 V, met, with 0.15 mV left on VDC2 (3.449, 3.067 and 1.2238 V under the 0.2 ns cap in the CI run of c2398e6) | fast_hot, 4.5 V, light loads, pol_comp's bias cut | CI, pol_silent |
-| model_vdc2 | 1.152 to 1.248 V | 1.2018 to 1.2035 V, met | every corner | CI, model_fit |
-| zx_exit_pol, zx_exit_stress | 0 periods, 3.6 V | 0 periods without a pol edge in the first 1.5 us after the exit, 3.403 V, met | fast_hot, 4.5 V (stress), every point (pol) | CI, zx_exit |
+| power_up_vdc1, power_up_vdc2, power_up_stress, and the same on two dies | 2.88 to 3.12 V, 1.152 to 1.248 V, 3.6 V | 2.945 to 2.984 V, 1.188 to 1.197 V, 3.452 V, met at every corner on the nominal die and two dies (bias_ok 1.8 to 2.2 us after the field); at fast_hot on the nominal die 3.315 V from 0 V | typical die 1 (VDC1), typical nominal (VDC2), fast_hot die 2 (stress), 4.5 V, full loads | CI, power_up; fast_hot nominal by hand with uic on the CI deck |
+| silent_stress, silent_vdc1, silent_vdc2 | 3.6 V, 3.12 V, 1.248 V | 3.366 V, 3.016 V, 1.24411 V, met, with 3.9 mV left on VDC2 | fast_hot, 4.5 V, light loads, pol_comp's bias cut | CI, pol_silent |
+| model_vdc2 | 1.152 to 1.248 V | 1.2000 to 1.2034 V, met | every corner | CI, model_fit |
+| zx_exit_pol, zx_exit_stress | 0 periods, 3.6 V | 0 periods without a pol edge in the first 1.5 us after the exit, 3.406 V, met | fast_hot, 4.5 V (stress), every point (pol) | CI, zx_exit |
 | arm_charge | 1 pC | 0 pC, met (60 samples) | every corner | CI, adiode_p_arm |
 | pol_edges_s2, pol_edges_s3 | exactly 2 a period | 2 and 2, met | every corner | CI, pol_comp |
 | pol_delay_s2, pol_delay_s3 | 2.5 ns | 3.40 and 3.95 ns, missed | fast_hot, mismatch | CI, pol_comp |
 | pol_rail, pol_well, pol_power | 100 mV, 1 nA, 28 uW | 71.5 mV, 0.11 pA, 22.5 uW, met | slow_cold, fast_hot | CI, pol_comp |
 | adn_edges, adn_open_current, adn_reverse, adn_disarmed | 2, 5.6 mA, 5 %, 0 | 2, -2.68 mA, 3.53 %, 0, met | slow_cold | CI, adiode_n and adiode_p |
 | adn_delay | 1.5 ns | 3.55 ns, missed | slow_cold | CI, adiode_n |
-| adp_edges, adp_delay, adp_open_current, adp_reverse | 2, 1.5 ns, 5.6 mA, 5 % | 4, 8.10 ns, 11.0 mA, 6.44 %, missed | fast_hot, slow_cold | CI, adiode_p |
+| adp_edges, adp_reverse | 2, 5 % | 2, 3.67 %, met | every corner, slow_cold | CI, adiode_p |
+| adp_delay, adp_open_current | 1.5 ns, 5.6 mA | 2.94 ns, +7.12 mA, missed | fast_hot | CI, adiode_p |
+| adp_reverse_fast_cold, adp_open_current_cold_high | 5 %, 5.6 mA | 3.92 %, -4.81 mA, met | ff at -20 C; ss at -20 C with VDC1 at 3.12 V | CI, adiode_p |
 | reg1_edges_ripple, reg2_edges_ripple | exactly 2 | 2 and 2, met | every corner | CI, ppfm_comp |
-| reg1_edges_slow, reg2_edges_slow | exactly 2 | 24 and 16, missed (chatter) | fast_hot | CI, ppfm_comp |
-| reg1_hysteresis, reg2_hysteresis | 15 to 45 mV, 5 to 15 mV | 58.9 and 25.1 mV, missed | fast_hot | CI, ppfm_comp |
-| reg1_center, reg2_center | 2.97 to 3.03 V, 1.188 to 1.212 V | 6 and 10 of 30 dies outside, missed | fast_hot, mismatch | CI, ppfm_comp |
+| reg1_edges_slow, reg2_edges_slow, reg_edges_hot_low | exactly 2 | 2, 2 and 2, met | every corner, and ff at 85 C with VDC1 at 2.88 V | CI, ppfm_comp |
+| reg1_hysteresis, reg2_hysteresis | 15 to 45 mV, 5 to 15 mV | 21.2 to 27.7 and 8.9 to 11.6 mV, met | slow_cold (lowest), fast_hot (highest) | CI, ppfm_comp |
+| reg1_center, reg2_center | 2.97 to 3.03 V, 1.188 to 1.212 V | 5 and 8 of 30 dies outside, missed (2.9716 to 3.0643 V, 1.1964 to 1.2194 V) | fast_hot, mismatch | CI, ppfm_comp |
 | dwell_period | 132.75 to 162.25 ns | 111.6 to 183.1 ns, missed | fast_hot, slow_cold | CI, dwell_timer |
 | pol_watch_detect_low, pol_watch_detect_high, pol_watch_detect_watch | 184 to 590 ns | 266 to 553, 216 to 448 and 215 to 513 ns, met over 10 dies a corner | fast_hot (shortest), slow_cold (longest) | CI, pol_watch |
 | pol_watch_switching_30, pol_watch_switching_70, pol_watch_resume | 0, 0 and 1 edge | 0, 0 and 1, met | every corner | CI, pol_watch |
@@ -102,7 +104,7 @@ The planted faults are caught in CI: an unconnected 16-unit trim leg fails bias_
 
 The extracted bias core moves more on a VDC1 step than the schematic did (the stretch row bias_line_step, 240 % against 43.5 % on the schematic in the CI run of commit 358f072), because its cascode gate and master nets couple to other nets through the wiring.
 
-`make crossed` runs every block bench once at eight crossings of process, temperature, supply and passives beyond the three sign-off corners, and at the supply or temperature of each row that names its own. The record in `runs/crossed.md` was made on the netlists of commit 7c250fa, whose ppfm_comp and adiode_p differ from this tree's. Those two mends removed reg1's chatter at fast transistors, 85 C and 2.88 V (28 edges) and adiode_p's 9.1 % reverse charge at fast transistors and -20 C in the block benches, but in the CI run of commit a458882 the typical whole-receiver deck stopped at 1.85 us in MN's isolbox and zx_exit and efficiency runs stopped at fast_hot and slow_cold, so both blocks are back as they were and their crossing misses stand under their pending rows. The adiode_n bench's operating point, which failed at slow transistors with VDC1 at 3.12 V, converges with a 10 pS gmin, and the row adn_reverse_cold_high keeps that case in CI. The other misses at the crossings are those of the sign-off corners: adiode_n, adiode_p and pol_comp are slowest at slow transistors and 85 C, driver_n takes 1.76 ns there, the drivers' charge is highest at fast transistors with slow passives, and the dwell spans 112 to 181 ns.
+`make crossed` runs every block bench once at eight crossings of process, temperature, supply and passives beyond the three sign-off corners, and at the supply or temperature of each row that names its own. The record in `runs/crossed.md` was made on the netlists of commit f23adfd, which are this tree's (24 minutes on 8 cores). At every crossing ppfm_comp makes two edges on both ramps, and adiode_p returns at most 4.40 % of its forward charge (slow transistors, -20 C, VDC1 at 3.12 V) since its load gate has a capacitor; the rows reg_edges_hot_low, adp_reverse_fast_cold and adp_open_current_cold_high keep in CI the crossings where those blocks had failed before these mends. The adiode_n bench's operating point, which failed at slow transistors with VDC1 at 3.12 V, converges with a 10 pS gmin, and the row adn_reverse_cold_high keeps that case in CI. The misses at the crossings are those of the sign-off corners: adiode_n and adiode_p are slowest at slow transistors and 85 C (4.41 and 3.27 ns), driver_n takes 1.76 ns there, adiode_p opens at +7.12 mA at fast transistors and 85 C, the drivers' charge is highest at fast transistors with slow passives, and the dwell spans 112 to 181 ns.
 
 ### Model and controller
 
@@ -112,29 +114,29 @@ The controller's self-checking testbench (`tb/ctrl_bench.sv`) runs it in the mod
 
 ### Where the power goes
 
-The efficiency bench writes a loss table over one whole VDC1 period, every part a mean over the same window. In the CI run of commit fd0132f at typical, 3.6 V, full loads and 27 C (trim code 15), the window is 6.34 us long:
+The efficiency bench writes a loss table over one whole VDC1 period, every part a mean over the same window. In the CI run of commit f23adfd at typical, 3.6 V, full loads and 27 C (trim code 15), the window is 5.53 us long:
 
 | part | uW |
 |---|---|
-| tank power | 1152.9 |
-| load power | 593.9 |
-| energy stored in C_O1 and C_O2 | 0.3 |
-| MPA conduction | 16.4 |
-| MPB conduction | 6.8 |
-| MN conduction | 27.9 |
-| FW conduction (3 closings in 6.34 us) | 223.4 |
-| VMAX selector | 24.5 |
-| VMIN selector | 7.4 |
-| driver_p from VDC1 | 3.8 |
-| driver_p from VMAX | 40.5 |
-| driver_n | 37.7 |
-| driver_fw | 60.8 |
-| bias_core, with the bias currents it sends to the comparators | 47.0 |
-| comparators and shifters on VDC1 | 86.2 |
-| timer, pol_watch and shifters on VDC2 | 0.9 |
-| not accounted for | -24.7 |
+| tank power | 1060.9 |
+| load power | 595.2 |
+| energy stored in C_O1 and C_O2 | -88.5 |
+| MPA conduction | 9.7 |
+| MPB conduction | 4.3 |
+| MN conduction | 32.2 |
+| FW conduction (3 closings in 5.53 us) | 232.8 |
+| VMAX selector | 18.0 |
+| VMIN selector | 7.0 |
+| driver_p from VDC1 | 2.2 |
+| driver_p from VMAX | 23.2 |
+| driver_n | 43.5 |
+| driver_fw | 70.2 |
+| bias_core, with the bias currents it sends to the comparators | 47.1 |
+| comparators and shifters on VDC1 | 83.0 |
+| timer, pol_watch and shifters on VDC2 | 0.5 |
+| not accounted for | -19.6 |
 
-The parts add up to the tank power less the load and the stored energy within 4.4 %, which misses the 3 % we aim at. Each switch's part is the mean of the magnitude of its drain-source voltage times its channel current, and each supply part is the trunk current times its rail. FW still burns the most, about 0.47 nJ at each closing. The controller's 6.8 uW from its routed netlist (`make ctrl`) is not in the table. It is added to the overhead (283.7 uW) and to the tank power in the efficiency figure, 51.2 % (51.5 % without it).
+The parts add up to the tank power less the load and the stored energy within 3.5 % of the losses, which misses the 3 % we aim at. Each switch's part is the mean of the magnitude of its drain-source voltage times its channel current, and each supply part is the trunk current times its rail. FW still burns the most, about 0.43 nJ at each closing. The rails hold 0.49 nJ less at the end of the window than at its start, because the window runs between reg1's edges and VDC2 is not at the same phase of its own period there; the efficiency figure counts that against the load power. The controller's 6.8 uW from its routed netlist (`make ctrl`) is not in the table. It is added to the overhead (276.5 uW) and to the tank power in the efficiency figure, 47.5 % (47.8 % without it, and 55.7 % if the stored energy were left out). In the CI run of fd0132f, before the rail comparators' steering was mended, the same point gave 51.2 % over a 6.34 us window with 0.3 uW stored.
 
 ## Set-up and use
 
