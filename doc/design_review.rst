@@ -135,7 +135,7 @@ Runs of the whole receiver and of single blocks at the corners found the defects
    * - D9
      - At fast_hot the rail comparators chatter at the upper trip point on a slow ramp, and some mismatch dies never switch back, so the regulation of both rails depends on the rate at which the rail moves.
      - blocks vdc1_mean and vdc2_mean at fast_hot
-     - The two steering switches of the hysteresis slice take their gate from the inverse of OUT, an NMOS to the left and a PMOS to the right, so they are never on together and cannot tie the loads at the inverter threshold. Two edges at every corner over 10 mismatch samples and at fast transistors, 85 C and 2.88 V, with 21 to 28 mV of hysteresis on VDC1 and 9 to 12 mV on VDC2 (``signoff sim`` on commit f23adfd). A Schmitt trigger, tried first, made the whole receiver's operating point fail.
+     - The two steering switches of the hysteresis slice take their gate from the inverse of OUT, an NMOS to the left and a PMOS to the right, so they are never on together and cannot tie the loads at the inverter threshold. Two edges at every corner over 10 mismatch samples and at fast transistors, 85 C and 2.88 V, with 21 to 28 mV of hysteresis on VDC1 and 9 to 12 mV on VDC2 at the nominal dies (``signoff sim`` before commit f23adfd; over the mismatch samples 15.2 to 34.0 and 7.9 to 15.0 mV). A Schmitt trigger, tried first, made the whole receiver's operating point fail.
      - ``ppfm_comp`` counts edges on slow ramps and on ramps with carrier-rate ripple at every corner (rows ``reg1_edges_slow``, ``reg2_edges_slow``, ``reg1_edges_ripple`` and ``reg2_edges_ripple``, and ``reg_edges_hot_low`` at the crossing), with trip centres over 10 mismatch samples a corner.
    * - D10
      - After each MP window VMAX sagged about 0.4 V while driver_p charged GPA, so MPA stayed weakly on and conducted back from VDC1. At fast_hot this returned up to half of a window's charge.
@@ -143,7 +143,7 @@ Runs of the whole receiver and of single blocks at the corners found the defects
      - The VMAX reservoir is 60 pF.
      - ``adiode_p`` runs adiode_p, driver_p and the power stage in the S2 swing with a real tank (rows ``adp_reverse`` and ``adp_open_current``).
    * - D11
-     - Every fast comparator is about twice as slow as the plan allows: adiode_n with driver_n closes MN 3.1 to 3.6 ns after AC crosses GND, and adiode_p 2.4 to 2.9 ns after X crosses VDC1. The release currents that slow ramps had put at -38 mA (adiode_n, fast_hot) come out at -2.7 to +0.1 mA with a real tank, and adiode_p still opens early at fast_hot: +11 mA with two firings a window before its load gate got a capacitor, +7.12 mA and one firing with it (``signoff sim`` on commit f23adfd).
+     - Every fast comparator is about twice as slow as the plan allows: adiode_n with driver_n closes MN 3.1 to 3.6 ns after AC crosses GND, and adiode_p 2.4 to 2.9 ns after X crosses VDC1. The release currents that slow ramps had put at -38 mA (adiode_n, fast_hot) come out at -2.7 to +0.1 mA with a real tank, and adiode_p still opens early at fast_hot: +11 mA with two firings a window before its load gate got a capacitor, +7.12 mA and one firing with it (CI run of f23adfd).
      - loses efficiency, blocks the comparator rows
      - Not fixed.
      - ``adiode_n`` and ``adiode_p`` run each comparator with its driver, the power stage and a tank in its state at 3.0 and 4.5 V coupling, at every corner (rows ``adn_*`` and ``adp_*``), and at the eight crossings of ``make crossed``.

@@ -138,7 +138,7 @@ Each failure met while building the macro is kept here with its cause and its fi
      - ``layout/merge.py`` merges units that share all their nets into one device with a finger a unit (62 devices), and a dummy reads 0 V of stress.
    * - ppfm_comp
      - At fast_hot the output chatters on a slow ramp through the upper trip point, with a period of about 115 ns. A DC sweep showed a stable state up to 15 mV past the trip: the stage node at the threshold of the first output inverter, OUT and its inverse both part way, and both NMOS steering switches on. Through their common source they tied left to right, XMSL carrying 6.5 nA backwards, and that negative feedback held the stage node at the threshold. With the testbench's 200 ns step cap the same run stalled with the internal nodes frozen, and the trip point moved with the ramp rate, so the bench counted two edges. A Schmitt trigger as the first output inverter removed the chatter in the block bench, but the whole receiver's operating point then failed at slow_cold and at typical with light loads, and a fast_hot run stopped at 0.91 us, so it was taken out again.
-     - The bench caps its step at 20 ns and gives the rails some of their capacitance, so the chatter shows as edges. Both steering switches now take their gate from the inverse of OUT, an NMOS to the left and a PMOS to the right, so they are never on together. That gave two edges at the three corners over 10 mismatch samples each and at fast transistors, 85 C and 2.88 V, with 21.2 to 27.7 mV of hysteresis on VDC1 and 8.9 to 11.6 mV on VDC2 (``signoff sim`` of the ppfm_comp bench on commit f23adfd). The first try of this mend, with the MIM capacitor of adiode_p below, was taken out after the CI run of commit a458882. With ppfm_comp alone mended, the typical deck and zx_exit at fast_hot ran whole (``signoff sim`` before commit f23adfd).
+     - The bench caps its step at 20 ns and gives the rails some of their capacitance, so the chatter shows as edges. Both steering switches now take their gate from the inverse of OUT, an NMOS to the left and a PMOS to the right, so they are never on together. That gave two edges at the three corners over 10 mismatch samples each and at fast transistors, 85 C and 2.88 V, with 21.2 to 27.7 mV of hysteresis on VDC1 and 8.9 to 11.6 mV on VDC2 (``signoff sim`` of the ppfm_comp bench before commit f23adfd). The first try of this mend, with the MIM capacitor of adiode_p below, was taken out after the CI run of commit a458882. With ppfm_comp alone mended, the typical deck and zx_exit at fast_hot ran whole (``signoff sim`` before commit f23adfd).
    * - power_stage
      - After each MP window driver_p charges GPA from the VMAX reservoir while X still sits near VDC1, where neither selector conducts. VMAX sagged about 0.4 V, MPA was left 0.38 V on, and at fast_hot it returned up to half of the window's charge from VDC1.
      - The reservoir went from 20 to 60 pF. The reverse share at fast_hot fell to 5.9 % at 3.0 V coupling and 4.2 % at 4.5 V.
@@ -179,7 +179,7 @@ Each failure met while building the macro is kept here with its cause and its fi
      - With a detection time of 3.2 to 9.5 carrier periods, pol_silent let VDC2 climb to 1.377 V at slow_cold and VDC1 to 3.174 V at typical before the fallback, which came 1.5 and 3.0 us after the release. With pol_comp's bias cut, pol still made a few edges a microsecond, and each falling edge reset the watch.
      - The leak mirror went from 20 to 9 um of length, which brings the detection time to 1.5 to 3.7 periods over the corners and 10 mismatch samples, close to the two to three ticks of the watch it replaces. A pol with a 70 % duty then leaves the hold node only 49 mV above its trip at fast_hot on one sample, and an 8 um mirror gave a false silent there, because the node is reset on falling edges only.
    * - pol_watch
-     - A second reset on each rising pol edge, first with switches of 3 and 1 um by 0.3 um, drew up to 317 nA from VDC2 at fast_hot against 300 nA, since every fF of gate on pol_b and pol_d costs about 8 nA at the carrier rate. With switches of 0.5 um by 0.13 um the pulse was too short to restore the hold node, so after a silence SILENT cleared on the first rising edge, set again and cleared on the falling one (3 edges at fast_hot), and with 1 um switches a small pol_d was kicked 222 mV below GND by the fall of pol_b at slow_cold.
+     - A second reset on each rising pol edge, first with switches of 3 and 1 um by 0.3 um, drew up to 317 nA from VDC2 at fast_hot against 300 nA, since every fF of gate on pol_b and pol_d costs about 8 nA at the carrier rate. With switches of 0.5 um by 0.13 um the pulse was too short to restore the hold node, so after a silence SILENT cleared on the first rising edge, set again and cleared on the falling one (3 edges at fast_hot), and with 1 um switches pol_d went 222 mV below GND at slow_cold, most likely through the overlap capacitance from pol_b, since its own capacitance was small; that path was not checked on its own.
      - XMS2 of 2 um by 0.13 um, XMC2 of 1 um by 0.13 um and a pull-up of 0.15 um by 2.5 um: the hold margin is at least 280 mV over 10 samples a corner, the supply at most 269 nA, the excursion at most 182 mV, and the detection times 250 to 563 ns (``signoff sim`` of the pol_watch bench before commit fd9dc4f). In the CI run of fd9dc4f, however, the operating point of both zx_exit runs at slow_cold failed under gmin, source and gmin-step options alike, and converged on the same deck with the old block in place, and the typical deck stopped at 6.38 us with "timestep too small". The rising-edge reset was taken out again, and the hold margin stays pending.
    * - rung-up start
      - With the transmitter started in its steady state in every whole-receiver deck, zx_exit never entered 0X at typical (3.0 and 4.5 V) and stayed in it for only 134 ns at slow_cold, 3.0 V, because VDC2 no longer sagged below its trip in the first ring-up and S3 did not pass to 0X as the bench expects.

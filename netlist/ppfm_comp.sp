@@ -13,8 +13,8 @@ Cw_ib IB GND 10f ; wire estimate
 * threshold and tied left to right, which held the stage node there and let the output chatter
 * at fast corners.
 XMHYS steer INP IB IB sg13_hv_pmos w=0.4u l=1.2u ; 5% of the XMINP current, about 5 mV of hysteresis at the input
-XMSL left inverted steer GND sg13_hv_nmos w=0.5u l=0.45u ; on once inverted passes 1.0 to 1.5 V
-XMSR right inverted steer IB sg13_hv_pmos w=0.5u l=0.45u ; off once inverted passes 0.8 V, in the well of the pair
+XMSL left inverted steer GND sg13_hv_nmos w=0.5u l=0.45u ; on while inverted is high, minimum switch for the small slice current
+XMSR right inverted steer IB sg13_hv_pmos w=0.5u l=0.45u ; on while inverted is low, minimum; its well on IB with the pair's
 
 * LOAD
 XMDL left left GND GND sg13_hv_nmos w=1u l=3u ; long diode load, offset set by area

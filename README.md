@@ -35,7 +35,7 @@ VDC1 and VDC2 must be precharged before the field reaches the coil. The receiver
 
 ## Results
 
-The figures below come from four kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml`. CI figures here are from the CI run of commit f23adfd (36 minutes of wall time on 8 cores, 28 of them in the spec check of `signoff/enkapo.toml`), whose netlists are this tree's, except the three regulation rows. That run's power_up_stress at fast_hot, 5.68 V, came from the operating point of the unpowered macro (`doc/failures.rst`); the power-up deck now starts from every node at 0 V, and the figure given for it is that of the same deck so started, by hand. Their bench runs 54 times over corners, coupling, load and mismatch and took 44,509 s of CPU in the CI run of commit c2398e6, which lasted 181 minutes, so it now runs outside CI (`make regulation`, `runs/long.toml`) and its figures below are from that run of c2398e6 under the 0.2 ns cap, on the netlists before the power-up mend. Every whole-receiver bench runs until each rail it judges has a whole regulation period after 0.5 us (the load steps after 2 us, where VDC1 has reached its band, and the power-up after the field comes at 2 us), and prints its CPU seconds per simulated microsecond. `make stepcap` (`runs/stepcap.md`) holds the regulation bench under three step controls at one condition a corner. The real-number model gives the coupling and load sweeps (`make model` in the CI clone of commit 4ad8b25, `runs/model.md`), and its figures say so. `doc/datasheet.rst` is generated from the CI run of commit fd0132f and those sweeps. Every bench simulates the extracted bias core.
+The figures below come from four kinds of runs. CI runs `signoff run` on `signoff/enkapo.toml` and `signoff/bias_core.toml`. CI figures here are from the CI run of commit f23adfd (36 minutes of wall time on 8 cores, 28 of them in the spec check of `signoff/enkapo.toml`), whose netlists are this tree's, except the three regulation rows and the power-up rows. The regulation bench runs 54 times over corners, coupling, load and mismatch and took 44,509 s of CPU in the CI run of commit c2398e6, which lasted 181 minutes, so it now runs outside CI (`make regulation`, `runs/long.toml`) and its figures below are from that run of c2398e6 under the 0.2 ns cap, on the netlists before the power-up mend. The power-up rows are from the CI run of commit 69455a6, on the same netlists, because in the run of f23adfd the power-up deck still began from a computed operating point, which at fast_hot put VMIN at -1.08 V and gave 5.68 V of stress (`doc/failures.rst`); the deck now starts from every node at 0 V. Every whole-receiver bench runs until each rail it judges has a whole regulation period after 0.5 us (the load steps after 2 us, where VDC1 has reached its band, and the power-up after the field comes at 2 us), and prints its CPU seconds per simulated microsecond. `make stepcap` (`runs/stepcap.md`) holds the regulation bench under three step controls at one condition a corner. The real-number model gives the coupling and load sweeps (`make model` in the CI clone of commit 4ad8b25, `runs/model.md`), and its figures say so. `doc/datasheet.rst` is generated from the CI run of commit fd0132f and those sweeps. Every bench simulates the extracted bias core.
 
 The whole-receiver decks start with both tanks rung up (`benches/include/rung_up.sp`): the transmitter in its steady state and L_RX carrying the peak current of an S2 window's swing through the reset, as a dwell leaves it. `power_up` instead charges the rails from 0 V on a supply and starts the transmitter from rest (`benches/include/power_up.sp`). They run under the 1 ns cap with chgtol=1e-16, which agreed with the 0.2 ns cap within 1.6 mV and 6.4 mV of stress at one condition a corner and cost 31 to 53 % less (`make stepcap` on commit ab0d9e8). A run that stops with "timestep too small" under it is made again whole under the 0.2 ns cap. In the CI run of f23adfd 11 of the 41 whole-receiver runs of the Python benches did so, and one, load_step_vdc1 at fast_hot and 3.0 V, failed again under the 0.2 ns cap. The typical deck runs under the 1 ns cap alone (`make typical` on the tree of 7182fef: 43.0 s of CPU a simulated us with nothing beside it, 2.9956 and 1.2074 V; 19.9 s/us with seven other runs beside it in the CI run of f23adfd).
 
@@ -71,7 +71,7 @@ With full loads at 3.0 V, and at 3.6 V at slow_cold and fast_hot, reg1 asks for 
 | rows | limit | figure | worst corner | run |
 |---|---|---|---|---|
 | start_stress, start_hold | 3.6 V, 0 ns or more | 3.479 V and 0.50 ns, met (bias_ok at 0.441 us) | typical, 4.5 V, bias discharged, RST_N at 50 ns | CI, start_discharged |
-| power_up_vdc1, power_up_vdc2, power_up_stress, and the same on two dies | 2.88 to 3.12 V, 1.152 to 1.248 V, 3.6 V | 2.945 to 2.984 V, 1.188 to 1.197 V, 3.452 V, met at every corner on the nominal die and two dies (bias_ok 1.8 to 2.2 us after the field); at fast_hot on the nominal die 3.315 V from 0 V | typical die 1 (VDC1), typical nominal (VDC2), fast_hot die 2 (stress), 4.5 V, full loads | CI, power_up; fast_hot nominal by hand with uic on the CI deck |
+| power_up_vdc1, power_up_vdc2, power_up_stress, and the same on two dies | 2.88 to 3.12 V, 1.152 to 1.248 V, 3.6 V | 2.945 to 2.984 V, 1.188 to 1.198 V, 3.453 V, met at every corner on the nominal die and two dies (bias_ok 1.8 to 2.2 us after the field) | typical die 1 (VDC1), typical nominal (VDC2), fast_hot die 2 (stress), 4.5 V, full loads | CI of 69455a6, power_up |
 | silent_stress, silent_vdc1, silent_vdc2 | 3.6 V, 3.12 V, 1.248 V | 3.366 V, 3.016 V, 1.24411 V, met, with 3.9 mV left on VDC2 | fast_hot, 4.5 V, light loads, pol_comp's bias cut | CI, pol_silent |
 | model_vdc2 | 1.152 to 1.248 V | 1.2000 to 1.2034 V, met | every corner | CI, model_fit |
 | zx_exit_pol, zx_exit_stress | 0 periods, 3.6 V | 0 periods without a pol edge in the first 1.5 us after the exit, 3.406 V, met | fast_hot, 4.5 V (stress), every point (pol) | CI, zx_exit |
